@@ -1,0 +1,45 @@
+# ==============================================================================
+# checks.py               operating-point checks of every bench
+# ==============================================================================
+from .errors import BenchError
+
+# ------------------------------------------------------------------------------
+# Limits
+# ------------------------------------------------------------------------------
+VBG_TARGET      = 1.200            # V
+VBG_UNTRIMMED   = (1.136, 1.262)   # V, process shift plus mismatch inside the trim range
+VBG_TRIM_TOL    = 3.0e-3           # V
+VOUT_TOL        = 0.01             # share of the code's value
+CODES           = range(8)
+TRIM_CODES      = range(64)
+
+
+def code_voltage(code):
+    if code not in CODES:
+        raise BenchError(f"output code {code!r} is not 0 to 7")
+    return 1.0 + 0.2 * code
+
+
+def alive(vbg):
+    """The core has started: VBG before trim lies inside the trim range."""
+    low, high = VBG_UNTRIMMED
+    if not low <= vbg <= high:
+        raise BenchError(f"VBG {vbg:.4f} V outside {low} V to {high} V: core dead or off its state")
+    return vbg
+
+
+def trimmed(vbg, code):
+    if int(code) != code or int(code) not in TRIM_CODES:
+        raise BenchError(f"trim code {code!r} is not 0 to 63")
+    if abs(vbg - VBG_TARGET) > VBG_TRIM_TOL:
+        raise BenchError(f"VBG {vbg:.4f} V after trim (code {int(code)}) is more than "
+                         f"{VBG_TRIM_TOL * 1e3:.0f} mV from {VBG_TARGET} V")
+    return vbg
+
+
+def output(vout, code):
+    target = code_voltage(code)
+    if abs(vout - target) > VOUT_TOL * target:
+        raise BenchError(f"VOUT {vout:.4f} V at code {code} is more than "
+                         f"{VOUT_TOL * 100:.0f} % from {target:.1f} V")
+    return vout

@@ -1,0 +1,69 @@
+# ==============================================================================
+# data.py                 reader for bench data files
+# ==============================================================================
+import math
+from pathlib import Path
+
+from .errors import BenchError
+
+
+def read_records(path):
+    """Lines of 'key value value ...' as a list of (key, [floats])."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    records = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        values = []
+        for field in fields[1:]:
+            try:
+                value = float(field)
+            except ValueError:
+                raise BenchError(f"{path}:{number}: not a number: {field!r}") from None
+            if not math.isfinite(value):
+                raise BenchError(f"{path}:{number}: not finite: {field!r}")
+            values.append(value)
+        records.append((fields[0], values))
+    if not records:
+        raise BenchError(f"{path}: empty")
+    return records
+
+
+def record(records, key, count, path="data"):
+    """The values of the one record named key, which must hold count numbers."""
+    found = [values for name, values in records if name == key]
+    if len(found) != 1:
+        raise BenchError(f"{path}: {len(found)} records named {key!r}, expected 1")
+    if len(found[0]) != count:
+        raise BenchError(f"{path}: {key!r} holds {len(found[0])} numbers, expected {count}")
+    return found[0]
+
+
+def read_columns(path, names):
+    """An ngspice wrdata file written with wr_vecnames and wr_singlescale, as named columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BenchError(f"{path}: fewer than two rows")
+    header = lines[0]
+    columns = {name: [] for name in header}
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(header):
+            raise BenchError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        for name, field in zip(header, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise BenchError(f"{path}:{number}: not a number: {field!r}") from None
+            if not math.isfinite(value):
+                raise BenchError(f"{path}:{number}: not finite: {field!r}")
+            columns[name].append(value)
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise BenchError(f"{path}: no column {', '.join(missing)} (has {', '.join(header)})")
+    return [columns[name] for name in names]

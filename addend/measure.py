@@ -1,0 +1,163 @@
+# ==============================================================================
+# measure.py              figures from bench waveforms
+# ==============================================================================
+import cmath
+import math
+
+from .errors import BenchError
+
+CREST_FACTOR = 6.6   # peak-to-peak over rms for a 0.1 Hz to 10 Hz record
+
+
+def _paired(xs, ys, what):
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise BenchError(f"{what}: {len(xs)} and {len(ys)} points")
+    if any(b <= a for a, b in zip(xs, xs[1:])):
+        raise BenchError(f"{what}: the sweep does not rise")
+
+
+# ------------------------------------------------------------------------------
+# Temperature coefficient
+# ------------------------------------------------------------------------------
+def box_tc_ppm(temps, volts, reference):
+    """Box method: (Vmax - Vmin) / (Vref (Tmax - Tmin)), in ppm/C."""
+    _paired(temps, volts, "temperature sweep")
+    if reference <= 0:
+        raise BenchError(f"reference voltage {reference} is not positive")
+    span = max(temps) - min(temps)
+    return (max(volts) - min(volts)) / (reference * span) * 1e6
+
+
+def value_at(xs, ys, x):
+    """Linear interpolation of ys at x, which must lie inside the sweep."""
+    _paired(xs, ys, "sweep")
+    if not xs[0] <= x <= xs[-1]:
+        raise BenchError(f"{x} lies outside the sweep {xs[0]} to {xs[-1]}")
+    for (x0, y0), (x1, y1) in zip(zip(xs, ys), zip(xs[1:], ys[1:])):
+        if x0 <= x <= x1:
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    raise BenchError(f"{x} not found in the sweep")
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+def final_value(times, values, window, flatness):
+    """Mean over the last window seconds, which must stay within flatness (relative)."""
+    _paired(times, values, "transient")
+    tail = [v for t, v in zip(times, values) if t >= times[-1] - window]
+    if len(tail) < 2:
+        raise BenchError("transient: fewer than two points in the final window")
+    mean = sum(tail) / len(tail)
+    spread = max(tail) - min(tail)
+    if mean == 0 or spread > flatness * abs(mean):
+        raise BenchError(f"transient: not settled at the end (spread {spread:.3g} V "
+                         f"about {mean:.4g} V)")
+    return mean
+
+
+def settle_time(times, values, final, tolerance, start):
+    """Time after start at which values enter final +- tolerance*final for good."""
+    _paired(times, values, "transient")
+    band = tolerance * abs(final)
+    if abs(values[-1] - final) > band:
+        raise BenchError("transient: ends outside the settling band")
+    last_out = None
+    for t, v in zip(times, values):
+        if abs(v - final) > band:
+            last_out = t
+    if last_out is None or last_out <= start:
+        return 0.0
+    return last_out - start
+
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+def tian_loop_gain(v_forward, v_return, i_forward, i_return):
+    """Loop gain T from the two injections at one break point.
+
+    Voltage injection: v_forward is the node on the driving side of the
+    source, v_return the node on the loaded side.  Current injection:
+    i_forward flows from the driving side into the joint, i_return from the
+    joint into the load.
+    """
+    if v_return == 0 or i_return == 0:
+        raise BenchError("loop gain: no signal reaches the loaded side of the break")
+    tv = -v_forward / v_return
+    ti = -i_forward / i_return
+    denominator = tv + ti + 2
+    if denominator == 0:
+        raise BenchError("loop gain: singular injection data")
+    return (tv * ti - 1) / denominator
+
+
+def phase_margin(freqs, gains):
+    """Phase margin in degrees at the first downward unity crossing of |T|."""
+    if len(freqs) != len(gains) or len(freqs) < 2:
+        raise BenchError(f"loop gain: {len(freqs)} frequencies and {len(gains)} gains")
+    magnitudes = [abs(g) for g in gains]
+    if magnitudes[0] <= 1:
+        raise BenchError(f"loop gain: |T| = {magnitudes[0]:.3g} at the lowest frequency, "
+                         "no loop to judge")
+    if abs(cmath.phase(gains[0])) > math.pi / 2:
+        raise BenchError("loop gain: positive feedback at the lowest frequency")
+    phases = [cmath.phase(gains[0])]
+    for gain in gains[1:]:
+        step = cmath.phase(gain) - phases[-1]
+        step -= 2 * math.pi * round(step / (2 * math.pi))
+        phases.append(phases[-1] + step)
+    for k in range(1, len(freqs)):
+        if magnitudes[k - 1] > 1 >= magnitudes[k]:
+            m0, m1 = math.log(magnitudes[k - 1]), math.log(magnitudes[k])
+            share = m0 / (m0 - m1)
+            phase = phases[k - 1] + share * (phases[k] - phases[k - 1])
+            return 180.0 + math.degrees(phase)
+    raise BenchError("loop gain: |T| never falls through 1 in the sweep")
+
+
+def gain_at(freqs, gains, frequency):
+    """|gain| at frequency, interpolated on log-log axes."""
+    if len(freqs) != len(gains) or len(freqs) < 2:
+        raise BenchError("gain: sweep too short")
+    if not freqs[0] <= frequency <= freqs[-1]:
+        raise BenchError(f"gain: {frequency} Hz outside the sweep")
+    logs = [math.log(f) for f in freqs]
+    mags = [math.log(abs(g)) if abs(g) > 0 else -700.0 for g in gains]
+    return math.exp(value_at(logs, mags, math.log(frequency)))
+
+
+# ------------------------------------------------------------------------------
+# Rejection and noise
+# ------------------------------------------------------------------------------
+def rejection_db(gain):
+    if gain <= 0:
+        raise BenchError("rejection: zero gain from the supply, circuit dead")
+    return -20 * math.log10(gain)
+
+
+def noise_vpp(freqs, densities, low=0.1, high=10.0):
+    """Peak-to-peak noise from an output density in V/sqrt(Hz) between low and high."""
+    _paired(freqs, densities, "noise")
+    if freqs[0] > low or freqs[-1] < high:
+        raise BenchError(f"noise: sweep {freqs[0]} Hz to {freqs[-1]} Hz misses {low} to {high} Hz")
+    power = 0.0
+    for (f0, d0), (f1, d1) in zip(zip(freqs, densities), zip(freqs[1:], densities[1:])):
+        a, b = max(f0, low), min(f1, high)
+        if b <= a:
+            continue
+        s0 = value_at([f0, f1], [d0 * d0, d1 * d1], a)
+        s1 = value_at([f0, f1], [d0 * d0, d1 * d1], b)
+        power += 0.5 * (s0 + s1) * (b - a)
+    return CREST_FACTOR * math.sqrt(power)
+
+
+# ------------------------------------------------------------------------------
+# Function
+# ------------------------------------------------------------------------------
+def worst_error_pct(outputs):
+    """Largest |VOUT - target| / target over {code: vout}, in percent."""
+    from .checks import code_voltage
+    if not outputs:
+        raise BenchError("function: no code measured")
+    return max(abs(v - code_voltage(c)) / code_voltage(c) * 100 for c, v in outputs.items())

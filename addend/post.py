@@ -1,0 +1,182 @@
+# ==============================================================================
+# post.py                 figures of each testbench from its data files
+# ==============================================================================
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import checks, measure
+from .data import read_columns, read_records, record
+from .errors import BenchError
+
+LOOP_CODE  = 1   # 1.2 V output
+START_CODE = 7   # 2.4 V output
+
+
+def trim_result(folder):
+    """VBG before and after the deck's own trim search, both checked."""
+    path = folder / "trim.dat"
+    records = read_records(path)
+    untrimmed, = record(records, "untrimmed", 1, path)
+    code, vbg = record(records, "trimmed", 2, path)
+    checks.alive(untrimmed)
+    return untrimmed, int(code), vbg
+
+
+def trimmed_core(folder):
+    untrimmed, code, vbg = trim_result(folder)
+    checks.trimmed(vbg, code)
+    return code, vbg
+
+
+def operating_point(folder, code):
+    path = folder / "op.dat"
+    vbg, vout = record(read_records(path), "op", 2, path)
+    checks.alive(vbg)
+    checks.output(vout, code)
+    return vbg, vout
+
+
+def complex_columns(path, names):
+    columns = read_columns(path, ["frequency"] + [f"{n}{part}" for n in names for part in ("_re", "_im")])
+    freqs = columns[0]
+    values = [[complex(re, im) for re, im in zip(columns[1 + 2 * k], columns[2 + 2 * k])]
+              for k in range(len(names))]
+    return freqs, values
+
+
+def loop_gain(folder):
+    freqs, (v_forward, v_return) = complex_columns(folder / "tian_v.dat", ["vforward", "vreturn"])
+    freqs_i, (i_forward, i_return) = complex_columns(folder / "tian_i.dat", ["iforward", "ireturn"])
+    if freqs != freqs_i:
+        raise BenchError("loop gain: the two injections were swept differently")
+    gains = [measure.tian_loop_gain(*values)
+             for values in zip(v_forward, v_return, i_forward, i_return)]
+    return freqs, gains
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+def function(folder):
+    code, vbg = trimmed_core(folder)
+    path = folder / "function.dat"
+    records = read_records(path)
+    outputs = {}
+    for output_code in checks.CODES:
+        vbg_now, vout = record(records, f"code{output_code}", 2, path)
+        checks.alive(vbg_now)
+        outputs[output_code] = vout
+    figures = {"trim_code": code, "vbg_trim_v": vbg}
+    for output_code, vout in outputs.items():
+        figures[f"vout_code{output_code}_v"] = vout
+        figures[f"err_code{output_code}_mv"] = (vout - checks.code_voltage(output_code)) * 1e3
+    figures["worst_err_pct"] = measure.worst_error_pct(outputs)
+    return figures
+
+
+def drift(folder):
+    code, vbg = trimmed_core(folder)
+    temps, vouts, vbgs = read_columns(folder / "drift.dat", ["temp-sweep", "v(vout)", "v(vbg)"])
+    reference = measure.value_at(temps, vouts, 27.0)
+    checks.output(reference, LOOP_CODE)
+    checks.alive(measure.value_at(temps, vbgs, 27.0))
+    return {"trim_code": code,
+            "vout_27c_v": reference,
+            "vbg_tc_ppm": measure.box_tc_ppm(temps, vbgs, measure.value_at(temps, vbgs, 27.0)),
+            "tc_ppm": measure.box_tc_ppm(temps, vouts, reference)}
+
+
+def psrr(folder):
+    trimmed_core(folder)
+    operating_point(folder, LOOP_CODE)
+    freqs, (vout, vbg) = complex_columns(folder / "psrr.dat", ["vout", "vbg"])
+    return {"psrr_vbg_1k_db": measure.rejection_db(measure.gain_at(freqs, vbg, 1e3)),
+            "psrr_1k_db": measure.rejection_db(measure.gain_at(freqs, vout, 1e3))}
+
+
+def stability(folder):
+    code = int(record(read_records(folder / "code.dat"), "code", 1, folder / "code.dat")[0])
+    trimmed_core(folder)
+    operating_point(folder, code)
+    freqs, gains = loop_gain(folder)
+    return {"dc_loop_gain_db": -measure.rejection_db(abs(gains[0])),
+            "pm_deg": measure.phase_margin(freqs, gains)}
+
+
+def core_loop(folder):
+    path = folder / "op.dat"
+    vbg, = record(read_records(path), "vbg", 1, path)
+    checks.alive(vbg)
+    freqs, gains = loop_gain(folder)
+    return {"a_beta_1k_db": -measure.rejection_db(measure.gain_at(freqs, gains, 1e3)),
+            "pm_deg": measure.phase_margin(freqs, gains)}
+
+
+def startup(folder):
+    trimmed_core(folder)
+    times, vouts = read_columns(folder / "startup.dat", ["time", "v(vout)"])
+    final = measure.final_value(times, vouts, 20e-6, 0.001)
+    checks.output(final, START_CODE)
+    return {"vout_final_v": final,
+            "settle_us": measure.settle_time(times, vouts, final, 0.005, 0.0) * 1e6}
+
+
+def core_start(folder):
+    path = folder / "ramp.dat"
+    ramp, = record(read_records(path), "ramp", 1, path)
+    times, vbgs = read_columns(folder / "core_start.dat", ["time", "v(vbg)"])
+    final = measure.final_value(times, vbgs, 20e-6, 0.001)
+    checks.alive(final)
+    return {"vbg_final_v": final,
+            "settle_us": measure.settle_time(times, vbgs, final, 0.005, ramp) * 1e6}
+
+
+def supply(folder):
+    trimmed_core(folder)
+    path = folder / "supply.dat"
+    records = read_records(path)
+    currents = {}
+    for code in checks.CODES:
+        idd, vout = record(records, f"code{code}", 2, path)
+        checks.output(vout, code)
+        currents[code] = idd
+    figures = {f"idd_code{code}_ua": idd * 1e6 for code, idd in currents.items()}
+    figures["idd_ua"] = max(currents.values()) * 1e6
+    return figures
+
+
+def noise(folder):
+    trimmed_core(folder)
+    operating_point(folder, START_CODE)
+    freqs, densities = read_columns(folder / "noise.dat", ["frequency", "onoise_spectrum"])
+    return {"vpp_uv": measure.noise_vpp(freqs, densities) * 1e6}
+
+
+BENCHES = {"function": function, "drift": drift, "psrr": psrr, "stability": stability,
+           "core_loop": core_loop, "startup": startup, "core_start": core_start,
+           "supply": supply, "noise": noise}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of one testbench run.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    if not args.dir:
+        print(f"{args.bench}: no run folder given", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[args.bench](Path(args.dir))
+    except BenchError as error:
+        print(f"{args.bench}: no figure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,31 @@
+* psrr.sp: supply rejection at the 1.2 V code
+* ==============================================================================
+* psrr.sp                 supply rejection at the 1.2 V code
+* ==============================================================================
+.include $ROOT/spice/addend_ref.spice
+.include $ROOT/benches/lib/pins.spice
+
+vsup vdd 0 dc {vdd} ac 1
+xdut vdd 0 code0 code1 code2 trim0 trim1 trim2 trim3 trim4 trim5 vout vbg addend_ref
+
+.include $ROOT/benches/lib/trim.spice
+
+.control
+setplot const
+let output_code = 1
+.endc
+.include $ROOT/benches/lib/code.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+echo "op $&v(vbg) $&v(vout)" > op.dat
+ac dec 20 10 1meg
+let vout_re = real(v(vout))
+let vout_im = imag(v(vout))
+let vbg_re = real(v(vbg))
+let vbg_im = imag(v(vbg))
+wrdata psrr.dat vout_re vout_im vbg_re vbg_im
+.endc
+.end

@@ -1,0 +1,177 @@
+# ==============================================================================
+# test_measure.py         measurement code against known answers
+# ==============================================================================
+import cmath
+import math
+
+import pytest
+
+from addend import measure
+from addend.errors import BenchError
+
+
+# ------------------------------------------------------------------------------
+# Box method
+# ------------------------------------------------------------------------------
+def test_box_tc_of_a_straight_line():
+    temps = [-40.0, 27.0, 125.0]
+    volts = [1.2 - 1e-4 * 67, 1.2, 1.2 + 1e-4 * 98]
+    # 1e-4 V/C over 1.2 V is 83.3 ppm/C
+    assert measure.box_tc_ppm(temps, volts, 1.2) == pytest.approx(83.333, rel=1e-4)
+
+
+def test_box_tc_takes_the_whole_box_of_a_bow():
+    temps = [-40.0, 40.0, 125.0]
+    bowed = [1.199, 1.2, 1.199]
+    assert measure.box_tc_ppm(temps, bowed, 1.2) == pytest.approx(1e-3 / 1.2 / 165 * 1e6)
+    assert measure.box_tc_ppm(temps, list(reversed(bowed)), 1.2) == \
+        pytest.approx(measure.box_tc_ppm(temps, bowed, 1.2))
+
+
+def test_box_tc_refuses_a_short_or_unordered_sweep():
+    with pytest.raises(BenchError):
+        measure.box_tc_ppm([27.0], [1.2], 1.2)
+    with pytest.raises(BenchError):
+        measure.box_tc_ppm([125.0, -40.0], [1.2, 1.2], 1.2)
+    with pytest.raises(BenchError):
+        measure.box_tc_ppm([-40.0, 125.0], [0.0, 0.0], 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+def exponential(tau, final=2.4, stop=200e-6, step=0.1e-6):
+    times = [k * step for k in range(int(stop / step) + 1)]
+    return times, [final * (1 - math.exp(-t / tau)) for t in times]
+
+
+def test_settle_time_of_an_exponential():
+    times, values = exponential(5e-6)
+    # 0.5 % band: tau * ln(200)
+    expected = 5e-6 * math.log(200)
+    assert measure.settle_time(times, values, 2.4, 0.005, 0.0) == pytest.approx(expected, abs=0.2e-6)
+
+
+def test_settle_time_doubles_with_tau_and_counts_from_start():
+    times, values = exponential(10e-6)
+    slow = measure.settle_time(times, values, 2.4, 0.005, 0.0)
+    assert slow == pytest.approx(2 * 5e-6 * math.log(200), abs=0.2e-6)
+    assert measure.settle_time(times, values, 2.4, 0.005, 10e-6) == pytest.approx(slow - 10e-6, abs=1e-9)
+
+
+def test_settle_time_sees_a_late_glitch():
+    times, values = exponential(5e-6)
+    glitched = [v - 0.1 if abs(t - 150e-6) < 1e-9 else v for t, v in zip(times, values)]
+    assert measure.settle_time(times, glitched, 2.4, 0.005, 0.0) == pytest.approx(150e-6, abs=1e-9)
+
+
+def test_settling_fails_when_the_end_is_outside_or_moving():
+    times, values = exponential(100e-6)
+    with pytest.raises(BenchError):
+        measure.final_value(times, values, 20e-6, 0.001)
+    with pytest.raises(BenchError):
+        measure.settle_time(times, values, 2.4, 0.005, 0.0)
+
+
+def test_final_value_of_a_flat_end():
+    times, values = exponential(5e-6)
+    assert measure.final_value(times, values, 20e-6, 0.001) == pytest.approx(2.4, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+def two_pole_loop(frequency, dc_gain=1e4, pole1=100.0, pole2=1e6):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def injections(loop, z_ratio, frequency):
+    """Voltage and current injection results for a loop T with Zout/Zin = z_ratio."""
+    g = -loop * (1 + z_ratio)          # open-circuit gain from the loaded side back
+    v_return = 1.0 / (1 - g + z_ratio)  # from v_return - v_forward = 1
+    v_forward = (g - z_ratio) * v_return
+    i_return = 1.0                     # current injection: joint at v = z_in * i_return
+    i_forward = (g - 1) / z_ratio * i_return
+    return v_forward, v_return, i_forward, i_return
+
+
+@pytest.mark.parametrize("z_ratio", [1e-3, 0.5, 3.0])
+def test_tian_recovers_the_loop_whatever_the_impedances(z_ratio):
+    for frequency in (10.0, 1e5, 3e6):
+        loop = two_pole_loop(frequency)
+        measured = measure.tian_loop_gain(*injections(loop, z_ratio, frequency))
+        assert measured == pytest.approx(loop, rel=1e-9)
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    freqs = [10 ** (k / 40) for k in range(0, 360)]
+    gains = [two_pole_loop(f) for f in freqs]
+    crossing = 1e6 * math.sqrt((math.sqrt(5) - 1) / 2)   # |T| = 1 with f1 << fc
+    expected = 180 - math.degrees(math.atan(crossing / 100) + math.atan(crossing / 1e6))
+    assert measure.phase_margin(freqs, gains) == pytest.approx(expected, abs=0.5)
+
+
+def test_phase_margin_of_an_inverted_loop_is_no_figure():
+    freqs = [10 ** (k / 40) for k in range(0, 360)]
+    with pytest.raises(BenchError, match="positive feedback"):
+        measure.phase_margin(freqs, [-two_pole_loop(f) for f in freqs])
+
+
+def test_phase_margin_of_a_three_pole_loop_goes_negative():
+    def loop(f):
+        return two_pole_loop(f) / (1 + 1j * f / 1e5) ** 2
+    freqs = [10 ** (k / 40) for k in range(0, 360)]
+    dense = [10 ** (k / 4000) for k in range(16000, 28000)]
+    crossing = min(dense, key=lambda f: abs(abs(loop(f)) - 1))
+    lag = math.atan(crossing / 100) + math.atan(crossing / 1e6) + 2 * math.atan(crossing / 1e5)
+    expected = 180 - math.degrees(lag)
+    assert expected < -10
+    assert measure.phase_margin(freqs, [loop(f) for f in freqs]) == pytest.approx(expected, abs=1.0)
+
+
+def test_phase_margin_needs_a_loop():
+    freqs = [10.0, 100.0, 1000.0]
+    with pytest.raises(BenchError):
+        measure.phase_margin(freqs, [0.5, 0.2, 0.1])
+    with pytest.raises(BenchError):
+        measure.phase_margin(freqs, [50.0, 20.0, 10.0])
+    with pytest.raises(BenchError):
+        measure.tian_loop_gain(1.0, 0.0, 1.0, 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Rejection, noise and function
+# ------------------------------------------------------------------------------
+def test_rejection_and_gain_at():
+    freqs = [100.0, 1e3, 1e4]
+    gains = [1e-3, 2e-3, 4e-3]
+    assert measure.gain_at(freqs, gains, 1e3) == pytest.approx(2e-3)
+    assert measure.rejection_db(2e-3) == pytest.approx(53.98, abs=0.01)
+    with pytest.raises(BenchError):
+        measure.rejection_db(0.0)
+    with pytest.raises(BenchError):
+        measure.gain_at(freqs, gains, 1e5)
+
+
+def test_noise_of_a_white_density():
+    freqs = [0.05 * 1.1 ** k for k in range(70)]
+    density = 1e-6
+    expected = 6.6 * density * math.sqrt(10 - 0.1)
+    assert measure.noise_vpp(freqs, [density] * len(freqs)) == pytest.approx(expected, rel=1e-6)
+    assert measure.noise_vpp(freqs, [2 * density] * len(freqs)) == pytest.approx(2 * expected, rel=1e-6)
+
+
+def test_noise_needs_the_whole_band():
+    with pytest.raises(BenchError):
+        measure.noise_vpp([1.0, 20.0], [1e-6, 1e-6])
+
+
+def test_worst_error_in_both_orders():
+    small, large = {0: 1.001, 7: 2.4024}, {0: 1.002, 7: 2.4012}
+    assert measure.worst_error_pct(small) == pytest.approx(0.1)
+    assert measure.worst_error_pct(dict(reversed(list(small.items())))) == pytest.approx(0.1)
+    assert measure.worst_error_pct(large) == pytest.approx(0.2)
+    assert measure.worst_error_pct({0: 0.998}) == pytest.approx(0.2)
+    with pytest.raises(BenchError):
+        measure.worst_error_pct({})
