@@ -1,0 +1,411 @@
+* ==============================================================================
+* bgr_core.spice          self-biased bandgap core with trim
+* ==============================================================================
+
+* The shunt loop is opened between the follower (amp) and the gate of MX
+* (gate) only in the core_loop bench. bgr_core at the end joins the two.
+.subckt bgr_core_open vdd vss vbg trim0 trim1 trim2 trim3 trim4 trim5 ibias amp gate
+
+* ------------------------------------------------------------------------------
+* Input pair, N = 8
+* ------------------------------------------------------------------------------
+* Every unit is ten separate instances because the kit draws one 10 % area
+* mismatch per instance, whatever Nx is.
+* Q2, one unit
+XQ2_1    c2  vx   tail vss npn13G2 Nx=1 selft=0
+XQ2_2    c2  vx   tail vss npn13G2 Nx=1 selft=0
+XQ2_3    c2  vx   tail vss npn13G2 Nx=1 selft=0
+XQ2_4    c2  vx   tail vss npn13G2 Nx=1 selft=0
+XQ2_5    c2  vx   tail vss npn13G2 Nx=1 selft=0
+XQ2_6    c2  vx   tail vss npn13G2 Nx=1 selft=0
+XQ2_7    c2  vx   tail vss npn13G2 Nx=1 selft=0
+XQ2_8    c2  vx   tail vss npn13G2 Nx=1 selft=0
+XQ2_9    c2  vx   tail vss npn13G2 Nx=1 selft=0
+XQ2_10   c2  vx   tail vss npn13G2 Nx=1 selft=0
+
+* Q1 unit 1
+XQ1_1_1  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_1_2  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_1_3  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_1_4  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_1_5  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_1_6  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_1_7  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_1_8  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_1_9  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_1_10 c1  vn   tail vss npn13G2 Nx=1 selft=0
+
+* Q1 unit 2
+XQ1_2_1  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_2_2  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_2_3  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_2_4  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_2_5  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_2_6  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_2_7  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_2_8  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_2_9  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_2_10 c1  vn   tail vss npn13G2 Nx=1 selft=0
+
+* Q1 unit 3
+XQ1_3_1  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_3_2  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_3_3  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_3_4  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_3_5  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_3_6  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_3_7  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_3_8  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_3_9  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_3_10 c1  vn   tail vss npn13G2 Nx=1 selft=0
+
+* Q1 unit 4
+XQ1_4_1  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_4_2  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_4_3  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_4_4  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_4_5  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_4_6  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_4_7  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_4_8  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_4_9  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_4_10 c1  vn   tail vss npn13G2 Nx=1 selft=0
+
+* Q1 unit 5
+XQ1_5_1  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_5_2  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_5_3  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_5_4  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_5_5  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_5_6  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_5_7  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_5_8  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_5_9  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_5_10 c1  vn   tail vss npn13G2 Nx=1 selft=0
+
+* Q1 unit 6
+XQ1_6_1  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_6_2  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_6_3  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_6_4  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_6_5  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_6_6  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_6_7  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_6_8  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_6_9  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_6_10 c1  vn   tail vss npn13G2 Nx=1 selft=0
+
+* Q1 unit 7
+XQ1_7_1  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_7_2  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_7_3  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_7_4  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_7_5  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_7_6  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_7_7  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_7_8  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_7_9  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_7_10 c1  vn   tail vss npn13G2 Nx=1 selft=0
+
+* Q1 unit 8
+XQ1_8_1  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_8_2  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_8_3  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_8_4  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_8_5  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_8_6  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_8_7  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_8_8  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_8_9  c1  vn   tail vss npn13G2 Nx=1 selft=0
+XQ1_8_10 c1  vn   tail vss npn13G2 Nx=1 selft=0
+
+* ------------------------------------------------------------------------------
+* String bottom and current copy
+* ------------------------------------------------------------------------------
+* Q4 at 0.5 uA per instance, Q3 the same count so that k1 = 1
+XQ4_1    vq  vq   vss  vss npn13G2 Nx=1 selft=0
+XQ4_2    vq  vq   vss  vss npn13G2 Nx=1 selft=0
+XQ4_3    vq  vq   vss  vss npn13G2 Nx=1 selft=0
+XQ4_4    vq  vq   vss  vss npn13G2 Nx=1 selft=0
+XQ4_5    vq  vq   vss  vss npn13G2 Nx=1 selft=0
+XQ4_6    vq  vq   vss  vss npn13G2 Nx=1 selft=0
+XQ4_7    vq  vq   vss  vss npn13G2 Nx=1 selft=0
+XQ4_8    vq  vq   vss  vss npn13G2 Nx=1 selft=0
+XQ3_1    c3  vq   vss  vss npn13G2 Nx=1 selft=0
+XQ3_2    c3  vq   vss  vss npn13G2 Nx=1 selft=0
+XQ3_3    c3  vq   vss  vss npn13G2 Nx=1 selft=0
+XQ3_4    c3  vq   vss  vss npn13G2 Nx=1 selft=0
+XQ3_5    c3  vq   vss  vss npn13G2 Nx=1 selft=0
+XQ3_6    c3  vq   vss  vss npn13G2 Nx=1 selft=0
+XQ3_7    c3  vq   vss  vss npn13G2 Nx=1 selft=0
+XQ3_8    c3  vq   vss  vss npn13G2 Nx=1 selft=0
+* ------------------------------------------------------------------------------
+* Resistor string
+* ------------------------------------------------------------------------------
+* RA, R1 and R0 share one 2.6 kOhm unit so that their ratio holds over
+* process and mismatch. RB only sets the lift, so it uses a narrower unit.
+XRA1   vbg    ra1    vss rppd w=2u l=20u b=0
+XRA2   ra1    ra2    vss rppd w=2u l=20u b=0
+XRA3   ra2    ra3    vss rppd w=2u l=20u b=0
+XRA4   ra3    ra4    vss rppd w=2u l=20u b=0
+XRA5   ra4    ra5    vss rppd w=2u l=20u b=0
+XRA6   ra5    ra6    vss rppd w=2u l=20u b=0
+XRA7   ra6    ra7    vss rppd w=2u l=20u b=0
+XRA8   ra7    vx     vss rppd w=2u l=20u b=0
+
+XRB1   vx     rb1    vss rppd w=1u l=100u b=0
+XRB2   rb1    rb2    vss rppd w=1u l=100u b=0
+XRB3   rb2    rb3    vss rppd w=1u l=100u b=0
+XRB4   rb3    rb4    vss rppd w=1u l=100u b=0
+XRB5   rb4    rb5    vss rppd w=1u l=100u b=0
+XRB6   rb5    rb6    vss rppd w=1u l=100u b=0
+XRB7   rb6    rb7    vss rppd w=1u l=100u b=0
+XRB8   rb7    rb8    vss rppd w=1u l=100u b=0
+XRB9   rb8    rb9    vss rppd w=1u l=100u b=0
+XRB10  rb9    rb10   vss rppd w=1u l=100u b=0
+XRB11  rb10   rb11   vss rppd w=1u l=100u b=0
+XRB12  rb11   rb12   vss rppd w=1u l=100u b=0
+XRB13  rb12   rb13   vss rppd w=1u l=100u b=0
+XRB14  rb13   rb14   vss rppd w=1u l=100u b=0
+XRB15  rb14   rb15   vss rppd w=1u l=100u b=0
+XRB16  rb15   rb16   vss rppd w=1u l=100u b=0
+XRB17  rb16   rb17   vss rppd w=1u l=100u b=0
+XRB18  rb17   rb18   vss rppd w=1u l=100u b=0
+XRB19  rb18   rb19   vss rppd w=1u l=100u b=0
+XRB20  rb19   rb20   vss rppd w=1u l=100u b=0
+XRB21  rb20   vss    vss rppd w=1u l=100u b=0
+
+XR1_1   vx     r11    vss rppd w=2u l=20u b=0
+XR1_2   r11    r12    vss rppd w=2u l=20u b=0
+XR1_3   r12    r13    vss rppd w=2u l=20u b=0
+XR1_4   r13    r14    vss rppd w=2u l=20u b=0
+XR1_5   r14    vn     vss rppd w=2u l=20u b=0
+
+XR0_1   vn     r01    vss rppd w=2u l=20u b=0
+XR0_2   r01    r02    vss rppd w=2u l=20u b=0
+XR0_3   r02    r03    vss rppd w=2u l=20u b=0
+XR0_4   r03    r04    vss rppd w=2u l=20u b=0
+XR0_5   r04    r05    vss rppd w=2u l=20u b=0
+XR0_6   r05    r06    vss rppd w=2u l=20u b=0
+XR0_7   r06    r07    vss rppd w=2u l=20u b=0
+XR0_8   r07    r08    vss rppd w=2u l=20u b=0
+XR0_9   r08    r09    vss rppd w=2u l=20u b=0
+XR0_10  r09    r010   vss rppd w=2u l=20u b=0
+XR0_11  r010   r011   vss rppd w=2u l=20u b=0
+XR0_12  r011   r012   vss rppd w=2u l=20u b=0
+XR0_13  r012   r013   vss rppd w=2u l=20u b=0
+XR0_14  r013   r014   vss rppd w=2u l=20u b=0
+XR0_15  r014   r015   vss rppd w=2u l=20u b=0
+XR0_16  r015   r016   vss rppd w=2u l=20u b=0
+XR0_17  r016   r017   vss rppd w=2u l=20u b=0
+XR0_18  r017   r018   vss rppd w=2u l=20u b=0
+XR0_19  r018   r019   vss rppd w=2u l=20u b=0
+XR0_20  r019   r020   vss rppd w=2u l=20u b=0
+XR0_21  r020   r021   vss rppd w=2u l=20u b=0
+XR0_22  r021   r022   vss rppd w=2u l=20u b=0
+XR0_23  r022   r023   vss rppd w=2u l=20u b=0
+XR0_24  r023   r024   vss rppd w=2u l=20u b=0
+XR0_25  r024   r025   vss rppd w=2u l=20u b=0
+XR0_26  r025   r026   vss rppd w=2u l=20u b=0
+XR0_27  r026   r027   vss rppd w=2u l=20u b=0
+XR0_28  r027   r028   vss rppd w=2u l=20u b=0
+XR0_29  r028   r029   vss rppd w=2u l=20u b=0
+XR0_30  r029   vr     vss rppd w=2u l=20u b=0
+
+* segment 5
+XRT5_1   vr     s5_1   vss rppd w=2u l=3.2u b=0
+XRT5_2   s5_1   s5_2   vss rppd w=2u l=3.2u b=0
+XRT5_3   s5_2   s5_3   vss rppd w=2u l=3.2u b=0
+XRT5_4   s5_3   s5_4   vss rppd w=2u l=3.2u b=0
+XRT5_5   s5_4   s5_5   vss rppd w=2u l=3.2u b=0
+XRT5_6   s5_5   s5_6   vss rppd w=2u l=3.2u b=0
+XRT5_7   s5_6   s5_7   vss rppd w=2u l=3.2u b=0
+XRT5_8   s5_7   s5_8   vss rppd w=2u l=3.2u b=0
+XRT5_9   s5_8   s5_9   vss rppd w=2u l=3.2u b=0
+XRT5_10  s5_9   s5_10  vss rppd w=2u l=3.2u b=0
+XRT5_11  s5_10  s5_11  vss rppd w=2u l=3.2u b=0
+XRT5_12  s5_11  s5_12  vss rppd w=2u l=3.2u b=0
+XRT5_13  s5_12  s5_13  vss rppd w=2u l=3.2u b=0
+XRT5_14  s5_13  s5_14  vss rppd w=2u l=3.2u b=0
+XRT5_15  s5_14  s5_15  vss rppd w=2u l=3.2u b=0
+XRT5_16  s5_15  s5_16  vss rppd w=2u l=3.2u b=0
+XRT5_17  s5_16  s5_17  vss rppd w=2u l=3.2u b=0
+XRT5_18  s5_17  s5_18  vss rppd w=2u l=3.2u b=0
+XRT5_19  s5_18  s5_19  vss rppd w=2u l=3.2u b=0
+XRT5_20  s5_19  s5_20  vss rppd w=2u l=3.2u b=0
+XRT5_21  s5_20  s5_21  vss rppd w=2u l=3.2u b=0
+XRT5_22  s5_21  s5_22  vss rppd w=2u l=3.2u b=0
+XRT5_23  s5_22  s5_23  vss rppd w=2u l=3.2u b=0
+XRT5_24  s5_23  s5_24  vss rppd w=2u l=3.2u b=0
+XRT5_25  s5_24  s5_25  vss rppd w=2u l=3.2u b=0
+XRT5_26  s5_25  s5_26  vss rppd w=2u l=3.2u b=0
+XRT5_27  s5_26  s5_27  vss rppd w=2u l=3.2u b=0
+XRT5_28  s5_27  s5_28  vss rppd w=2u l=3.2u b=0
+XRT5_29  s5_28  s5_29  vss rppd w=2u l=3.2u b=0
+XRT5_30  s5_29  s5_30  vss rppd w=2u l=3.2u b=0
+XRT5_31  s5_30  s5_31  vss rppd w=2u l=3.2u b=0
+XRT5_32  s5_31  t4     vss rppd w=2u l=3.2u b=0
+
+* segment 4
+XRT4_1   t4     s4_1   vss rppd w=2u l=3.2u b=0
+XRT4_2   s4_1   s4_2   vss rppd w=2u l=3.2u b=0
+XRT4_3   s4_2   s4_3   vss rppd w=2u l=3.2u b=0
+XRT4_4   s4_3   s4_4   vss rppd w=2u l=3.2u b=0
+XRT4_5   s4_4   s4_5   vss rppd w=2u l=3.2u b=0
+XRT4_6   s4_5   s4_6   vss rppd w=2u l=3.2u b=0
+XRT4_7   s4_6   s4_7   vss rppd w=2u l=3.2u b=0
+XRT4_8   s4_7   s4_8   vss rppd w=2u l=3.2u b=0
+XRT4_9   s4_8   s4_9   vss rppd w=2u l=3.2u b=0
+XRT4_10  s4_9   s4_10  vss rppd w=2u l=3.2u b=0
+XRT4_11  s4_10  s4_11  vss rppd w=2u l=3.2u b=0
+XRT4_12  s4_11  s4_12  vss rppd w=2u l=3.2u b=0
+XRT4_13  s4_12  s4_13  vss rppd w=2u l=3.2u b=0
+XRT4_14  s4_13  s4_14  vss rppd w=2u l=3.2u b=0
+XRT4_15  s4_14  s4_15  vss rppd w=2u l=3.2u b=0
+XRT4_16  s4_15  t3     vss rppd w=2u l=3.2u b=0
+
+* segment 3
+XRT3_1   t3     s3_1   vss rppd w=2u l=3.2u b=0
+XRT3_2   s3_1   s3_2   vss rppd w=2u l=3.2u b=0
+XRT3_3   s3_2   s3_3   vss rppd w=2u l=3.2u b=0
+XRT3_4   s3_3   s3_4   vss rppd w=2u l=3.2u b=0
+XRT3_5   s3_4   s3_5   vss rppd w=2u l=3.2u b=0
+XRT3_6   s3_5   s3_6   vss rppd w=2u l=3.2u b=0
+XRT3_7   s3_6   s3_7   vss rppd w=2u l=3.2u b=0
+XRT3_8   s3_7   t2     vss rppd w=2u l=3.2u b=0
+
+* segment 2
+XRT2_1   t2     s2_1   vss rppd w=2u l=3.2u b=0
+XRT2_2   s2_1   s2_2   vss rppd w=2u l=3.2u b=0
+XRT2_3   s2_2   s2_3   vss rppd w=2u l=3.2u b=0
+XRT2_4   s2_3   t1     vss rppd w=2u l=3.2u b=0
+
+* segment 1
+XRT1_1   t1     s1_1   vss rppd w=2u l=3.2u b=0
+XRT1_2   s1_1   t0     vss rppd w=2u l=3.2u b=0
+
+* segment 0
+XRT0_1   t0     vq     vss rppd w=2u l=3.2u b=0
+
+* ------------------------------------------------------------------------------
+* Trim switches
+* ------------------------------------------------------------------------------
+* A low trim bit shorts its segment, so a higher code gives a higher VBG.
+* Each switch is 720 um wide to keep the summed on-resistance of all six
+* below 20 Ohm at slow_cold, because their gates follow VDD.
+XMS5  vr   g5  t4  vss sg13_hv_nmos w=720u l=0.45u ng=72    $ 2.8 Ohm at VGS 1.9 V
+XMS4  t4   g4  t3  vss sg13_hv_nmos w=720u l=0.45u ng=72    $ same
+XMS3  t3   g3  t2  vss sg13_hv_nmos w=720u l=0.45u ng=72    $ same
+XMS2  t2   g2  t1  vss sg13_hv_nmos w=720u l=0.45u ng=72    $ same
+XMS1  t1   g1  t0  vss sg13_hv_nmos w=720u l=0.45u ng=72    $ same
+XMS0  t0   g0  vq  vss sg13_hv_nmos w=720u l=0.45u ng=72    $ same
+
+* trim inverters
+XMTP5 g5 trim5 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1        $ static, leakage only
+XMTN5 g5 trim5 vss vss sg13_hv_nmos w=1u l=0.5u ng=1        $ static, leakage only
+XMTP4 g4 trim4 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1        $ same
+XMTN4 g4 trim4 vss vss sg13_hv_nmos w=1u l=0.5u ng=1        $ same
+XMTP3 g3 trim3 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1        $ same
+XMTN3 g3 trim3 vss vss sg13_hv_nmos w=1u l=0.5u ng=1        $ same
+XMTP2 g2 trim2 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1        $ same
+XMTN2 g2 trim2 vss vss sg13_hv_nmos w=1u l=0.5u ng=1        $ same
+XMTP1 g1 trim1 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1        $ same
+XMTN1 g1 trim1 vss vss sg13_hv_nmos w=1u l=0.5u ng=1        $ same
+XMTP0 g0 trim0 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1        $ same
+XMTN0 g0 trim0 vss vss sg13_hv_nmos w=1u l=0.5u ng=1        $ same
+
+* ------------------------------------------------------------------------------
+* Amplifier loads and collector cascodes
+* ------------------------------------------------------------------------------
+XMPL2  s2  pl  vdd vdd sg13_hv_pmos w=4u l=8u ng=1          $ large area for load mismatch, strong enough to outrun the tail
+XMPL1  s1  pl  vdd vdd sg13_hv_pmos w=4u l=8u ng=1          $ matched to MPL2
+XMPC2  pl  vcp s2  vdd sg13_hv_pmos w=4u l=1u ng=1          $ cascode, rout above 9000 VT/I
+XMPC1  d1  vcp s1  vdd sg13_hv_pmos w=4u l=1u ng=1          $ matched to MPC2
+XMNC2  pl  vcn c2  vss sg13_hv_nmos w=4u l=1u ng=1          $ holds Q2 collector near VBG
+XMNC1  d1  vcn c1  vss sg13_hv_nmos w=4u l=1u ng=1          $ holds Q1 collector near VBG
+
+XMNT   tail nb vss vss sg13_hv_nmos w=1u l=8u ng=1          $ tail, I/4
+
+* ------------------------------------------------------------------------------
+* Shunt
+* ------------------------------------------------------------------------------
+XMNF   vdd d1  amp vss sg13_hv_nmos w=1u l=10u ng=1         $ level shift, keeps d1 above the collectors
+XMNFS  amp nb   vss vss sg13_hv_nmos w=2u l=8u ng=1          $ follower sink, 2 uA
+XMX    vbg gate vss vss sg13_hv_nmos w=10u l=1u ng=2         $ shunt, 5 uA to 20 uA
+XCC    d1  vbg cap_cmim w=26u l=26u                         $ Miller compensation, 1 pF
+
+* ------------------------------------------------------------------------------
+* Current amplifier
+* ------------------------------------------------------------------------------
+* K = k1 k2 = 1 x 11/2
+XMP2   k2  pk  vdd vdd sg13_hv_pmos w=8u l=4u ng=2          $ two units of 4/4, I from Q3
+XMP2C  pk  vcp k2  vdd sg13_hv_pmos w=8u l=1u ng=2          $ cascode
+XMNC3  pk  vcn c3  vss sg13_hv_nmos w=16u l=1u ng=4         $ Q3 collector cascode, same density as MNC1
+XMP3   k3  pk  vdd vdd sg13_hv_pmos w=44u l=4u ng=11        $ eleven units, K I into VBG
+XMP3C  vbg vcp k3  vdd sg13_hv_pmos w=44u l=1u ng=11        $ cascode for supply rejection
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+XMPT   kt  pk  vdd vdd sg13_hv_pmos w=4u l=4u ng=1          $ one unit, I/2
+XMPTC  nb  vcp kt  vdd sg13_hv_pmos w=4u l=1u ng=1          $ cascode
+XMN7   nb  nb  vss vss sg13_hv_nmos w=2u l=8u ng=1          $ NMOS mirror unit
+
+XMNV   vcp nb  vss vss sg13_hv_nmos w=2u l=8u ng=1          $ one unit for the PMOS cascode bias
+XMPV   vcp vcp vdd vdd sg13_hv_pmos w=1u l=16u ng=1         $ VSG about 0.45 V above a cascode
+
+XMPB   kb  pk  vdd vdd sg13_hv_pmos w=4u l=4u ng=1          $ one unit for the NMOS cascode bias
+XMPBC  vcn vcp kb  vdd sg13_hv_pmos w=4u l=1u ng=1          $ cascode
+XMNB   vcn vcn vbg vss sg13_hv_nmos w=40u l=1u ng=4         $ sits on VBG, wide so the collectors rest below VBG
+
+XMPI   ki  pk  vdd vdd sg13_hv_pmos w=4u l=4u ng=1          $ one unit, ibias = I/2
+XMPIC  ibias vcp ki vdd sg13_hv_pmos w=4u l=1u ng=1         $ cascode
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+Xstart vdd vss pk vcp gate vq vcn startup
+
+* ------------------------------------------------------------------------------
+* Wire load estimate
+* ------------------------------------------------------------------------------
+Cw_vx   vx   vss 5f
+Cw_vn   vn   vss 5f
+Cw_vr   vr   vss 3f
+Cw_vq   vq   vss 8f
+Cw_t0   t0   vss 3f
+Cw_t1   t1   vss 3f
+Cw_t2   t2   vss 3f
+Cw_t3   t3   vss 3f
+Cw_t4   t4   vss 3f
+Cw_tail tail vss 8f
+Cw_c1   c1   vss 8f
+Cw_c2   c2   vss 3f
+Cw_c3   c3   vss 3f
+Cw_d1   d1   vss 3f
+Cw_pl   pl   vss 3f
+Cw_s1   s1   vss 2f
+Cw_s2   s2   vss 2f
+Cw_pk   pk   vss 5f
+Cw_k2   k2   vss 2f
+Cw_k3   k3   vss 3f
+Cw_kt   kt   vss 2f
+Cw_kb   kb   vss 2f
+Cw_ki   ki   vss 2f
+Cw_nb   nb   vss 5f
+Cw_vcp  vcp  vss 5f
+Cw_vcn  vcn  vss 3f
+Cw_amp  amp  vss 2f
+Cw_gate gate vss 2f
+Cw_g0   g0   vss 3f
+Cw_g1   g1   vss 3f
+Cw_g2   g2   vss 3f
+Cw_g3   g3   vss 3f
+Cw_g4   g4   vss 3f
+Cw_g5   g5   vss 3f
+
+.ends bgr_core_open
+
+.subckt bgr_core vdd vss vbg trim0 trim1 trim2 trim3 trim4 trim5 ibias
+Xopen vdd vss vbg trim0 trim1 trim2 trim3 trim4 trim5 ibias vg vg bgr_core_open
+.ends bgr_core
