@@ -43,3 +43,18 @@ def output(vout, code):
         raise BenchError(f"VOUT {vout:.4f} V at code {code} is more than "
                          f"{VOUT_TOL * 100:.0f} % from {target:.1f} V")
     return vout
+
+
+def delivers(volts, surplus, low=0.0, high=1.2):
+    """DR-3: with VBG forced from low to high, the core delivers more than its
+    load at every point, so no false state exists in between."""
+    if len(volts) != len(surplus) or len(volts) < 2:
+        raise BenchError(f"{len(volts)} forced voltages and {len(surplus)} currents")
+    if min(volts) > low + 1e-6 or max(volts) < high - 1e-6:
+        raise BenchError(f"VBG forced from {min(volts):.3f} V to {max(volts):.3f} V, "
+                         f"not {low} V to {high} V")
+    worst = min(range(len(volts)), key=lambda k: surplus[k])
+    if surplus[worst] <= 0:
+        raise BenchError(f"the core delivers {surplus[worst] * 1e6:.3f} uA more than its load "
+                         f"at VBG = {volts[worst]:.3f} V: a false state can hold there")
+    return volts[worst], surplus[worst]

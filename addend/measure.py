@@ -92,16 +92,28 @@ def tian_loop_gain(v_forward, v_return, i_forward, i_return):
     return (tv * ti - 1) / denominator
 
 
-def phase_margin(freqs, gains):
-    """Phase margin in degrees at the first downward unity crossing of |T|."""
+def phase_margin(freqs, gains, unstable_poles=0):
+    """Phase margin in degrees at the first downward unity crossing of |T|.
+
+    unstable_poles = 1 is for a loop whose opened system has one pole in the
+    right half-plane, as the core's shunt loop has while the self-bias loop
+    runs away with the shunt's gate held. Its T starts near 180 degrees, and
+    the margin is the distance of T's phase at the crossing from -1. Whether
+    such a loop turns once round -1 the stable way is not decided here.
+    """
     if len(freqs) != len(gains) or len(freqs) < 2:
         raise BenchError(f"loop gain: {len(freqs)} frequencies and {len(gains)} gains")
+    if unstable_poles not in (0, 1):
+        raise BenchError(f"loop gain: {unstable_poles} unstable open-loop poles not handled")
     magnitudes = [abs(g) for g in gains]
     if magnitudes[0] <= 1:
         raise BenchError(f"loop gain: |T| = {magnitudes[0]:.3g} at the lowest frequency, "
                          "no loop to judge")
-    if abs(cmath.phase(gains[0])) > math.pi / 2:
+    starts_inverted = abs(cmath.phase(gains[0])) > math.pi / 2
+    if unstable_poles == 0 and starts_inverted:
         raise BenchError("loop gain: positive feedback at the lowest frequency")
+    if unstable_poles == 1 and not starts_inverted:
+        raise BenchError("loop gain: starts near 0 degrees, not as a loop round an unstable pole")
     phases = [cmath.phase(gains[0])]
     for gain in gains[1:]:
         step = cmath.phase(gain) - phases[-1]
@@ -111,8 +123,10 @@ def phase_margin(freqs, gains):
         if magnitudes[k - 1] > 1 >= magnitudes[k]:
             m0, m1 = math.log(magnitudes[k - 1]), math.log(magnitudes[k])
             share = m0 / (m0 - m1)
-            phase = phases[k - 1] + share * (phases[k] - phases[k - 1])
-            return 180.0 + math.degrees(phase)
+            phase = math.degrees(phases[k - 1] + share * (phases[k] - phases[k - 1]))
+            if unstable_poles == 0:
+                return 180.0 + phase
+            return abs((phase - 180.0 + 180.0) % 360.0 - 180.0)
     raise BenchError("loop gain: |T| never falls through 1 in the sweep")
 
 

@@ -2,6 +2,8 @@
 # post.py                 figures of each testbench from its data files
 # ==============================================================================
 import argparse
+import cmath
+import math
 import os
 import sys
 from pathlib import Path
@@ -110,8 +112,10 @@ def core_loop(folder):
     vbg, = record(read_records(path), "vbg", 1, path)
     checks.alive(vbg)
     freqs, gains = loop_gain(folder)
+    unstable = 1 if abs(cmath.phase(gains[0])) > math.pi / 2 else 0
     return {"a_beta_1k_db": -measure.rejection_db(measure.gain_at(freqs, gains, 1e3)),
-            "pm_deg": measure.phase_margin(freqs, gains)}
+            "open_loop_unstable_poles": unstable,
+            "pm_deg": measure.phase_margin(freqs, gains, unstable)}
 
 
 def startup(folder):
@@ -131,6 +135,12 @@ def core_start(folder):
     checks.alive(final)
     return {"vbg_final_v": final,
             "settle_us": measure.settle_time(times, vbgs, final, 0.005, ramp) * 1e6}
+
+
+def open_loop(folder):
+    volts, surplus = read_columns(folder / "open_loop.dat", ["v-sweep", "surplus"])
+    worst_v, worst_a = checks.delivers(volts, surplus)
+    return {"min_surplus_ua": worst_a * 1e6, "min_surplus_at_v": worst_v}
 
 
 def supply(folder):
@@ -156,7 +166,7 @@ def noise(folder):
 
 BENCHES = {"function": function, "drift": drift, "psrr": psrr, "stability": stability,
            "core_loop": core_loop, "startup": startup, "core_start": core_start,
-           "supply": supply, "noise": noise}
+           "supply": supply, "noise": noise, "open_loop": open_loop}
 
 
 def main(argv=None):

@@ -16,8 +16,7 @@ set num_threads=1
 option method=gear reltol=1e-4
 set wr_singlescale
 set wr_vecnames
-op
-let ramp = v(ramp_value)
+let ramp = @vramp[dc]
 echo "ramp $&ramp" > ramp.dat
 let stop = ramp + 200u
 let step = ramp / 2000

@@ -9,6 +9,7 @@ vsup vdd 0 dc {vdd} ac 1
 xdut vdd 0 code0 code1 code2 trim0 trim1 trim2 trim3 trim4 trim5 vout vbg addend_ref
 
 .include $ROOT/benches/lib/trim.spice
+.include $ROOT/benches/lib/op.spice
 
 .control
 setplot const

@@ -19,10 +19,10 @@ iinj   0 forward dc 0 ac 0
 vinj   inn forward dc 0 ac 1
 
 .include $ROOT/benches/lib/trim.spice
+.include $ROOT/benches/lib/op.spice
 
 .control
-op
-let code_now = v(code_value)
+let code_now = @vcode[dc]
 set code_now = "$&code_now"
 setplot const
 let output_code = $code_now

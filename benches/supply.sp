@@ -15,16 +15,8 @@ echo "" > supply.dat
 foreach code_now 0 1 2 3 4 5 6 7
   setplot const
   let output_code = $code_now
-  foreach bit 0 1 2
-    let level = floor(output_code / 2^$bit) - 2 * floor(output_code / 2^($bit + 1))
-    if level > 0.5
-      alter rcode{$bit}_up r=1k
-      alter rcode{$bit}_dn r=1e12
-    else
-      alter rcode{$bit}_up r=1e12
-      alter rcode{$bit}_dn r=1k
-    end
-  end
+  let code_select = $code_now + 0.5
+  alter vcode_sel dc = $&code_select
   tran 50n 150u 0 200n
   meas tran idd_avg avg i(vsup) from=130u to=150u
   meas tran vout_end find v(vout) at=150u

@@ -329,7 +329,7 @@ XMNT   tail nb vss vss sg13_hv_nmos w=1u l=8u ng=1          $ tail, I/4
 * ------------------------------------------------------------------------------
 * Shunt
 * ------------------------------------------------------------------------------
-XMNF   vdd d1  amp vss sg13_hv_nmos w=1u l=10u ng=1         $ level shift, keeps d1 above the collectors
+XMNF   vdd d1  amp vss sg13_hv_nmos w=4u l=2u ng=1          $ level shift, puts d1 mid-window between the two cascodes
 XMNFS  amp nb   vss vss sg13_hv_nmos w=2u l=8u ng=1          $ follower sink, 2 uA
 XMX    vbg gate vss vss sg13_hv_nmos w=10u l=1u ng=2         $ shunt, 5 uA to 20 uA
 XCC    d1  vbg cap_cmim w=26u l=26u                         $ Miller compensation, 1 pF
@@ -341,8 +341,15 @@ XCC    d1  vbg cap_cmim w=26u l=26u                         $ Miller compensatio
 XMP2   k2  pk  vdd vdd sg13_hv_pmos w=8u l=4u ng=2          $ two units of 4/4, I from Q3
 XMP2C  pk  vcp k2  vdd sg13_hv_pmos w=8u l=1u ng=2          $ cascode
 XMNC3  pk  vcn c3  vss sg13_hv_nmos w=16u l=1u ng=4         $ Q3 collector cascode, same density as MNC1
-XMP3   k3  pk  vdd vdd sg13_hv_pmos w=44u l=4u ng=11        $ eleven units, K I into VBG
+XMP3   k3  pkf vdd vdd sg13_hv_pmos w=44u l=4u ng=11        $ eleven units, K I into VBG, gate filtered
 XMP3C  vbg vcp k3  vdd sg13_hv_pmos w=44u l=1u ng=11        $ cascode for supply rejection
+
+* The self-bias loop (VBG, string, Q4, Q3, MP2, MP3, VBG) has a gain near
+* 2.9 and is positive, so with its gate held VBG runs away to a rail. The shunt
+* loop can only hold it where the positive loop is the slower of the two, so
+* MP3's gate is filtered below 50 kHz, far under the shunt loop's crossover.
+XMRF   pk  vss pkf vdd sg13_hv_pmos w=0.5u l=50u ng=1       $ triode, about 2 MOhm, no DC current
+XCF    pkf vdd cap_cmim w=58u l=58u                         $ 5 pF, filter pole near 15 kHz
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -387,6 +394,7 @@ Cw_pl   pl   vss 3f
 Cw_s1   s1   vss 2f
 Cw_s2   s2   vss 2f
 Cw_pk   pk   vss 5f
+Cw_pkf  pkf  vss 5f
 Cw_k2   k2   vss 2f
 Cw_k3   k3   vss 3f
 Cw_kt   kt   vss 2f

@@ -72,3 +72,15 @@ def test_post_exit_codes(capsys):
     assert "worst_err_pct = 0.08125" in capsys.readouterr().out
     assert post.main(["function", "--dir", str(CASES / "dead")]) == 1
     assert post.main(["function", "--dir", str(CASES / "nowhere")]) == 1
+
+
+def test_open_loop_surplus():
+    figures = post.open_loop(CASES / "open_loop" / "live")
+    assert figures["min_surplus_ua"] == pytest.approx(4.0)
+    assert figures["min_surplus_at_v"] == pytest.approx(1.2)
+    with pytest.raises(BenchError, match="false state"):
+        post.open_loop(CASES / "open_loop" / "dead")
+    with pytest.raises(BenchError):
+        post.open_loop(CASES / "open_loop" / "garbled")
+    with pytest.raises(BenchError, match="not 0"):
+        checks.delivers([0.5, 1.2], [1e-6, 1e-6])

@@ -175,3 +175,15 @@ def test_worst_error_in_both_orders():
     assert measure.worst_error_pct({0: 0.998}) == pytest.approx(0.2)
     with pytest.raises(BenchError):
         measure.worst_error_pct({})
+
+
+def test_phase_margin_round_one_unstable_pole():
+    # T = 2 / (s/p - 1): crosses 1 at sqrt(3) p with 60 degrees to spare
+    pole = 1e4
+    freqs = [10 ** (1 + k / 50) for k in range(300)]
+    gains = [2 / (1j * f / pole - 1) for f in freqs]
+    assert measure.phase_margin(freqs, gains, unstable_poles=1) == pytest.approx(60.0, abs=0.5)
+    with pytest.raises(BenchError, match="positive feedback"):
+        measure.phase_margin(freqs, gains)
+    with pytest.raises(BenchError, match="not as a loop"):
+        measure.phase_margin(freqs, [-g for g in gains], unstable_poles=1)

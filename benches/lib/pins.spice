@@ -1,38 +1,50 @@
 * ==============================================================================
 * pins.spice              static pin drivers and probes
 * ==============================================================================
-* Each pin is pulled to its rail through 1 kOhm, the other side is open
-* (1 TOhm). The control scripts move the two resistors with alter, so a
-* high pin follows VDD as a CMOS driver would, ripple and ramp included.
+* Each pin is a CMOS driver on VDD: bit k of the select value (code + 0.5)
+* times v(vdd), through 1 kOhm and onto 1 pF, so a high pin follows VDD
+* (ripple and ramp included) and an edge takes about 1 ns. The selects are
+* DC sources, so one dc sweep walks every code, each point starting from the
+* solution of the one before.
 
 * ------------------------------------------------------------------------------
-* TRIM[5:0]
+* TRIM[5:0], code 32 unless a control script alters vtrim_sel
 * ------------------------------------------------------------------------------
-rtrim0_up trim0 vdd 1e12
-rtrim0_dn trim0 0   1k
-rtrim1_up trim1 vdd 1e12
-rtrim1_dn trim1 0   1k
-rtrim2_up trim2 vdd 1e12
-rtrim2_dn trim2 0   1k
-rtrim3_up trim3 vdd 1e12
-rtrim3_dn trim3 0   1k
-rtrim4_up trim4 vdd 1e12
-rtrim4_dn trim4 0   1k
-rtrim5_up trim5 vdd 1k
-rtrim5_dn trim5 0   1e12
+vtrim_sel trim_sel 0 dc 32.5
+btrim0 trim0_drv 0 v = v(vdd) * (floor(v(trim_sel))      - 2 * floor(v(trim_sel) / 2))
+btrim1 trim1_drv 0 v = v(vdd) * (floor(v(trim_sel) / 2)  - 2 * floor(v(trim_sel) / 4))
+btrim2 trim2_drv 0 v = v(vdd) * (floor(v(trim_sel) / 4)  - 2 * floor(v(trim_sel) / 8))
+btrim3 trim3_drv 0 v = v(vdd) * (floor(v(trim_sel) / 8)  - 2 * floor(v(trim_sel) / 16))
+btrim4 trim4_drv 0 v = v(vdd) * (floor(v(trim_sel) / 16) - 2 * floor(v(trim_sel) / 32))
+btrim5 trim5_drv 0 v = v(vdd) * (floor(v(trim_sel) / 32) - 2 * floor(v(trim_sel) / 64))
+rtrim0 trim0_drv trim0 1k
+rtrim1 trim1_drv trim1 1k
+rtrim2 trim2_drv trim2 1k
+rtrim3 trim3_drv trim3 1k
+rtrim4 trim4_drv trim4 1k
+rtrim5 trim5_drv trim5 1k
+ctrim0 trim0 0 1p
+ctrim1 trim1 0 1p
+ctrim2 trim2 0 1p
+ctrim3 trim3 0 1p
+ctrim4 trim4 0 1p
+ctrim5 trim5 0 1p
 
 * ------------------------------------------------------------------------------
-* CODE[2:0]
+* CODE[2:0], code 0 unless a control script alters vcode_sel
 * ------------------------------------------------------------------------------
-rcode0_up code0 vdd 1e12
-rcode0_dn code0 0   1k
-rcode1_up code1 vdd 1e12
-rcode1_dn code1 0   1k
-rcode2_up code2 vdd 1e12
-rcode2_dn code2 0   1k
+vcode_sel code_sel 0 dc 0.5
+bcode0 code0_drv 0 v = v(vdd) * (floor(v(code_sel))     - 2 * floor(v(code_sel) / 2))
+bcode1 code1_drv 0 v = v(vdd) * (floor(v(code_sel) / 2) - 2 * floor(v(code_sel) / 4))
+bcode2 code2_drv 0 v = v(vdd) * (floor(v(code_sel) / 4) - 2 * floor(v(code_sel) / 8))
+rcode0 code0_drv code0 1k
+rcode1 code1_drv code1 1k
+rcode2 code2_drv code2 1k
+ccode0 code0 0 1p
+ccode1 code1 0 1p
+ccode2 code2 0 1p
 
 * ------------------------------------------------------------------------------
-* VBG test pin and temperature probe
+* VBG test pin
 * ------------------------------------------------------------------------------
 cvbg_pin vbg 0 2p
-btemp temp_probe 0 v=temper

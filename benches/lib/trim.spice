@@ -3,22 +3,28 @@
 * ==============================================================================
 * Successive approximation on VBG, then the nearer of the two codes around
 * 1.200 V. It runs at 27 C and 3.3 V and puts the corner's temperature and
-* supply back afterwards. Needs the nodes vbg, temp_probe and vdd, the supply
-* source vsup and the pin drivers of pins.spice.
+* supply back afterwards. Needs the node vbg, the supply source vsup and the
+* pin drivers of pins.spice.
+*
+* Each trial is a transient from a supply ramp of 10 us, and VBG is its mean
+* over the last 10 us of 80 us: the self-biased core has a zero-current
+* state, and Newton, gmin and source stepping can fail on it or land in it,
+* and so can ngspice's transient operating point (optran) at some codes. The
+* ramp is the start-up the core is built for.
 .control
 set num_threads=1
-option method=gear reltol=1e-4
 
-* corner conditions
-op
-let corner_temp = v(temp_probe)
-let corner_vdd = v(vdd)
-set corner_temp = "$&corner_temp"
+* corner conditions, then 27 C and 3.3 V; reset rebuilds the circuit with the
+* same mismatch sample and drops the options, so they are set afterwards
+let corner_vdd = @vsup[dc]
 set corner_vdd = "$&corner_vdd"
-option temp=27
-alter vsup dc=3.3
+set corner_temp = "$temp"
+alterparam vdd=3.3
+reset
+option method=gear reltol=1e-4 temp=27
+alter @vsup[pwl] = [ 0 0 10u 3.3 ]
 
-* Vectors that live across analyses sit in the const plot, because each op
+* Vectors that live across analyses sit in the const plot, because each analysis
 * makes a new current plot.
 setplot const
 let target = 1.2
@@ -56,18 +62,11 @@ foreach stage -4 5 4 3 2 1 0 -1 -2 -3
     let const.trim_trial = trim_code
   end
 
-  foreach bit 0 1 2 3 4 5
-    let level = floor(trim_trial / 2^$bit) - 2 * floor(trim_trial / 2^($bit + 1))
-    if level > 0.5
-      alter rtrim{$bit}_up r=1k
-      alter rtrim{$bit}_dn r=1e12
-    else
-      alter rtrim{$bit}_up r=1e12
-      alter rtrim{$bit}_dn r=1k
-    end
-  end
-  op
-  let vbg_now = v(vbg)
+  let trim_select = trim_trial + 0.5
+  alter vtrim_sel dc = $&trim_select
+  tran 100n 80u 0 200n
+  meas tran vbg_end avg v(vbg) from=70u to=80u
+  let vbg_now = vbg_end
 
   if $stage >= 0
     if vbg_now <= target
@@ -91,8 +90,12 @@ end
 echo "untrimmed $&vbg_mid" > trim.dat
 echo "trimmed $&trim_code $&vbg_trim" >> trim.dat
 echo "trim search: code $&trim_code, VBG $&vbg_trim V, code 32 gave $&vbg_mid V"
+let trim_select = trim_code + 0.5
+alter vtrim_sel dc = $&trim_select
 
-* corner back
-option temp=$corner_temp
-alter vsup dc=$corner_vdd
+* corner back, and the supply as the bench wrote it
+alterparam vdd=$corner_vdd
+reset
+option method=gear reltol=1e-4 temp=$corner_temp
+alter vtrim_sel dc = $&trim_select
 .endc

@@ -1,0 +1,59 @@
+* core_loop.sp: core shunt loop gain by double injection at the shunt gate
+* ==============================================================================
+* core_loop.sp            core shunt loop gain, Tian double injection
+* ==============================================================================
+* The loop is opened between the level-shift follower (amp) and the gate of
+* the shunt (gate), so the follower still drives the shunt's gate
+* capacitance. The ladder and a replica of the buffer's bias diode load the
+* core as in the IP. Untrimmed (code 32): the loop does not depend on the
+* code to first order, and the VBG window check proves the live state.
+.include $ROOT/spice/bgr_core.spice
+.include $ROOT/spice/startup.spice
+.include $ROOT/spice/ladder.spice
+.include $ROOT/benches/lib/pins.spice
+
+vsup vdd 0 dc {vdd}
+xcore vdd 0 vbg trim0 trim1 trim2 trim3 trim4 trim5 ibias amp gate bgr_core_open
+xladder vbg 0 t5 t6 t7 t8 t9 t10 t11 ladder
+xbias ibias ibias 0 0 sg13_hv_nmos w=4u l=4u ng=2      $ the buffer's bias diode
+
+* operating point as in benches/lib/op.spice, for this hierarchy
+.nodeset v(vbg)=1.2
++ v(xcore.pk)={vdd-1.04}   v(xcore.pkf)={vdd-1.04}  v(xcore.pl)={vdd-0.92}
++ v(xcore.vcp)=1.06        v(xcore.vcn)=2.09        v(xcore.nb)=1.02
++ v(xcore.d1)=1.69         v(xcore.vq)=0.65         v(xcore.vx)=1.09
++ v(xcore.vn)=1.04         v(xcore.tail)=0.51       v(xcore.c1)=1.2
++ v(xcore.c2)=1.2
+
+* injection
+vsense amp forward dc 0
+iinj   0 forward dc 0 ac 0
+vinj   gate forward dc 0 ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+option rshunt=1e12
+optran 1 1 1 100n 100u 0
+op
+echo "vbg $&v(vbg)" > op.dat
+
+* voltage injection
+ac dec 20 10 100meg
+let vforward_re = real(v(forward))
+let vforward_im = imag(v(forward))
+let vreturn_re = real(v(gate))
+let vreturn_im = imag(v(gate))
+wrdata tian_v.dat vforward_re vforward_im vreturn_re vreturn_im
+
+* current injection
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 20 10 100meg
+let iforward_re = real(i(vsense))
+let iforward_im = imag(i(vsense))
+let ireturn_re = -real(i(vinj))
+let ireturn_im = -imag(i(vinj))
+wrdata tian_i.dat iforward_re iforward_im ireturn_re ireturn_im
+.endc
+.end

@@ -1,0 +1,116 @@
+.. ==============================================================================
+.. failures.rst            design and bench failures, with cause and fix
+.. ==============================================================================
+
+================
+Design failures
+================
+
+Each entry below was met while the first cut was brought up at tt. It gives
+what was seen, the cause and the fix.
+
+1. Core relaxation oscillation
+==============================
+
+Seen
+   From a 10 us supply ramp, VBG swung between about 0.5 V and 2.9 V with
+   a period near 15 us and never settled. The start-up sense node toggled
+   with it. The Tian loop gain at the shunt gate started at 180 degrees.
+
+Cause
+   The self-bias loop (VBG, string, Q4, Q3, MP2, MP3, back to VBG) has a
+   DC gain near 2.9, because K I grows with VBG faster than the string, RB
+   and the ladder draw. With the shunt's gate held, VBG is an unstable node,
+   and the shunt loop can only hold it if the positive loop is much slower
+   than itself. The positive loop was as fast as the mirror at MP3's gate.
+
+Fix
+   MP3's gate is fed from the MP2 diode through a triode PMOS of about
+   2 MOhm onto 5 pF, a pole near 15 kHz. The core then starts in about
+   24 us after a 10 us ramp and the shunt loop shows about 100 degrees of
+   margin (core_start and core_loop at tt).
+
+2. Amplifier output above the PMOS cascode
+==========================================
+
+Seen
+   The shunt loop's gain at 1 kHz was far below the amplifier's design
+   gain. At the operating point the PMOS cascode on the output side had
+   21 mV across it.
+
+Cause
+   The level-shift follower (1 um by 10 um) needed 1.5 V of VGS with body
+   effect, so the amplifier output sat at 2.26 V, above the cascode's
+   source.
+
+Fix
+   The follower is 4 um by 2 um. The output now sits at 1.69 V, with
+   0.5 V across each cascode.
+
+3. Operating point of a self-biased core
+========================================
+
+Seen
+   ngspice's operating point landed in the zero-current state or failed
+   (gmin and source stepping), and the transient operating point (optran)
+   stalled in the pair's VBIC model with "timestep too small" at some trim
+   codes. An alter of the supply source before optran made it fail where it
+   passed without.
+
+Cause
+   The core has two DC states and a strong positive inner loop, so Newton
+   from zero is not guided to the live state. optran starts with the supply
+   already on.
+
+Fix
+   The trim search and the function bench use transients from a 10 us
+   supply ramp and take the mean over the last 10 us of 80 us. Benches that
+   need an operating point (psrr, stability, noise, drift, core_loop) use
+   optran with 1 TOhm from every node to ground (rshunt), which removes the
+   stall and moves VBG by about 0.11 mV at tt. The supply is set by
+   alterparam and reset instead of alter. Every bench still checks VBG and
+   VOUT, so a wrong state gives no figure.
+
+4. Self-heating in the npn13G2 model
+====================================
+
+Seen
+   The first operating point of the core ran for seven minutes and ended
+   with "timestep too small" at one Q2 instance.
+
+Cause
+   The model's self-heating network (selft = 1 by default) adds a thermal
+   node per instance, and at 0.5 uA per instance it only slows Newton.
+
+Fix
+   Every npn13G2 instance has selft = 0.
+
+5. ngspice and the corner headers
+=================================
+
+Seen
+   A corner file with several .lib lines, when included, failed on every
+   .lib line after the first one.
+
+Cause
+   ngspice 45 expands $PDK_ROOT only in the first .lib line of an included
+   file.
+
+Fix
+   The scripts that run decks outside signoff copy the corner file with the
+   path written out.
+
+6. ngspice control language
+===========================
+
+Seen
+   Vectors set inside a loop of op runs were lost, and comparisons with
+   < or > wrote files.
+
+Cause
+   Each analysis makes a new current plot, and < and > are redirections in
+   the control language.
+
+Fix
+   Vectors that must live across analyses are kept in the const plot, and
+   comparisons use lt and gt.
