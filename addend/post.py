@@ -62,13 +62,17 @@ def loop_gain(folder):
 # Benches
 # ------------------------------------------------------------------------------
 def function(folder):
-    code, vbg = trimmed_core(folder)
+    """The row's figure is itself the check of the output: a dead or wrong
+    core gives a large error and fails it, so it is printed whatever the
+    core did. Only incomplete or garbled data gives no figure."""
+    path = folder / "trim.dat"
+    records = read_records(path)
+    code, vbg = record(records, "trimmed", 2, path)
     path = folder / "function.dat"
     records = read_records(path)
     outputs = {}
     for output_code in checks.CODES:
         vbg_now, vout = record(records, f"code{output_code}", 2, path)
-        checks.alive(vbg_now)
         outputs[output_code] = vout
     figures = {"trim_code": code, "vbg_trim_v": vbg}
     for output_code, vout in outputs.items():
@@ -128,12 +132,17 @@ def startup(folder):
 
 
 def core_start(folder):
+    """A core that ends outside the live window has not started, so its
+    settling time is the whole run after the ramp, which fails the row."""
     path = folder / "ramp.dat"
     ramp, = record(read_records(path), "ramp", 1, path)
     times, vbgs = read_columns(folder / "core_start.dat", ["time", "v(vbg)"])
     final = measure.final_value(times, vbgs, 20e-6, 0.001)
-    checks.alive(final)
-    return {"vbg_final_v": final,
+    try:
+        checks.alive(final)
+    except BenchError:
+        return {"vbg_final_v": final, "started": 0, "settle_us": (times[-1] - ramp) * 1e6}
+    return {"vbg_final_v": final, "started": 1,
             "settle_us": measure.settle_time(times, vbgs, final, 0.005, ramp) * 1e6}
 
 

@@ -19,7 +19,7 @@ xbias ibias ibias 0 0 sg13_hv_nmos w=4u l=4u ng=2      $ the buffer's bias diode
 
 * operating point as in benches/lib/op.spice, for this hierarchy
 .nodeset v(vbg)=1.2
-+ v(xcore.pk)={vdd-1.04}   v(xcore.pkf)={vdd-1.04}  v(xcore.pl)={vdd-0.92}
++ v(xcore.pk)=2.26   v(xcore.pkf)=2.26  v(xcore.pl)=2.38
 + v(xcore.vcp)=1.06        v(xcore.vcn)=2.09        v(xcore.nb)=1.02
 + v(xcore.d1)=1.69         v(xcore.vq)=0.65         v(xcore.vx)=1.09
 + v(xcore.vn)=1.04         v(xcore.tail)=0.51       v(xcore.c1)=1.2

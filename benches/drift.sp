@@ -2,14 +2,16 @@
 * ==============================================================================
 * drift.sp                box-method drift at the 1.2 V code
 * ==============================================================================
+* Each temperature is a transient from the supply ramp, and VOUT and VBG are
+* their means over the last 10 us of 80 us. A dc sweep of temperature from
+* -40 C followed a branch that is not the live state, see trim.spice.
 .include $ROOT/spice/addend_ref.spice
 .include $ROOT/benches/lib/pins.spice
 
-vsup vdd 0 dc {vdd}
+vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 xdut vdd 0 code0 code1 code2 trim0 trim1 trim2 trim3 trim4 trim5 vout vbg addend_ref
 
 .include $ROOT/benches/lib/trim.spice
-.include $ROOT/benches/lib/op.spice
 
 .control
 setplot const
@@ -18,10 +20,13 @@ let output_code = 1
 .include $ROOT/benches/lib/code.spice
 
 .control
-set wr_singlescale
-set wr_vecnames
-op
-dc temp -40 125 5
-wrdata drift.dat v(vout) v(vbg)
+echo " temp-sweep v(vout) v(vbg)" > drift.dat
+foreach drift_temp -40 -25 -10 5 20 27 35 50 65 80 95 110 125
+  option temp=$drift_temp
+  tran 100n 80u 0 200n
+  meas tran vout_now avg v(vout) from=70u to=80u
+  meas tran vbg_now avg v(vbg) from=70u to=80u
+  echo " $drift_temp $&vout_now $&vbg_now" >> drift.dat
+end
 .endc
 .end

@@ -23,7 +23,7 @@ set wr_vecnames
 op
 echo "op $&v(vbg) $&v(vout)" > op.dat
 noise v(vout) vsup dec 50 0.05 20
-setplot noise1
+setplot previous
 wrdata noise.dat onoise_spectrum
 .endc
 .end

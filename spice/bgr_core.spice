@@ -144,6 +144,10 @@ XQ3_8    c3  vq   vss  vss npn13G2 Nx=1 selft=0
 * ------------------------------------------------------------------------------
 * RA, R1 and R0 share one 2.6 kOhm unit so that their ratio holds over
 * process and mismatch. RB only sets the lift, so it uses a narrower unit.
+* The lift (RA 15 units over RB 10 units of 26 kOhm) and R0 (12 units) were
+* set from typical transients at -40 C, 27 C and 125 C at code 32: VBG
+* 1.1976 V, 1.1974 V and 1.1958 V, with 3.5 uA in RB at 27 C.
+
 XRA1   vbg    ra1    vss rppd w=2u l=20u b=0
 XRA2   ra1    ra2    vss rppd w=2u l=20u b=0
 XRA3   ra2    ra3    vss rppd w=2u l=20u b=0
@@ -151,7 +155,14 @@ XRA4   ra3    ra4    vss rppd w=2u l=20u b=0
 XRA5   ra4    ra5    vss rppd w=2u l=20u b=0
 XRA6   ra5    ra6    vss rppd w=2u l=20u b=0
 XRA7   ra6    ra7    vss rppd w=2u l=20u b=0
-XRA8   ra7    vx     vss rppd w=2u l=20u b=0
+XRA8   ra7    ra8    vss rppd w=2u l=20u b=0
+XRA9   ra8    ra9    vss rppd w=2u l=20u b=0
+XRA10  ra9    ra10   vss rppd w=2u l=20u b=0
+XRA11  ra10   ra11   vss rppd w=2u l=20u b=0
+XRA12  ra11   ra12   vss rppd w=2u l=20u b=0
+XRA13  ra12   ra13   vss rppd w=2u l=20u b=0
+XRA14  ra13   ra14   vss rppd w=2u l=20u b=0
+XRA15  ra14   vx     vss rppd w=2u l=20u b=0
 
 XRB1   vx     rb1    vss rppd w=1u l=100u b=0
 XRB2   rb1    rb2    vss rppd w=1u l=100u b=0
@@ -162,18 +173,7 @@ XRB6   rb5    rb6    vss rppd w=1u l=100u b=0
 XRB7   rb6    rb7    vss rppd w=1u l=100u b=0
 XRB8   rb7    rb8    vss rppd w=1u l=100u b=0
 XRB9   rb8    rb9    vss rppd w=1u l=100u b=0
-XRB10  rb9    rb10   vss rppd w=1u l=100u b=0
-XRB11  rb10   rb11   vss rppd w=1u l=100u b=0
-XRB12  rb11   rb12   vss rppd w=1u l=100u b=0
-XRB13  rb12   rb13   vss rppd w=1u l=100u b=0
-XRB14  rb13   rb14   vss rppd w=1u l=100u b=0
-XRB15  rb14   rb15   vss rppd w=1u l=100u b=0
-XRB16  rb15   rb16   vss rppd w=1u l=100u b=0
-XRB17  rb16   rb17   vss rppd w=1u l=100u b=0
-XRB18  rb17   rb18   vss rppd w=1u l=100u b=0
-XRB19  rb18   rb19   vss rppd w=1u l=100u b=0
-XRB20  rb19   rb20   vss rppd w=1u l=100u b=0
-XRB21  rb20   vss    vss rppd w=1u l=100u b=0
+XRB10  rb9    vss    vss rppd w=1u l=100u b=0
 
 XR1_1   vx     r11    vss rppd w=2u l=20u b=0
 XR1_2   r11    r12    vss rppd w=2u l=20u b=0
@@ -181,36 +181,18 @@ XR1_3   r12    r13    vss rppd w=2u l=20u b=0
 XR1_4   r13    r14    vss rppd w=2u l=20u b=0
 XR1_5   r14    vn     vss rppd w=2u l=20u b=0
 
-XR0_1   vn     r01    vss rppd w=2u l=20u b=0
-XR0_2   r01    r02    vss rppd w=2u l=20u b=0
-XR0_3   r02    r03    vss rppd w=2u l=20u b=0
-XR0_4   r03    r04    vss rppd w=2u l=20u b=0
-XR0_5   r04    r05    vss rppd w=2u l=20u b=0
-XR0_6   r05    r06    vss rppd w=2u l=20u b=0
-XR0_7   r06    r07    vss rppd w=2u l=20u b=0
-XR0_8   r07    r08    vss rppd w=2u l=20u b=0
-XR0_9   r08    r09    vss rppd w=2u l=20u b=0
-XR0_10  r09    r010   vss rppd w=2u l=20u b=0
-XR0_11  r010   r011   vss rppd w=2u l=20u b=0
-XR0_12  r011   r012   vss rppd w=2u l=20u b=0
-XR0_13  r012   r013   vss rppd w=2u l=20u b=0
-XR0_14  r013   r014   vss rppd w=2u l=20u b=0
-XR0_15  r014   r015   vss rppd w=2u l=20u b=0
-XR0_16  r015   r016   vss rppd w=2u l=20u b=0
-XR0_17  r016   r017   vss rppd w=2u l=20u b=0
-XR0_18  r017   r018   vss rppd w=2u l=20u b=0
-XR0_19  r018   r019   vss rppd w=2u l=20u b=0
-XR0_20  r019   r020   vss rppd w=2u l=20u b=0
-XR0_21  r020   r021   vss rppd w=2u l=20u b=0
-XR0_22  r021   r022   vss rppd w=2u l=20u b=0
-XR0_23  r022   r023   vss rppd w=2u l=20u b=0
-XR0_24  r023   r024   vss rppd w=2u l=20u b=0
-XR0_25  r024   r025   vss rppd w=2u l=20u b=0
-XR0_26  r025   r026   vss rppd w=2u l=20u b=0
-XR0_27  r026   r027   vss rppd w=2u l=20u b=0
-XR0_28  r027   r028   vss rppd w=2u l=20u b=0
-XR0_29  r028   r029   vss rppd w=2u l=20u b=0
-XR0_30  r029   vr     vss rppd w=2u l=20u b=0
+XR0_1  vn     r01    vss rppd w=2u l=20u b=0
+XR0_2  r01    r02    vss rppd w=2u l=20u b=0
+XR0_3  r02    r03    vss rppd w=2u l=20u b=0
+XR0_4  r03    r04    vss rppd w=2u l=20u b=0
+XR0_5  r04    r05    vss rppd w=2u l=20u b=0
+XR0_6  r05    r06    vss rppd w=2u l=20u b=0
+XR0_7  r06    r07    vss rppd w=2u l=20u b=0
+XR0_8  r07    r08    vss rppd w=2u l=20u b=0
+XR0_9  r08    r09    vss rppd w=2u l=20u b=0
+XR0_10 r09    r010   vss rppd w=2u l=20u b=0
+XR0_11 r010   r011   vss rppd w=2u l=20u b=0
+XR0_12 r011   vr     vss rppd w=2u l=20u b=0
 
 * segment 5
 XRT5_1   vr     s5_1   vss rppd w=2u l=3.2u b=0

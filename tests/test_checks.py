@@ -44,9 +44,8 @@ def test_live_function_case():
     assert figures["worst_err_pct"] == pytest.approx(0.08125, rel=1e-6)   # code 3
 
 
-def test_dead_circuit_gives_no_figure():
-    with pytest.raises(BenchError, match="dead"):
-        post.function(CASES / "dead")
+def test_dead_circuit_gives_no_figure_or_a_failing_one():
+    assert post.function(CASES / "dead")["worst_err_pct"] == pytest.approx(100.0)
     with pytest.raises(BenchError, match="dead"):
         trim.result(CASES / "dead" / "trim.dat")
 
@@ -70,7 +69,7 @@ def test_trim_figures():
 def test_post_exit_codes(capsys):
     assert post.main(["function", "--dir", str(CASES / "live")]) == 0
     assert "worst_err_pct = 0.08125" in capsys.readouterr().out
-    assert post.main(["function", "--dir", str(CASES / "dead")]) == 1
+    assert post.main(["function", "--dir", str(CASES / "garbled")]) == 1
     assert post.main(["function", "--dir", str(CASES / "nowhere")]) == 1
 
 
@@ -84,3 +83,12 @@ def test_open_loop_surplus():
         post.open_loop(CASES / "open_loop" / "garbled")
     with pytest.raises(BenchError, match="not 0"):
         checks.delivers([0.5, 1.2], [1e-6, 1e-6])
+
+
+def test_core_start_dead_core_never_settles():
+    dead = post.core_start(CASES / "core_start" / "dead")
+    assert dead["started"] == 0
+    assert dead["settle_us"] == pytest.approx(200.0)
+    live = post.core_start(CASES / "core_start" / "live")
+    assert live["started"] == 1
+    assert live["settle_us"] == pytest.approx(20.0, abs=1.0)
