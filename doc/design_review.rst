@@ -34,7 +34,10 @@ a row in signoff/pending.
      - serious
      - Every bench checks VBG (1.136 V to 1.262 V before trim, 3 mV after)
        and VOUT (1 % of the code) and prints no figure otherwise. Settling
-       is measured to the checked final value.
+       is measured to the checked final value. Two rows print a failing
+       figure instead, so that a planted fault counts as caught: function's
+       output error is itself the check, and core_start gives a core that
+       ends outside the window the whole run as its settling time.
      - addend/checks.py and its unit tests (live, dead and garbled cases),
        and the [[fault]] tests/faults/startup_disabled.patch on core_start
    * - DR-3
@@ -104,7 +107,8 @@ a row in signoff/pending.
      - The zero-TC sum may lie near 1.04 V, so the lift and RB's current
        grow.
      - moderate
-     - The lift is set by RA and RB in one string with the PTAT gain.
+     - The lift (RA over RB) and the PTAT gain (R0) were set from
+       typical transients at -40 C, 27 C and 125 C, with RB at 3.5 uA.
      - drift
    * - R2-1
      - The buffer's stability bench, broken at the pair's gate with an

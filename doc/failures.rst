@@ -25,10 +25,12 @@ Cause
    than itself. The positive loop was as fast as the mirror at MP3's gate.
 
 Fix
-   MP3's gate is fed from the MP2 diode through a triode PMOS of about
-   2 MOhm onto 5 pF, a pole near 15 kHz. The core then starts in about
-   24 us after a 10 us ramp and the shunt loop shows about 100 degrees of
-   margin (core_start and core_loop at tt).
+   MP3's gate is fed from the MP2 diode through a triode PMOS onto 5 pF.
+   With 2 MOhm (well on VDD) the core started in about 24 us at tt but took
+   56 us at slow_cold, because the PMOS's resistance grows as VDD falls. With
+   the well on its source and 0.6 MOhm (1.0 MOhm at slow_cold and 2.7 V),
+   a pole near 53 kHz at tt, the shunt loop keeps about 105 degrees of
+   margin (core_loop at tt and slow_cold).
 
 2. Amplifier output above the PMOS cascode
 ==========================================
@@ -63,15 +65,51 @@ Cause
    already on.
 
 Fix
-   The trim search and the function bench use transients from a 10 us
-   supply ramp and take the mean over the last 10 us of 80 us. Benches that
-   need an operating point (psrr, stability, noise, drift, core_loop) use
+   The trim search, the function bench and the drift bench use transients
+   from a 10 us supply ramp and take the mean over the last 10 us of 80 us.
+   Benches that need an operating point (psrr, stability, noise, core_loop)
+   give the core's main nodes nodesets near the live state, and fall back to
    optran with 1 TOhm from every node to ground (rshunt), which removes the
-   stall and moves VBG by about 0.11 mV at tt. The supply is set by
-   alterparam and reset instead of alter. Every bench still checks VBG and
-   VOUT, so a wrong state gives no figure.
+   stall and moved VBG by 0.11 mV at tt (function bench, with and without
+   it, before the string was resized). The supply is set by alterparam and
+   reset instead of alter. Every bench still checks VBG and VOUT, so a wrong
+   state gives no figure. Some runs at other corners still fail, and their
+   rows stand in signoff/pending.
 
-4. Self-heating in the npn13G2 model
+4. Drift of the first string
+============================
+
+Seen
+   At tt and trim code 20, VBG rose from 1.1725 V at -40 C to 1.2424 V at
+   125 C, about 350 ppm/C, and the buffer missed its 1 % window at the
+   corners.
+
+Cause
+   R0 (30 units) gave far too much PTAT gain for the VBE slope of about
+   -1.24 mV/C at 0.5 uA per instance, and the lift (RA 8 units over RB 21)
+   was too small to reach 1.2 V with less of it.
+
+Fix
+   R0 is 12 units, RA 15 units and RB 10 units, set from transients at
+   -40 C, 27 C and 125 C at code 32. VBG then moves by 1.8 mV over the
+   range, and RB draws 3.5 uA.
+
+5. Temperature sweep off the live state
+=======================================
+
+Seen
+   A dc sweep of temperature from -40 C, started from the live operating
+   point, fell to 0.74 V at 125 C, where a transient holds 1.2 V.
+
+Cause
+   Continuation followed a branch that is not the live state of the
+   self-biased core.
+
+Fix
+   The drift bench runs one transient from the supply ramp at each of 13
+   temperatures.
+
+6. Self-heating in the npn13G2 model
 ====================================
 
 Seen
@@ -85,7 +123,7 @@ Cause
 Fix
    Every npn13G2 instance has selft = 0.
 
-5. ngspice and the corner headers
+7. ngspice and the corner headers
 =================================
 
 Seen
@@ -100,7 +138,7 @@ Fix
    The scripts that run decks outside signoff copy the corner file with the
    path written out.
 
-6. ngspice control language
+8. ngspice control language
 ===========================
 
 Seen

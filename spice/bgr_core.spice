@@ -329,9 +329,10 @@ XMP3C  vbg vcp k3  vdd sg13_hv_pmos w=44u l=1u ng=11        $ cascode for supply
 * The self-bias loop (VBG, string, Q4, Q3, MP2, MP3, VBG) has a gain near
 * 2.9 and is positive, so with its gate held VBG runs away to a rail. The shunt
 * loop can only hold it where the positive loop is the slower of the two, so
-* MP3's gate is filtered below 50 kHz, far under the shunt loop's crossover.
-XMRF   pk  vss pkf vdd sg13_hv_pmos w=0.5u l=50u ng=1       $ triode, about 2 MOhm, no DC current
-XCF    pkf vdd cap_cmim w=58u l=58u                         $ 5 pF, filter pole near 15 kHz
+* MP3's gate is filtered near 53 kHz, far under the shunt loop's crossover.
+* A longer filter (2 MOhm, well on VDD) slowed the start at 2.7 V past 50 us.
+XMRF   pk  vss pkf pk  sg13_hv_pmos w=0.5u l=20u ng=1       $ triode, well on its source: 0.6 MOhm tt, 1.0 MOhm slow at 2.7 V
+XCF    pkf vdd cap_cmim w=58u l=58u                         $ 5 pF, filter pole near 53 kHz at tt
 
 * ------------------------------------------------------------------------------
 * Bias

@@ -6,9 +6,9 @@
 * fail on it or land in it, so the core's main nodes get nodesets near the
 * live state at tt. Where Newton still fails, the operating point is taken from a
 * transient (optran), which stalls in the pair's VBIC model at some codes
-* unless every node has 1 TOhm to ground (rshunt). rshunt moves VBG by about
-* 0.11 mV at tt. Every bench checks VBG and VOUT, so a wrong state gives no
-* figure.
+* unless every node has 1 TOhm to ground (rshunt). rshunt moved VBG by
+* 0.11 mV at tt (function bench, with and without it, before the string was
+* resized). Every bench checks VBG and VOUT, so a wrong state gives no figure.
 .nodeset v(vbg)=1.2
 + v(xdut.xip.xcore.xopen.pk)=2.26   v(xdut.xip.xcore.xopen.pkf)=2.26
 + v(xdut.xip.xcore.xopen.pl)=2.38   v(xdut.xip.xcore.xopen.vcp)=1.06
