@@ -45,9 +45,10 @@ def output(vout, code):
     return vout
 
 
-def delivers(volts, surplus, low=0.0, high=1.2):
-    """DR-3: with VBG forced from low to high, the core delivers more than its
-    load at every point, so no false state exists in between."""
+def delivers(volts, surplus, low=0.0, high=1.13):
+    """DR-3: with VBG forced from low to high (just below the live window),
+    the core delivers more than its load at every point, so no false state
+    exists in between."""
     if len(volts) != len(surplus) or len(volts) < 2:
         raise BenchError(f"{len(volts)} forced voltages and {len(surplus)} currents")
     if min(volts) > low + 1e-6 or max(volts) < high - 1e-6:

@@ -137,11 +137,12 @@ def core_start(folder):
     path = folder / "ramp.dat"
     ramp, = record(read_records(path), "ramp", 1, path)
     times, vbgs = read_columns(folder / "core_start.dat", ["time", "v(vbg)"])
-    final = measure.final_value(times, vbgs, 20e-6, 0.001)
     try:
-        checks.alive(final)
+        checks.alive(vbgs[-1])
     except BenchError:
-        return {"vbg_final_v": final, "started": 0, "settle_us": (times[-1] - ramp) * 1e6}
+        return {"vbg_final_v": vbgs[-1], "started": 0, "settle_us": (times[-1] - ramp) * 1e6}
+    final = measure.final_value(times, vbgs, 20e-6, 0.001)
+    checks.alive(final)
     return {"vbg_final_v": final, "started": 1,
             "settle_us": measure.settle_time(times, vbgs, final, 0.005, ramp) * 1e6}
 

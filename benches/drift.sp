@@ -23,7 +23,7 @@ let output_code = 1
 echo " temp-sweep v(vout) v(vbg)" > drift.dat
 foreach drift_temp -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   option temp=$drift_temp
-  tran 100n 80u 0 200n
+  tran 50n 80u 0 100n
   meas tran vout_now avg v(vout) from=70u to=80u
   meas tran vbg_now avg v(vbg) from=70u to=80u
   echo " $drift_temp $&vout_now $&vbg_now" >> drift.dat

@@ -17,7 +17,7 @@ echo "" > function.dat
 foreach output_code 0 1 2 3 4 5 6 7
   let code_select = $output_code + 0.5
   alter vcode_sel dc = $&code_select
-  tran 100n 80u 0 200n
+  tran 50n 80u 0 100n
   meas tran vbg_now avg v(vbg) from=70u to=80u
   meas tran vout_now avg v(vout) from=70u to=80u
   echo "code$output_code $&vbg_now $&vout_now" >> function.dat

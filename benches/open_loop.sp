@@ -1,8 +1,9 @@
 * open_loop.sp: core current into VBG against its load, VBG forced, loop open
 * ==============================================================================
-* open_loop.sp            no false state between 0 V and 1.2 V
+* open_loop.sp            no false state below the live window
 * ==============================================================================
-* A source forces VBG from 0 V to 1.2 V, which opens the self-bias loop at
+* A source forces VBG from 0 V to 1.13 V, just below the live window that
+* every bench checks (1.136 V), which opens the self-bias loop at
 * VBG. What the source must sink is what the core delivers (K I from MP3 and
 * the start-up's share) less all that VBG feeds: the string, RB, the ladder
 * and the shunt. It must stay above zero at every point, or the loaded core
@@ -23,7 +24,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-dc vforce 0 1.2 0.01
+dc vforce 0 1.13 0.01
 let surplus = i(vforce)
 wrdata open_loop.dat surplus
 .endc

@@ -45,10 +45,11 @@ a row in signoff/pending.
        lets go on the level of VBG.
      - serious
      - The start-up is released on a copy of I (Q5 beside Q4). core_start
-       runs with the ladder. A bench forces VBG from 0 V to 1.2 V.
+       runs with the ladder. A bench forces VBG from 0 V to 1.13 V, just
+       below the live window, since the live state itself lies near 1.2 V.
      - core_start at 10 us and 1 ms ramps, and ``make open-loop``
        (benches/open_loop.sp), which fails if the core's surplus current
-       is not above zero at every point
+       is not above zero at every point (least 7.9 uA at 1.05 V, tt)
    * - DR-4
      - With plain loads on VDD the core rejects only 38 dB to 44 dB, and
        the trim switches' gates add a second path.

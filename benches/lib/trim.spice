@@ -10,7 +10,8 @@
 * over the last 10 us of 80 us: the self-biased core has a zero-current
 * state, and Newton, gmin and source stepping can fail on it or land in it,
 * and so can ngspice's transient operating point (optran) at some codes. The
-* ramp is the start-up the core is built for.
+* ramp is the start-up the core is built for. With steps of up to 200 ns the
+* transient stalled in the pair's VBIC model during the ramp at fast_hot.
 .control
 set num_threads=1
 
@@ -64,7 +65,7 @@ foreach stage -4 5 4 3 2 1 0 -1 -2 -3
 
   let trim_select = trim_trial + 0.5
   alter vtrim_sel dc = $&trim_select
-  tran 100n 80u 0 200n
+  tran 50n 80u 0 100n
   meas tran vbg_end avg v(vbg) from=70u to=80u
   let vbg_now = vbg_end
 
