@@ -22,7 +22,7 @@ clocked.
                                                           +---- fbdiv <-+
 ```
 
-The blocks are listed below with their files and supply current at tt.
+The blocks are listed below with their files.
 
 | Block | File | Function |
 |---|---|---|
@@ -49,7 +49,41 @@ The blocks are listed below with their files and supply current at tt.
 
 ## 3 Results
 
-RESULTS
+Every figure below comes from one run of `signoff run signoff/core.toml` on
+2026-12-25 (signoff 1.6c, ngspice 45, all blocks on schematic), at the three
+corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, wcs, 2.7 V,
+-40 C) and fast_hot (ff, bcs, 3.6 V, 125 C). The worst column is the worst
+over those corners (and over the mismatch samples where the row has them),
+copied from that run's build/signoff/core/spec/table.md. The run took 578 s
+for the rows and 125 s for the two planted faults on 8 cores.
+
+| Row | Limit | tt | Worst | Where | Status |
+|---|---|---|---|---|---|
+| core_trim, core error after trim (mV) | -3 to 3 | | -1.10 | slow_cold, sample 10 | met |
+| trim_spread, error before trim, 3 sigma (mV) | stretch, no limit | -20.7 | -20.7 | tt, 10 samples | measured |
+| drift, box method (ppm/C) | at most 60 | 13.3 | 13.6 | fast_hot | met |
+| drift_3sigma (ppm/C) | stretch, at most 100 | 26.7 | 26.7 | tt, 10 samples | met |
+| function_typ, worst output error (%) | at most 0.25 | 0.044 | 0.044 | tt | met |
+| function_corners, worst output error (%) | at most 1 | 0.044 | 0.047 | fast_hot | met |
+| psrr at 1 kHz (dB) | at least 46 | 63.3 | 60.9 | slow_cold | met |
+| noise, 0.1 Hz to 10 Hz (uVpp) | stretch, at most 40 | 360 | 442 | fast_hot | missed |
+| buffer_pm (deg) | at least 50 | 77.6 | 71.5 | fast_hot, 10 pF, code 0 | met |
+| core_pm (deg) | at least 45 | 105.1 | 104.2 | fast_hot | met |
+| startup, 2.4 V code with 200 pF (us) | at most 100 | 32.5 | 40.9 | slow_cold | met |
+| core_start, core with the ladder (us) | at most 50 | 5.5 | 11.1 | slow_cold, 10 us ramp | met |
+| supply_current (uA) | at most 160 | 100.0 | 100.0 | tt | met |
+| model_match (mV) | at most 1 | | | | not built, pending |
+
+The trim search picks code 33 at tt. Both planted faults are caught: four
+Q1 units left out fails function_typ, and a disabled start-up fails
+core_start. The verdict of that run is SIGNOFF OPEN, with model_match the
+only open row. The stretch noise row is far from its aim, and the noise has
+not yet been split by device. What is not built yet is listed in
+signoff/pending.
+
+The open-loop bench (`make open-loop`, tt, same date) forces VBG from 0 V to
+1.13 V and finds the core delivering at least 7.9 uA more than its load, at
+1.05 V.
 
 ## 4 Use
 
@@ -64,8 +98,8 @@ signoff/pending:
 
     make test
 
-`make trim` searches the trim code at tt and prints it (for example
-TRIM=20). Both commands need ngspice 45, the ihp-sg13g2 kit under
+`make trim` searches the trim code at tt and prints it (TRIM=33 in the
+run above). Both commands need ngspice 45, the ihp-sg13g2 kit under
 $PDK_ROOT, Python 3 with numpy, scipy and pytest, and signoff. .ci/run
 installs the Python packages and runs `make test` in a clean clone.
 
