@@ -49,7 +49,8 @@ a row in signoff/pending.
        below the live window, since the live state itself lies near 1.2 V.
      - core_start at 10 us and 1 ms ramps, and ``make open-loop``
        (benches/open_loop.sp), which fails if the core's surplus current
-       is not above zero at every point (least 7.9 uA at 1.05 V, tt)
+       is not above zero at every point (least 7.9 uA at 1.05 V, tt,
+       ``make open-loop`` on 2026-12-25)
    * - DR-4
      - With plain loads on VDD the core rejects only 38 dB to 44 dB, and
        the trim switches' gates add a second path.

@@ -11,6 +11,8 @@
 * ------------------------------------------------------------------------------
 * Every unit is ten separate instances because the kit draws one 10 % area
 * mismatch per instance, whatever Nx is.
+* Every npn13G2 here has selft=0, because the model's self-heating node
+* stalled the first operating point at 0.5 uA per instance.
 * Q2, one unit
 XQ2_1    c2  vx   tail vss npn13G2 Nx=1 selft=0
 XQ2_2    c2  vx   tail vss npn13G2 Nx=1 selft=0
@@ -306,7 +308,7 @@ XMPC1  d1  vcp s1  vdd sg13_hv_pmos w=4u l=1u ng=1          $ matched to MPC2
 XMNC2  pl  vcn c2  vss sg13_hv_nmos w=4u l=1u ng=1          $ holds Q2 collector near VBG
 XMNC1  d1  vcn c1  vss sg13_hv_nmos w=4u l=1u ng=1          $ holds Q1 collector near VBG
 
-XMNT   tail nb vss vss sg13_hv_nmos w=1u l=8u ng=1          $ tail, I/4
+XMNT   tail nb vss vss sg13_hv_nmos w=1u l=8u ng=1          $ tail, I/4, long for matching; 0.24 V across it at slow_cold
 
 * ------------------------------------------------------------------------------
 * Shunt
@@ -342,7 +344,7 @@ XMPTC  nb  vcp kt  vdd sg13_hv_pmos w=4u l=1u ng=1          $ cascode
 XMN7   nb  nb  vss vss sg13_hv_nmos w=2u l=8u ng=1          $ NMOS mirror unit
 
 XMNV   vcp nb  vss vss sg13_hv_nmos w=2u l=8u ng=1          $ one unit for the PMOS cascode bias
-XMPV   vcp vcp vdd vdd sg13_hv_pmos w=1u l=16u ng=1         $ VSG about 0.45 V above a cascode
+XMPV   vcp vcp vdd vdd sg13_hv_pmos w=1u l=16u ng=1         $ weak diode, vcp 1.06 V tt, 0.76 V slow_cold
 
 XMPB   kb  pk  vdd vdd sg13_hv_pmos w=4u l=4u ng=1          $ one unit for the NMOS cascode bias
 XMPBC  vcn vcp kb  vdd sg13_hv_pmos w=4u l=1u ng=1          $ cascode

@@ -4,6 +4,8 @@
 * The injection is released on a copy of I taken from Q5 beside the string
 * diode, and never on the level of VBG, because the loaded core can rest
 * near 0.8 V. Q5 sees no injected current, so the release can't hold itself.
+* Once released, Q5's copy outruns MPS and Q5 saturates (VCE near 30 mV at
+* every corner), so its base current can load vq; this is still open.
 
 .subckt startup vdd vss pk vcp vg vq vcn
 
