@@ -67,3 +67,49 @@ def read_columns(path, names):
     if missing:
         raise BenchError(f"{path}: no column {', '.join(missing)} (has {', '.join(header)})")
     return [columns[name] for name in names]
+
+
+def read_raw(path):
+    """An ngspice ascii raw file of real vectors as {name: [values]}, first plot only."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    header = {}
+    names = []
+    start = None
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            count = int(header.get("No. Variables", "0"))
+            names = [field.split()[1] for field in lines[number + 1:number + 1 + count]
+                     if len(field.split()) >= 2]
+        elif line.startswith("Values:"):
+            start = number + 1
+            break
+        elif ":" in line:
+            key, value = line.split(":", 1)
+            header[key.strip()] = value.strip()
+    if start is None or not names:
+        raise BenchError(f"{path}: no variables or values")
+    if "complex" in header.get("Flags", ""):
+        raise BenchError(f"{path}: complex vectors are not read here")
+    try:
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise BenchError(f"{path}: no point count") from None
+    fields = " ".join(lines[start:]).split()
+    width = len(names) + 1
+    if points < 1 or len(fields) < points * width:
+        raise BenchError(f"{path}: {len(fields)} values for {points} points of {len(names)} vectors")
+    vectors = {name: [] for name in names}
+    for point in range(points):
+        row = fields[point * width:(point + 1) * width]
+        for name, field in zip(names, row[1:]):
+            try:
+                value = float(field)
+            except ValueError:
+                raise BenchError(f"{path}: not a number: {field!r}") from None
+            if not math.isfinite(value):
+                raise BenchError(f"{path}: not finite: {field!r}")
+            vectors[name].append(value)
+    return vectors

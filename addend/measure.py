@@ -166,6 +166,45 @@ def noise_vpp(freqs, densities, low=0.1, high=10.0):
     return CREST_FACTOR * math.sqrt(power)
 
 
+def noise_split(densities, total):
+    """Each device's share of the output noise power at one frequency.
+
+    densities maps a device to its density and total is the output density,
+    both in V/sqrt(Hz). Returns (device, density, share in %) from the largest
+    down. The devices' powers must add up to the total's, or the split has
+    missed or double-counted a source.
+    """
+    if not densities:
+        raise BenchError("noise split: no device densities")
+    if total <= 0:
+        raise BenchError(f"noise split: output density {total} is not positive")
+    power = sum(d * d for d in densities.values())
+    if abs(power - total * total) > 0.02 * total * total:
+        raise BenchError(f"noise split: devices add up to {math.sqrt(power):.4g} V/rtHz, "
+                         f"the output has {total:.4g}")
+    ranked = sorted(densities.items(), key=lambda item: -abs(item[1]))
+    return [(name, density, 100 * density * density / (total * total)) for name, density in ranked]
+
+
+# ------------------------------------------------------------------------------
+# Bias
+# ------------------------------------------------------------------------------
+def least_headroom(devices):
+    """The device with the least |VDS| - |VDSAT|, from {name: (vds, vdsat)}."""
+    if not devices:
+        raise BenchError("headroom: no devices")
+    margins = {name: abs(vds) - abs(vdsat) for name, (vds, vdsat) in devices.items()}
+    name = min(margins, key=margins.get)
+    return name, margins[name]
+
+
+def share_pct(part, whole):
+    """part as a percentage of whole, which must be positive."""
+    if whole <= 0:
+        raise BenchError(f"share: reference {whole} is not positive")
+    return 100 * part / whole
+
+
 # ------------------------------------------------------------------------------
 # Function
 # ------------------------------------------------------------------------------

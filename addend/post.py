@@ -9,11 +9,12 @@ import sys
 from pathlib import Path
 
 from . import checks, measure
-from .data import read_columns, read_records, record
+from .data import read_columns, read_raw, read_records, record
 from .errors import BenchError
 
 LOOP_CODE  = 1   # 1.2 V output
 START_CODE = 7   # 2.4 V output
+CASCODES   = ("xmpc1", "xmpc2", "xmp2c", "xmp3c", "xmptc", "xmpbc", "xmpic")
 
 
 def trim_result(folder):
@@ -32,7 +33,19 @@ def trimmed_core(folder):
     return code, vbg
 
 
+def newton_operating_point(folder):
+    """The deck's operating point came from Newton, not from the transient
+    fallback (optran), whose end state loaded the core amplifier's output
+    and gave a wrong small-signal answer."""
+    path = folder / "run.log"
+    if not path.is_file():
+        raise BenchError(f"{path}: missing, so the operating point can't be checked")
+    if "Transient op started" in path.read_text(errors="replace"):
+        raise BenchError(f"{path}: the operating point came from the transient fallback (optran)")
+
+
 def operating_point(folder, code):
+    newton_operating_point(folder)
     path = folder / "op.dat"
     vbg, vout = record(read_records(path), "op", 2, path)
     checks.alive(vbg)
@@ -98,8 +111,11 @@ def psrr(folder):
     trimmed_core(folder)
     operating_point(folder, LOOP_CODE)
     freqs, (vout, vbg) = complex_columns(folder / "psrr.dat", ["vout", "vbg"])
-    return {"psrr_vbg_1k_db": measure.rejection_db(measure.gain_at(freqs, vbg, 1e3)),
-            "psrr_1k_db": measure.rejection_db(measure.gain_at(freqs, vout, 1e3))}
+    figures = {}
+    for label, frequency in (("1k", 1e3), ("100k", 1e5), ("1m", 1e6)):
+        figures[f"psrr_vbg_{label}_db"] = measure.rejection_db(measure.gain_at(freqs, vbg, frequency))
+        figures[f"psrr_{label}_db"] = measure.rejection_db(measure.gain_at(freqs, vout, frequency))
+    return figures
 
 
 def stability(folder):
@@ -112,6 +128,7 @@ def stability(folder):
 
 
 def core_loop(folder):
+    newton_operating_point(folder)
     path = folder / "op.dat"
     vbg, = record(read_records(path), "vbg", 1, path)
     checks.alive(vbg)
@@ -143,8 +160,33 @@ def core_start(folder):
         return {"vbg_final_v": vbgs[-1], "started": 0, "settle_us": (times[-1] - ramp) * 1e6}
     final = measure.final_value(times, vbgs, 20e-6, 0.001)
     checks.alive(final)
-    return {"vbg_final_v": final, "started": 1,
-            "settle_us": measure.settle_time(times, vbgs, final, 0.005, ramp) * 1e6}
+    figures = {"vbg_final_v": final, "started": 1,
+               "settle_us": measure.settle_time(times, vbgs, final, 0.005, ramp) * 1e6}
+    figures.update(core_bias(folder))
+    return figures
+
+
+def core_bias(folder):
+    """The bias of the core's schematic copy at the end of the run, which
+    must have started too: Q5's VCE, what the start-up still injects as a
+    share of I (Q3's copy of it), the shunt's current and the least VDS above
+    VDSAT over the PMOS cascodes."""
+    path = folder / "core_op.dat"
+    records = read_records(path)
+    checks.alive(record(records, "vbg_copy", 1, path)[0])
+    vce, = record(records, "q5_vce", 1, path)
+    core_current, = record(records, "core_current", 1, path)
+    injection, = record(records, "injection", 1, path)
+    shunt, = record(records, "shunt_current", 1, path)
+    cascodes = {name[len("cascode_"):]: tuple(record(records, name, 2, path))
+                for name in {key for key, values in records if key.startswith("cascode_")}}
+    if len(cascodes) != len(CASCODES) or set(cascodes) != set(CASCODES):
+        raise BenchError(f"{path}: cascodes {sorted(cascodes)}, expected {sorted(CASCODES)}")
+    name, margin = measure.least_headroom(cascodes)
+    return {"q5_vce_v": vce,
+            "injection_pct": measure.share_pct(injection, core_current),
+            "shunt_ua": shunt * 1e6,
+            "cascode_margin_mv": margin * 1e3}
 
 
 def open_loop(folder):
@@ -167,11 +209,41 @@ def supply(folder):
     return figures
 
 
+def device_noise(vectors):
+    """Each device's output density from a .noise summary plot of one point.
+
+    ngspice writes a device's total as onoise_<type>.<instance>.<model> and
+    its sources as that name plus _<source>, so a name that extends another
+    is a source and is left out."""
+    names = {name for name in vectors if name.startswith("onoise_")} - {"onoise_spectrum"}
+    devices = {}
+    for name in names:
+        cuts = [k for k, char in enumerate(name) if char == "_" and k > len("onoise")]
+        if any(name[:k] in names for k in cuts):
+            continue
+        parts = name[len("onoise_"):].split(".")
+        label = ".".join(parts[1:-1]) if len(parts) > 2 else ".".join(parts)
+        if len(vectors[name]) != 1:
+            raise BenchError(f"noise split: {name} holds {len(vectors[name])} points, expected 1")
+        devices[label] = vectors[name][0]
+    return devices
+
+
 def noise(folder):
     trimmed_core(folder)
     operating_point(folder, START_CODE)
     freqs, densities = read_columns(folder / "noise.dat", ["frequency", "onoise_spectrum"])
-    return {"vpp_uv": measure.noise_vpp(freqs, densities) * 1e6}
+    vectors = read_raw(folder / "noise_1hz.raw")
+    if vectors.get("frequency") != [1.0] or len(vectors.get("onoise_spectrum", [])) != 1:
+        raise BenchError(f"{folder / 'noise_1hz.raw'}: not one point at 1 Hz")
+    total = vectors["onoise_spectrum"][0]
+    ranked = measure.noise_split(device_noise(vectors), total)
+    lines = [f"{'device':40s} {'uV/rtHz':>9s} {'share %':>8s}"]
+    lines += [f"{name:40s} {density * 1e6:9.4f} {share:8.2f}" for name, density, share in ranked[:5]]
+    (folder / "noise_split.txt").write_text("\n".join(lines) + "\n")
+    return {"vpp_uv": measure.noise_vpp(freqs, densities) * 1e6,
+            "density_1hz_uv": total * 1e6,
+            "largest_share_pct": ranked[0][2]}
 
 
 BENCHES = {"function": function, "drift": drift, "psrr": psrr, "stability": stability,

@@ -26,7 +26,7 @@ def deck_text(header, netlist):
     return text
 
 
-def run(header, netlist, folder, minutes=20):
+def run(header, netlist, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for path in (header, netlist):
@@ -37,11 +37,8 @@ def run(header, netlist, folder, minutes=20):
     (folder / "trim.dat").unlink(missing_ok=True)
     environment = dict(os.environ)
     environment.pop("SPICE_USERINIT_DIR", None)
-    try:
-        done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice did not finish in {minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, env=environment,
+                          capture_output=True, text=True)
     (folder / "trim.log").write_text(done.stdout + done.stderr)
     found = ERROR_LINE.search(done.stdout + done.stderr)
     if done.returncode != 0 or found:
@@ -54,12 +51,20 @@ def result(path):
     records = read_records(path)
     untrimmed, = record(records, "untrimmed", 1, path)
     code, vbg = record(records, "trimmed", 2, path)
+    low_code, vbg_low, vbg_high = record(records, "bracket", 3, path)
     checks.alive(untrimmed)
-    if int(code) != code or int(code) not in checks.TRIM_CODES:
-        raise BenchError(f"{path}: trim code {code} is not 0 to 63")
-    return {"trim_code": int(code),
-            "spread_mv": (untrimmed - checks.VBG_TARGET) * 1e3,
-            "core_error_mv": (vbg - checks.VBG_TARGET) * 1e3}
+    for value in (code, low_code):
+        if int(value) != value or int(value) not in checks.TRIM_CODES:
+            raise BenchError(f"{path}: trim code {value} is not 0 to 63")
+    if int(code) not in (int(low_code), int(low_code) + 1):
+        raise BenchError(f"{path}: trimmed code {int(code)} is not {int(low_code)} or the one above")
+    figures = {"trim_code": int(code),
+               "spread_mv": (untrimmed - checks.VBG_TARGET) * 1e3,
+               "core_error_mv": (vbg - checks.VBG_TARGET) * 1e3}
+    # at code 63 the search has no code above to measure a step against
+    if low_code < max(checks.TRIM_CODES):
+        figures["step_mv"] = (vbg_high - vbg_low) * 1e3
+    return figures
 
 
 def main(argv=None):

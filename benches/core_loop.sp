@@ -8,7 +8,6 @@
 * core as in the IP. Untrimmed (code 32): the loop does not depend on the
 * code to first order, and the VBG window check proves the live state.
 .include $ROOT/spice/bgr_core.spice
-.include $ROOT/spice/startup.spice
 .include $ROOT/spice/ladder.spice
 .include $ROOT/benches/lib/pins.spice
 
@@ -19,11 +18,21 @@ xbias ibias ibias 0 0 sg13_hv_nmos w=4u l=4u ng=2      $ the buffer's bias diode
 
 * operating point as in benches/lib/op.spice, for this hierarchy
 .nodeset v(vbg)=1.2
-+ v(xcore.pk)=2.26   v(xcore.pkf)=2.26  v(xcore.pl)=2.38
-+ v(xcore.vcp)=1.06        v(xcore.vcn)=2.09        v(xcore.nb)=1.02
-+ v(xcore.d1)=1.69         v(xcore.vq)=0.65         v(xcore.vx)=1.09
-+ v(xcore.vn)=1.04         v(xcore.tail)=0.51       v(xcore.c1)=1.2
-+ v(xcore.c2)=1.2
++ v(xcore.pk)={vdd-1.04}         v(xcore.pkf)={vdd-1.04}
++ v(xcore.pl)={vdd-0.95}         v(xcore.vcp)={vdd-1.28}
++ v(xcore.vh)={vdd-0.33}         v(xcore.s1)={vdd-0.41}
++ v(xcore.s2)={vdd-0.41}         v(xcore.ls1)={vdd-0.02}
++ v(xcore.ls2)={vdd-0.02}        v(xcore.k2)={vdd-0.33}
++ v(xcore.k3)={vdd-0.33}         v(xcore.kt)={vdd-0.33}
++ v(xcore.kb)={vdd-0.33}         v(xcore.ki)={vdd-0.33}
++ v(xcore.vt)={vdd}              v(xcore.vcn)=2.09
++ v(xcore.nb)=1.02               v(xcore.d1)=1.69
++ v(xcore.vq)=0.65               v(xcore.vx)=0.9
++ v(xcore.vn)=0.85               v(xcore.tail)=0.3
++ v(xcore.c1)=1.17               v(xcore.c2)=1.17
++ v(xcore.c3)=1.14               v(xcore.xstart.sn)={vdd-1.02}
++ v(xcore.xstart.st)=0           v(xcore.xstart.rl)=0.88
++ v(xcore.xstart.c5)=1.08        v(gate)=0.76
 
 * injection
 vsense amp forward dc 0

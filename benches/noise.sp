@@ -25,5 +25,11 @@ echo "op $&v(vbg) $&v(vout)" > op.dat
 noise v(vout) vsup dec 50 0.05 20
 setplot previous
 wrdata noise.dat onoise_spectrum
+
+* density by device at 1 Hz; a single point makes no integrated plot, so the
+* densities are the current plot
+noise v(vout) vsup lin 1 1 1 1
+set filetype=ascii
+write noise_1hz.raw
 .endc
 .end

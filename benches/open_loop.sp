@@ -9,7 +9,6 @@
 * and the shunt. It must stay above zero at every point, or the loaded core
 * could rest there. Code 32, the ladder and the buffer's bias diode attached.
 .include $ROOT/spice/bgr_core.spice
-.include $ROOT/spice/startup.spice
 .include $ROOT/spice/ladder.spice
 .include $ROOT/benches/lib/pins.spice
 

@@ -22,7 +22,7 @@ set wr_singlescale
 set wr_vecnames
 op
 echo "op $&v(vbg) $&v(vout)" > op.dat
-ac dec 20 10 1meg
+ac dec 20 10 10meg
 let vout_re = real(v(vout))
 let vout_im = imag(v(vout))
 let vbg_re = real(v(vbg))

@@ -196,80 +196,88 @@ XR0_10 r09    r010   vss rppd w=2u l=20u b=0
 XR0_11 r010   r011   vss rppd w=2u l=20u b=0
 XR0_12 r011   vr     vss rppd w=2u l=20u b=0
 
+* RT, binary segments of one 2u by 2.93u unit: code 0 to 63 spans 126.0 mV
+* at tt and 27 C with the switches' on-resistance, 2.00 mV a step (3.2u gave
+* 2.17 mV). Three fixed units on top keep RT at code 32, and so VBG and its
+* TC there, as 32 units of 3.2u had them.
+XRTF_1   vr     rf1    vss rppd w=2u l=2.93u b=0
+XRTF_2   rf1    rf2    vss rppd w=2u l=2.93u b=0
+XRTF_3   rf2    vs     vss rppd w=2u l=2.93u b=0
+
 * segment 5
-XRT5_1   vr     s5_1   vss rppd w=2u l=3.2u b=0
-XRT5_2   s5_1   s5_2   vss rppd w=2u l=3.2u b=0
-XRT5_3   s5_2   s5_3   vss rppd w=2u l=3.2u b=0
-XRT5_4   s5_3   s5_4   vss rppd w=2u l=3.2u b=0
-XRT5_5   s5_4   s5_5   vss rppd w=2u l=3.2u b=0
-XRT5_6   s5_5   s5_6   vss rppd w=2u l=3.2u b=0
-XRT5_7   s5_6   s5_7   vss rppd w=2u l=3.2u b=0
-XRT5_8   s5_7   s5_8   vss rppd w=2u l=3.2u b=0
-XRT5_9   s5_8   s5_9   vss rppd w=2u l=3.2u b=0
-XRT5_10  s5_9   s5_10  vss rppd w=2u l=3.2u b=0
-XRT5_11  s5_10  s5_11  vss rppd w=2u l=3.2u b=0
-XRT5_12  s5_11  s5_12  vss rppd w=2u l=3.2u b=0
-XRT5_13  s5_12  s5_13  vss rppd w=2u l=3.2u b=0
-XRT5_14  s5_13  s5_14  vss rppd w=2u l=3.2u b=0
-XRT5_15  s5_14  s5_15  vss rppd w=2u l=3.2u b=0
-XRT5_16  s5_15  s5_16  vss rppd w=2u l=3.2u b=0
-XRT5_17  s5_16  s5_17  vss rppd w=2u l=3.2u b=0
-XRT5_18  s5_17  s5_18  vss rppd w=2u l=3.2u b=0
-XRT5_19  s5_18  s5_19  vss rppd w=2u l=3.2u b=0
-XRT5_20  s5_19  s5_20  vss rppd w=2u l=3.2u b=0
-XRT5_21  s5_20  s5_21  vss rppd w=2u l=3.2u b=0
-XRT5_22  s5_21  s5_22  vss rppd w=2u l=3.2u b=0
-XRT5_23  s5_22  s5_23  vss rppd w=2u l=3.2u b=0
-XRT5_24  s5_23  s5_24  vss rppd w=2u l=3.2u b=0
-XRT5_25  s5_24  s5_25  vss rppd w=2u l=3.2u b=0
-XRT5_26  s5_25  s5_26  vss rppd w=2u l=3.2u b=0
-XRT5_27  s5_26  s5_27  vss rppd w=2u l=3.2u b=0
-XRT5_28  s5_27  s5_28  vss rppd w=2u l=3.2u b=0
-XRT5_29  s5_28  s5_29  vss rppd w=2u l=3.2u b=0
-XRT5_30  s5_29  s5_30  vss rppd w=2u l=3.2u b=0
-XRT5_31  s5_30  s5_31  vss rppd w=2u l=3.2u b=0
-XRT5_32  s5_31  t4     vss rppd w=2u l=3.2u b=0
+XRT5_1   vs     s5_1   vss rppd w=2u l=2.93u b=0
+XRT5_2   s5_1   s5_2   vss rppd w=2u l=2.93u b=0
+XRT5_3   s5_2   s5_3   vss rppd w=2u l=2.93u b=0
+XRT5_4   s5_3   s5_4   vss rppd w=2u l=2.93u b=0
+XRT5_5   s5_4   s5_5   vss rppd w=2u l=2.93u b=0
+XRT5_6   s5_5   s5_6   vss rppd w=2u l=2.93u b=0
+XRT5_7   s5_6   s5_7   vss rppd w=2u l=2.93u b=0
+XRT5_8   s5_7   s5_8   vss rppd w=2u l=2.93u b=0
+XRT5_9   s5_8   s5_9   vss rppd w=2u l=2.93u b=0
+XRT5_10  s5_9   s5_10  vss rppd w=2u l=2.93u b=0
+XRT5_11  s5_10  s5_11  vss rppd w=2u l=2.93u b=0
+XRT5_12  s5_11  s5_12  vss rppd w=2u l=2.93u b=0
+XRT5_13  s5_12  s5_13  vss rppd w=2u l=2.93u b=0
+XRT5_14  s5_13  s5_14  vss rppd w=2u l=2.93u b=0
+XRT5_15  s5_14  s5_15  vss rppd w=2u l=2.93u b=0
+XRT5_16  s5_15  s5_16  vss rppd w=2u l=2.93u b=0
+XRT5_17  s5_16  s5_17  vss rppd w=2u l=2.93u b=0
+XRT5_18  s5_17  s5_18  vss rppd w=2u l=2.93u b=0
+XRT5_19  s5_18  s5_19  vss rppd w=2u l=2.93u b=0
+XRT5_20  s5_19  s5_20  vss rppd w=2u l=2.93u b=0
+XRT5_21  s5_20  s5_21  vss rppd w=2u l=2.93u b=0
+XRT5_22  s5_21  s5_22  vss rppd w=2u l=2.93u b=0
+XRT5_23  s5_22  s5_23  vss rppd w=2u l=2.93u b=0
+XRT5_24  s5_23  s5_24  vss rppd w=2u l=2.93u b=0
+XRT5_25  s5_24  s5_25  vss rppd w=2u l=2.93u b=0
+XRT5_26  s5_25  s5_26  vss rppd w=2u l=2.93u b=0
+XRT5_27  s5_26  s5_27  vss rppd w=2u l=2.93u b=0
+XRT5_28  s5_27  s5_28  vss rppd w=2u l=2.93u b=0
+XRT5_29  s5_28  s5_29  vss rppd w=2u l=2.93u b=0
+XRT5_30  s5_29  s5_30  vss rppd w=2u l=2.93u b=0
+XRT5_31  s5_30  s5_31  vss rppd w=2u l=2.93u b=0
+XRT5_32  s5_31  t4     vss rppd w=2u l=2.93u b=0
 
 * segment 4
-XRT4_1   t4     s4_1   vss rppd w=2u l=3.2u b=0
-XRT4_2   s4_1   s4_2   vss rppd w=2u l=3.2u b=0
-XRT4_3   s4_2   s4_3   vss rppd w=2u l=3.2u b=0
-XRT4_4   s4_3   s4_4   vss rppd w=2u l=3.2u b=0
-XRT4_5   s4_4   s4_5   vss rppd w=2u l=3.2u b=0
-XRT4_6   s4_5   s4_6   vss rppd w=2u l=3.2u b=0
-XRT4_7   s4_6   s4_7   vss rppd w=2u l=3.2u b=0
-XRT4_8   s4_7   s4_8   vss rppd w=2u l=3.2u b=0
-XRT4_9   s4_8   s4_9   vss rppd w=2u l=3.2u b=0
-XRT4_10  s4_9   s4_10  vss rppd w=2u l=3.2u b=0
-XRT4_11  s4_10  s4_11  vss rppd w=2u l=3.2u b=0
-XRT4_12  s4_11  s4_12  vss rppd w=2u l=3.2u b=0
-XRT4_13  s4_12  s4_13  vss rppd w=2u l=3.2u b=0
-XRT4_14  s4_13  s4_14  vss rppd w=2u l=3.2u b=0
-XRT4_15  s4_14  s4_15  vss rppd w=2u l=3.2u b=0
-XRT4_16  s4_15  t3     vss rppd w=2u l=3.2u b=0
+XRT4_1   t4     s4_1   vss rppd w=2u l=2.93u b=0
+XRT4_2   s4_1   s4_2   vss rppd w=2u l=2.93u b=0
+XRT4_3   s4_2   s4_3   vss rppd w=2u l=2.93u b=0
+XRT4_4   s4_3   s4_4   vss rppd w=2u l=2.93u b=0
+XRT4_5   s4_4   s4_5   vss rppd w=2u l=2.93u b=0
+XRT4_6   s4_5   s4_6   vss rppd w=2u l=2.93u b=0
+XRT4_7   s4_6   s4_7   vss rppd w=2u l=2.93u b=0
+XRT4_8   s4_7   s4_8   vss rppd w=2u l=2.93u b=0
+XRT4_9   s4_8   s4_9   vss rppd w=2u l=2.93u b=0
+XRT4_10  s4_9   s4_10  vss rppd w=2u l=2.93u b=0
+XRT4_11  s4_10  s4_11  vss rppd w=2u l=2.93u b=0
+XRT4_12  s4_11  s4_12  vss rppd w=2u l=2.93u b=0
+XRT4_13  s4_12  s4_13  vss rppd w=2u l=2.93u b=0
+XRT4_14  s4_13  s4_14  vss rppd w=2u l=2.93u b=0
+XRT4_15  s4_14  s4_15  vss rppd w=2u l=2.93u b=0
+XRT4_16  s4_15  t3     vss rppd w=2u l=2.93u b=0
 
 * segment 3
-XRT3_1   t3     s3_1   vss rppd w=2u l=3.2u b=0
-XRT3_2   s3_1   s3_2   vss rppd w=2u l=3.2u b=0
-XRT3_3   s3_2   s3_3   vss rppd w=2u l=3.2u b=0
-XRT3_4   s3_3   s3_4   vss rppd w=2u l=3.2u b=0
-XRT3_5   s3_4   s3_5   vss rppd w=2u l=3.2u b=0
-XRT3_6   s3_5   s3_6   vss rppd w=2u l=3.2u b=0
-XRT3_7   s3_6   s3_7   vss rppd w=2u l=3.2u b=0
-XRT3_8   s3_7   t2     vss rppd w=2u l=3.2u b=0
+XRT3_1   t3     s3_1   vss rppd w=2u l=2.93u b=0
+XRT3_2   s3_1   s3_2   vss rppd w=2u l=2.93u b=0
+XRT3_3   s3_2   s3_3   vss rppd w=2u l=2.93u b=0
+XRT3_4   s3_3   s3_4   vss rppd w=2u l=2.93u b=0
+XRT3_5   s3_4   s3_5   vss rppd w=2u l=2.93u b=0
+XRT3_6   s3_5   s3_6   vss rppd w=2u l=2.93u b=0
+XRT3_7   s3_6   s3_7   vss rppd w=2u l=2.93u b=0
+XRT3_8   s3_7   t2     vss rppd w=2u l=2.93u b=0
 
 * segment 2
-XRT2_1   t2     s2_1   vss rppd w=2u l=3.2u b=0
-XRT2_2   s2_1   s2_2   vss rppd w=2u l=3.2u b=0
-XRT2_3   s2_2   s2_3   vss rppd w=2u l=3.2u b=0
-XRT2_4   s2_3   t1     vss rppd w=2u l=3.2u b=0
+XRT2_1   t2     s2_1   vss rppd w=2u l=2.93u b=0
+XRT2_2   s2_1   s2_2   vss rppd w=2u l=2.93u b=0
+XRT2_3   s2_2   s2_3   vss rppd w=2u l=2.93u b=0
+XRT2_4   s2_3   t1     vss rppd w=2u l=2.93u b=0
 
 * segment 1
-XRT1_1   t1     s1_1   vss rppd w=2u l=3.2u b=0
-XRT1_2   s1_1   t0     vss rppd w=2u l=3.2u b=0
+XRT1_1   t1     s1_1   vss rppd w=2u l=2.93u b=0
+XRT1_2   s1_1   t0     vss rppd w=2u l=2.93u b=0
 
 * segment 0
-XRT0_1   t0     vq     vss rppd w=2u l=3.2u b=0
+XRT0_1   t0     vq     vss rppd w=2u l=2.93u b=0
 
 * ------------------------------------------------------------------------------
 * Trim switches
@@ -277,7 +285,7 @@ XRT0_1   t0     vq     vss rppd w=2u l=3.2u b=0
 * A low trim bit shorts its segment, so a higher code gives a higher VBG.
 * Each switch is 720 um wide to keep the summed on-resistance of all six
 * below 20 Ohm at slow_cold, because their gates follow VDD.
-XMS5  vr   g5  t4  vss sg13_hv_nmos w=720u l=0.45u ng=72    $ 2.8 Ohm at VGS 1.9 V
+XMS5  vs   g5  t4  vss sg13_hv_nmos w=720u l=0.45u ng=72    $ 2.8 Ohm at VGS 1.9 V
 XMS4  t4   g4  t3  vss sg13_hv_nmos w=720u l=0.45u ng=72    $ same
 XMS3  t3   g3  t2  vss sg13_hv_nmos w=720u l=0.45u ng=72    $ same
 XMS2  t2   g2  t1  vss sg13_hv_nmos w=720u l=0.45u ng=72    $ same
@@ -285,24 +293,33 @@ XMS1  t1   g1  t0  vss sg13_hv_nmos w=720u l=0.45u ng=72    $ same
 XMS0  t0   g0  vq  vss sg13_hv_nmos w=720u l=0.45u ng=72    $ same
 
 * trim inverters
-XMTP5 g5 trim5 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1        $ static, leakage only
+* Above the core loop's bandwidth the switches' gate capacitance carries
+* supply ripple into the string, so the inverters run from vt, a copy of VDD
+* filtered near 50 kHz.
+XMRT  vt  vss vdd vdd sg13_hv_pmos w=0.5u l=60u ng=1        $ triode, about 2 MOhm tt; leakage only, so vt stays at VDD
+XCT   vt  vss cap_cmim w=32u l=32u                          $ 1.5 pF
+XMTP5 g5 trim5 vt  vt  sg13_hv_pmos w=1u l=0.5u ng=1        $ static, leakage only
 XMTN5 g5 trim5 vss vss sg13_hv_nmos w=1u l=0.5u ng=1        $ static, leakage only
-XMTP4 g4 trim4 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1        $ same
+XMTP4 g4 trim4 vt  vt  sg13_hv_pmos w=1u l=0.5u ng=1        $ same
 XMTN4 g4 trim4 vss vss sg13_hv_nmos w=1u l=0.5u ng=1        $ same
-XMTP3 g3 trim3 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1        $ same
+XMTP3 g3 trim3 vt  vt  sg13_hv_pmos w=1u l=0.5u ng=1        $ same
 XMTN3 g3 trim3 vss vss sg13_hv_nmos w=1u l=0.5u ng=1        $ same
-XMTP2 g2 trim2 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1        $ same
+XMTP2 g2 trim2 vt  vt  sg13_hv_pmos w=1u l=0.5u ng=1        $ same
 XMTN2 g2 trim2 vss vss sg13_hv_nmos w=1u l=0.5u ng=1        $ same
-XMTP1 g1 trim1 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1        $ same
+XMTP1 g1 trim1 vt  vt  sg13_hv_pmos w=1u l=0.5u ng=1        $ same
 XMTN1 g1 trim1 vss vss sg13_hv_nmos w=1u l=0.5u ng=1        $ same
-XMTP0 g0 trim0 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1        $ same
+XMTP0 g0 trim0 vt  vt  sg13_hv_pmos w=1u l=0.5u ng=1        $ same
 XMTN0 g0 trim0 vss vss sg13_hv_nmos w=1u l=0.5u ng=1        $ same
 
 * ------------------------------------------------------------------------------
 * Amplifier loads and collector cascodes
 * ------------------------------------------------------------------------------
-XMPL2  s2  pl  vdd vdd sg13_hv_pmos w=4u l=8u ng=1          $ large area for load mismatch, strong enough to outrun the tail
-XMPL1  s1  pl  vdd vdd sg13_hv_pmos w=4u l=8u ng=1          $ matched to MPL2
+XMPL2  s2  pl  ls2 vdd sg13_hv_pmos w=8u l=16u ng=1         $ long for 1/f noise; larger loads slow the mirror and the core chatters at start
+XMPL1  s1  pl  ls1 vdd sg13_hv_pmos w=8u l=16u ng=1         $ matched to MPL2
+XRL2_1 vdd    rl2_1  vss rppd w=1u l=100u b=0              $ degeneration, 52 kOhm; 104 kOhm cost 37 deg of core_pm at fast_hot
+XRL2_2 rl2_1  ls2    vss rppd w=1u l=100u b=0
+XRL1_1 vdd    rl1_1  vss rppd w=1u l=100u b=0              $ matched to RL2
+XRL1_2 rl1_1  ls1    vss rppd w=1u l=100u b=0
 XMPC2  pl  vcp s2  vdd sg13_hv_pmos w=4u l=1u ng=1          $ cascode, rout above 9000 VT/I
 XMPC1  d1  vcp s1  vdd sg13_hv_pmos w=4u l=1u ng=1          $ matched to MPC2
 XMNC2  pl  vcn c2  vss sg13_hv_nmos w=4u l=1u ng=1          $ holds Q2 collector near VBG
@@ -344,7 +361,13 @@ XMPTC  nb  vcp kt  vdd sg13_hv_pmos w=4u l=1u ng=1          $ cascode
 XMN7   nb  nb  vss vss sg13_hv_nmos w=2u l=8u ng=1          $ NMOS mirror unit
 
 XMNV   vcp nb  vss vss sg13_hv_nmos w=2u l=8u ng=1          $ one unit for the PMOS cascode bias
-XMPV   vcp vcp vdd vdd sg13_hv_pmos w=1u l=16u ng=1         $ weak diode, vcp 1.06 V tt, 0.76 V slow_cold
+XMPV   vcp vcp vh  vdd sg13_hv_pmos w=4u l=1u ng=1          $ density and well of MPTC, so the cascode sources sit at vh
+XRV1   vdd    rv1    vss rppd w=1u l=100u b=0              $ I/2 through six units puts vh 0.25 V, 0.33 V, 0.44 V below VDD
+XRV2   rv1    rv2    vss rppd w=1u l=100u b=0              $ (slow_cold, tt, fast_hot): PTAT, as the top devices' VDSAT
+XRV3   rv2    rv3    vss rppd w=1u l=100u b=0
+XRV4   rv3    rv4    vss rppd w=1u l=100u b=0
+XRV5   rv4    rv5    vss rppd w=1u l=100u b=0
+XRV6   rv5    vh     vss rppd w=1u l=100u b=0              $ a seventh unit leaves MPBC (drain on vcn) under 100 mV at slow_cold
 
 XMPB   kb  pk  vdd vdd sg13_hv_pmos w=4u l=4u ng=1          $ one unit for the NMOS cascode bias
 XMPBC  vcn vcp kb  vdd sg13_hv_pmos w=4u l=1u ng=1          $ cascode
@@ -358,47 +381,42 @@ XMPIC  ibias vcp ki vdd sg13_hv_pmos w=4u l=1u ng=1         $ cascode
 * ------------------------------------------------------------------------------
 Xstart vdd vss pk vcp gate vq vcn startup
 
-* ------------------------------------------------------------------------------
-* Wire load estimate
-* ------------------------------------------------------------------------------
-Cw_vx   vx   vss 5f
-Cw_vn   vn   vss 5f
-Cw_vr   vr   vss 3f
-Cw_vq   vq   vss 8f
-Cw_t0   t0   vss 3f
-Cw_t1   t1   vss 3f
-Cw_t2   t2   vss 3f
-Cw_t3   t3   vss 3f
-Cw_t4   t4   vss 3f
-Cw_tail tail vss 8f
-Cw_c1   c1   vss 8f
-Cw_c2   c2   vss 3f
-Cw_c3   c3   vss 3f
-Cw_d1   d1   vss 3f
-Cw_pl   pl   vss 3f
-Cw_s1   s1   vss 2f
-Cw_s2   s2   vss 2f
-Cw_pk   pk   vss 5f
-Cw_pkf  pkf  vss 5f
-Cw_k2   k2   vss 2f
-Cw_k3   k3   vss 3f
-Cw_kt   kt   vss 2f
-Cw_kb   kb   vss 2f
-Cw_ki   ki   vss 2f
-Cw_nb   nb   vss 5f
-Cw_vcp  vcp  vss 5f
-Cw_vcn  vcn  vss 3f
-Cw_amp  amp  vss 2f
-Cw_gate gate vss 2f
-Cw_g0   g0   vss 3f
-Cw_g1   g1   vss 3f
-Cw_g2   g2   vss 3f
-Cw_g3   g3   vss 3f
-Cw_g4   g4   vss 3f
-Cw_g5   g5   vss 3f
-
 .ends bgr_core_open
 
 .subckt bgr_core vdd vss vbg trim0 trim1 trim2 trim3 trim4 trim5 ibias
 Xopen vdd vss vbg trim0 trim1 trim2 trim3 trim4 trim5 ibias vg vg bgr_core_open
 .ends bgr_core
+
+* ------------------------------------------------------------------------------
+* Start-up, drawn inside the core
+* ------------------------------------------------------------------------------
+* The injection is released on a copy of I taken from Q5 beside the string
+* diode, and never on the level of VBG, because the loaded core can rest
+* near 0.8 V. Q5 sees no injected current, so the release can't hold itself.
+* The diode MPK takes what Q5 draws beyond MPS, so sn stays one VSG below
+* VDD and Q5 stays forward. A current comparator turns that excess into st,
+* which swings rail to rail and drives every injector.
+
+.subckt startup vdd vss pk vcp vg vq vcn
+
+* release sense
+XMPS   sn  vss vdd vdd sg13_hv_pmos w=0.5u l=32u ng=1       $ about 1.4 uA, nearly flat over corners
+XMNC5  sn  vcn c5  vss sg13_hv_nmos w=2u l=1u ng=1          $ cascode, narrow so c5 (Q5 VCE) rests near 1.05 V, below 1.2 V
+XQ5_1  c5  vq  vss vss npn13G2 Nx=1 selft=0                         $ four Q4 units carry I/2, so release
+XQ5_2  c5  vq  vss vss npn13G2 Nx=1 selft=0                         $ comes near 70 % of I at tt
+XQ5_3  c5  vq  vss vss npn13G2 Nx=1 selft=0
+XQ5_4  c5  vq  vss vss npn13G2 Nx=1 selft=0
+XMPK   sn  sn  vdd vdd sg13_hv_pmos w=2u l=4u ng=1          $ clamp, carries I/2 less MPS once released
+
+* release comparator
+XMPR   rl  sn  vdd vdd sg13_hv_pmos w=1u l=4u ng=1          $ half of MPK's excess
+XMND   rl  rl  vss vss sg13_hv_nmos w=0.5u l=4u ng=1        $ mirror input
+XMNS   st  rl  vss vss sg13_hv_nmos w=4u l=4u ng=1          $ eight times MND, so 4x the excess pulls st down
+XMPSU  st  vss vdd vdd sg13_hv_pmos w=0.5u l=64u ng=1       $ about 0.7 uA; with 128u the injection came late in the ramp and the VBIC pair stalled
+
+* injection
+XMNI   pk  st  vss vss sg13_hv_nmos w=0.5u l=40u ng=1       $ a few uA out of the current-amplifier diode
+XMNIC  vcp st  vss vss sg13_hv_nmos w=0.5u l=40u ng=1       $ turns the PMOS cascodes on
+XMNG   vg  st  vss vss sg13_hv_nmos w=8u l=1u ng=2          $ holds the shunt off while starting, stronger than MNF with d1 at VDD
+
+.ends startup

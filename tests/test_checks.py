@@ -1,6 +1,8 @@
 # ==============================================================================
 # test_checks.py          operating-point checks and bench files
 # ==============================================================================
+import math
+import shutil
 from pathlib import Path
 
 import pytest
@@ -63,7 +65,29 @@ def test_trim_figures():
     figures = trim.result(CASES / "live" / "trim.dat")
     assert figures == {"trim_code": 55,
                        "spread_mv": pytest.approx(-46.7),
-                       "core_error_mv": pytest.approx(-0.7)}
+                       "core_error_mv": pytest.approx(-0.7),
+                       "step_mv": pytest.approx(2.0)}
+
+
+def test_trim_step_keeps_its_sign_and_needs_its_bracket(tmp_path):
+    path = tmp_path / "trim.dat"
+    path.write_text("untrimmed 1.1533\ntrimmed 56 1.2013\nbracket 55 1.2013 1.1993\n")
+    assert trim.result(path)["step_mv"] == pytest.approx(-2.0)
+    path.write_text("untrimmed 1.1533\ntrimmed 55 1.1993\n")
+    with pytest.raises(BenchError, match="bracket"):
+        trim.result(path)
+    path.write_text("untrimmed 1.1533\ntrimmed 57 1.1993\nbracket 55 1.1993 1.2013\n")
+    with pytest.raises(BenchError, match="not 55"):
+        trim.result(path)
+    path.write_text("untrimmed 1.1533\ntrimmed 55 1.1993\nbracket 55 1.1993\n")
+    with pytest.raises(BenchError):
+        trim.result(path)
+
+
+def test_trim_step_left_out_at_the_top_code():
+    figures = trim.result(CASES / "trim_top" / "trim.dat")
+    assert figures["trim_code"] == 63
+    assert "step_mv" not in figures
 
 
 def test_post_exit_codes(capsys):
@@ -92,3 +116,89 @@ def test_core_start_dead_core_never_settles():
     live = post.core_start(CASES / "core_start" / "live")
     assert live["started"] == 1
     assert live["settle_us"] == pytest.approx(20.0, abs=1.0)
+
+
+def test_core_start_bias_figures(tmp_path):
+    live = post.core_start(CASES / "core_start" / "live")
+    assert live["q5_vce_v"] == pytest.approx(1.079)
+    assert live["injection_pct"] == pytest.approx(0.5)
+    assert live["shunt_ua"] == pytest.approx(13.5)
+    assert live["cascode_margin_mv"] == pytest.approx(130.0)   # xmpbc
+
+    folder = tmp_path / "core_start"
+    shutil.copytree(CASES / "core_start" / "live", folder)
+    path = folder / "core_op.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if not line.startswith("cascode_xmpic")) + "\n")
+    with pytest.raises(BenchError, match="cascodes"):
+        post.core_start(folder)
+    path.write_text("\n".join(lines).replace("core_current 4.2e-06", "core_current 0") + "\n")
+    with pytest.raises(BenchError, match="not positive"):
+        post.core_start(folder)
+    path.write_text("\n".join(lines).replace("shunt_current 1.35e-05", "shunt_current 1.3x-05") + "\n")
+    with pytest.raises(BenchError, match="not a number"):
+        post.core_start(folder)
+    path.unlink()
+    with pytest.raises(BenchError, match="missing"):
+        post.core_start(folder)
+
+
+def test_noise_split_by_device(tmp_path):
+    folder = tmp_path / "noise"
+    shutil.copytree(CASES / "noise" / "live", folder)
+    figures = post.noise(folder)
+    # flat 1 uV/rtHz from 0.1 Hz to 10 Hz, times the crest factor
+    assert figures["vpp_uv"] == pytest.approx(6.6 * math.sqrt(9.9), rel=1e-6)
+    assert figures["density_1hz_uv"] == pytest.approx(5.0)
+    assert figures["largest_share_pct"] == pytest.approx(64.0)
+    table = (folder / "noise_split.txt").read_text().splitlines()
+    assert [line.split()[0] for line in table[1:]] == ["xdut.xa", "xdut.xb", "xdut.xq"]
+    assert float(table[2].split()[2]) == pytest.approx(36.0)
+
+
+def test_noise_split_refuses_a_garbled_or_missing_summary(tmp_path):
+    folder = tmp_path / "noise"
+    shutil.copytree(CASES / "noise" / "live", folder)
+    path = folder / "noise_1hz.raw"
+    text = path.read_text()
+    path.write_text(text.replace("3.000000000000000e-06\n\t3.000000000000000e-06",
+                                 "3.000000000000000e-06\n\tnan"))
+    with pytest.raises(BenchError):
+        post.noise(folder)
+    path.write_text(text.replace("\t4.000000000000000e-06\n", "\t6.000000000000000e-06\n"))
+    with pytest.raises(BenchError, match="add up"):
+        post.noise(folder)
+    path.write_text(text.split("Values:")[0])
+    with pytest.raises(BenchError):
+        post.noise(folder)
+    path.unlink()
+    with pytest.raises(BenchError, match="missing"):
+        post.noise(folder)
+
+
+def test_psrr_at_three_frequencies(tmp_path):
+    figures = post.psrr(CASES / "psrr" / "live")
+    assert figures["psrr_1k_db"] == pytest.approx(60.0)
+    assert figures["psrr_vbg_1k_db"] == pytest.approx(80.0)
+    assert figures["psrr_100k_db"] == pytest.approx(20.0)
+    assert figures["psrr_vbg_100k_db"] == pytest.approx(40.0)
+    assert figures["psrr_1m_db"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["psrr_vbg_1m_db"] == pytest.approx(20.0)
+    folder = tmp_path / "psrr"
+    shutil.copytree(CASES / "psrr" / "live", folder)
+    path = folder / "psrr.dat"
+    path.write_text("\n".join(path.read_text().splitlines()[:-2]) + "\n")
+    with pytest.raises(BenchError, match="outside"):
+        post.psrr(folder)
+
+
+def test_operating_point_from_the_transient_fallback_gives_no_figure(tmp_path):
+    folder = tmp_path / "psrr"
+    shutil.copytree(CASES / "psrr" / "live", folder)
+    log = folder / "run.log"
+    log.write_text(log.read_text() + "Note: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(BenchError, match="optran"):
+        post.psrr(folder)
+    log.unlink()
+    with pytest.raises(BenchError, match="run.log"):
+        post.psrr(folder)

@@ -187,3 +187,47 @@ def test_phase_margin_round_one_unstable_pole():
         measure.phase_margin(freqs, gains)
     with pytest.raises(BenchError, match="not as a loop"):
         measure.phase_margin(freqs, [-g for g in gains], unstable_poles=1)
+
+
+# ------------------------------------------------------------------------------
+# Noise split and bias
+# ------------------------------------------------------------------------------
+def test_noise_split_ranks_by_power_in_either_order():
+    for densities in ({"a": 3e-6, "b": 4e-6}, {"b": 4e-6, "a": 3e-6}):
+        ranked = measure.noise_split(densities, 5e-6)
+        assert [name for name, _, _ in ranked] == ["b", "a"]
+        assert [share for _, _, share in ranked] == pytest.approx([64.0, 36.0])
+
+
+def test_noise_split_must_add_up():
+    with pytest.raises(BenchError, match="add up"):
+        measure.noise_split({"a": 3e-6, "b": 4e-6}, 10e-6)
+    with pytest.raises(BenchError, match="add up"):
+        measure.noise_split({"a": 3e-6, "b": 4e-6}, 2.5e-6)
+    with pytest.raises(BenchError):
+        measure.noise_split({}, 5e-6)
+    with pytest.raises(BenchError):
+        measure.noise_split({"a": 0.0}, 0.0)
+
+
+def test_least_headroom_picks_the_smallest_in_either_order():
+    first = {"xmpc1": (0.5, 0.1), "xmpbc": (0.3, 0.17)}
+    second = {"xmpbc": (0.3, 0.17), "xmpc1": (0.5, 0.1)}
+    for devices in (first, second):
+        name, margin = measure.least_headroom(devices)
+        assert name == "xmpbc"
+        assert margin == pytest.approx(0.13)
+    # PMOS values may come with either sign
+    assert measure.least_headroom({"x": (-0.5, -0.3)})[1] == pytest.approx(0.2)
+    assert measure.least_headroom({"x": (0.05, 0.1)})[1] == pytest.approx(-0.05)
+    with pytest.raises(BenchError):
+        measure.least_headroom({})
+
+
+def test_share_pct():
+    assert measure.share_pct(1e-6, 4e-6) == pytest.approx(25.0)
+    assert measure.share_pct(-1e-6, 4e-6) == pytest.approx(-25.0)
+    with pytest.raises(BenchError):
+        measure.share_pct(1e-6, 0.0)
+    with pytest.raises(BenchError):
+        measure.share_pct(1e-6, -4e-6)

@@ -3,20 +3,31 @@
 * ==============================================================================
 * Include after trim.spice, whose reset drops options. The self-biased core
 * has a zero-current state, and Newton, gmin and source stepping from zero
-* fail on it or land in it, so the core's main nodes get nodesets near the
-* live state at tt. Where Newton still fails, the operating point is taken from a
+* fail on it or land in it, so the core's nodes get nodesets near the live
+* state, written from VDD for the nodes that hang from it so that one set
+* serves every corner. Where Newton still fails, the operating point is taken from a
 * transient (optran), which stalls in the pair's VBIC model at some codes
 * unless every node has 1 TOhm to ground (rshunt). rshunt moved VBG by
 * 0.11 mV at tt (function bench, with and without it, before the string was
 * resized). Every bench checks VBG and VOUT, so a wrong state gives no figure.
+* The core is simulated as extracted, whose flat nets join the instance path
+* with '_' (xopen_pk for xopen.pk).
 .nodeset v(vbg)=1.2
-+ v(xdut.xip.xcore.xopen.pk)=2.26   v(xdut.xip.xcore.xopen.pkf)=2.26
-+ v(xdut.xip.xcore.xopen.pl)=2.38   v(xdut.xip.xcore.xopen.vcp)=1.06
-+ v(xdut.xip.xcore.xopen.vcn)=2.09        v(xdut.xip.xcore.xopen.nb)=1.02
-+ v(xdut.xip.xcore.xopen.d1)=1.69         v(xdut.xip.xcore.xopen.vq)=0.65
-+ v(xdut.xip.xcore.xopen.vx)=1.09         v(xdut.xip.xcore.xopen.vn)=1.04
-+ v(xdut.xip.xcore.xopen.tail)=0.51       v(xdut.xip.xcore.xopen.c1)=1.2
-+ v(xdut.xip.xcore.xopen.c2)=1.2
++ v(xdut.xip.xcore.xopen_pk)={vdd-1.04}         v(xdut.xip.xcore.xopen_pkf)={vdd-1.04}
++ v(xdut.xip.xcore.xopen_pl)={vdd-0.95}         v(xdut.xip.xcore.xopen_vcp)={vdd-1.28}
++ v(xdut.xip.xcore.xopen_vh)={vdd-0.33}         v(xdut.xip.xcore.xopen_s1)={vdd-0.41}
++ v(xdut.xip.xcore.xopen_s2)={vdd-0.41}         v(xdut.xip.xcore.xopen_ls1)={vdd-0.02}
++ v(xdut.xip.xcore.xopen_ls2)={vdd-0.02}        v(xdut.xip.xcore.xopen_k2)={vdd-0.33}
++ v(xdut.xip.xcore.xopen_k3)={vdd-0.33}         v(xdut.xip.xcore.xopen_kt)={vdd-0.33}
++ v(xdut.xip.xcore.xopen_kb)={vdd-0.33}         v(xdut.xip.xcore.xopen_ki)={vdd-0.33}
++ v(xdut.xip.xcore.xopen_vt)={vdd}              v(xdut.xip.xcore.xopen_vcn)=2.09
++ v(xdut.xip.xcore.xopen_nb)=1.02               v(xdut.xip.xcore.xopen_d1)=1.69
++ v(xdut.xip.xcore.xopen_vq)=0.65               v(xdut.xip.xcore.xopen_vx)=0.9
++ v(xdut.xip.xcore.xopen_vn)=0.85               v(xdut.xip.xcore.xopen_tail)=0.3
++ v(xdut.xip.xcore.xopen_c1)=1.17               v(xdut.xip.xcore.xopen_c2)=1.17
++ v(xdut.xip.xcore.xopen_c3)=1.14               v(xdut.xip.xcore.xopen_xstart_sn)={vdd-1.02}
++ v(xdut.xip.xcore.xopen_xstart_st)=0           v(xdut.xip.xcore.xopen_xstart_rl)=0.88
++ v(xdut.xip.xcore.xopen_xstart_c5)=1.08        v(xdut.xip.xcore.vg)=0.76
 
 .control
 option rshunt=1e12

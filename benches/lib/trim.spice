@@ -35,6 +35,7 @@ let vbg_low = 0
 let vbg_high = 0
 let vbg_mid = 0
 let vbg_trim = 0
+let trim_low = 0
 
 * stage >= 0: SAR bit, -1: lower code, -2: upper code, -3: the nearer, -4: code 32
 foreach stage -4 5 4 3 2 1 0 -1 -2 -3
@@ -46,6 +47,7 @@ foreach stage -4 5 4 3 2 1 0 -1 -2 -3
   end
   if $stage = -1
     let const.trim_trial = trim_code
+    let const.trim_low = trim_code
   end
   if $stage = -2
     let const.trim_trial = trim_code + 1
@@ -90,6 +92,7 @@ end
 
 echo "untrimmed $&vbg_mid" > trim.dat
 echo "trimmed $&trim_code $&vbg_trim" >> trim.dat
+echo "bracket $&trim_low $&vbg_low $&vbg_high" >> trim.dat
 echo "trim search: code $&trim_code, VBG $&vbg_trim V, code 32 gave $&vbg_mid V"
 let trim_select = trim_code + 0.5
 alter vtrim_sel dc = $&trim_select
