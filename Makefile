@@ -8,20 +8,44 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FUNC_DIR = build/signoff/core.sim.function/spec/function/tt
 TRIM_DIR = build/signoff/core.sim.trim/spec/trim/tt
 
-.PHONY: sim-typ trim test unit open-loop signoff gmid blocks clean
+.PHONY: sim-typ trim corners crossings test unit open-loop signoff gmid blocks layout gds extract layout-png clean
 
 # whole IP on transistors at 27 C and 3.3 V, trimmed, every code
-sim-typ:
+sim-typ: extract
 	signoff sim signoff/core.toml function --corner tt
 	@$(PYTHON) -m addend.post function --dir $(FUNC_DIR)
 
 # TRIM search on bgr_core with the ladder's load at tt, no mismatch
-trim:
+trim: extract
 	signoff sim signoff/core.toml trim --corner tt --samples 0
 	@awk '$$1 == "trimmed" { print "TRIM=" $$2 }' $(TRIM_DIR)/trim.dat
 
+# every row's bench at slow_cold and fast_hot, and the function record at tt
+corners: extract
+	$(PYTHON) -m addend.corners
+
+# the blocks' shortest benches at the four crossings, into doc/crossings.rst
+crossings: extract
+	$(PYTHON) -m addend.crossings --doc doc/crossings.rst
+
+# bgr_core GDS, then KLayout DRC, netgen LVS and Magic extraction through signoff
+layout: extract
+	signoff run signoff/bgr_core.toml --only drc,lvs,pex
+
+gds:
+	$(PYTHON) layout/bgr_core.py
+
+# Magic's netlist of the drawn core, made ready for simulation (layout/extracted.py)
+extract: gds
+	signoff extract -D core_netlist= --out build/signoff/extract signoff/bgr_core.toml bgr_core
+	$(PYTHON) layout/extracted.py build/extracted/bgr_core.spice build/extracted/bgr_core_sim.spice
+
+# doc/bgr_core_layout.png, a generated picture of the drawn core
+layout-png: gds
+	$${PYTHON_EXE:?PYTHON_EXE must name the KLayout Python} layout/plot.py build/gds/bgr_core.gds doc/bgr_core_layout.png
+
 # unit tests, the open-loop bench, every configuration, then what is open
-test: unit open-loop
+test: unit extract open-loop
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
@@ -33,7 +57,7 @@ open-loop:
 	sh scripts/run_deck.sh benches/open_loop.sp tt
 	$(PYTHON) -m addend.post open_loop --dir build/project/open_loop_tt
 
-signoff:
+signoff: extract
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 gmid:

@@ -152,3 +152,74 @@ Cause
 Fix
    Vectors that must live across analyses are kept in the const plot, and
    comparisons use lt and gt.
+
+9. Kit npn cell refused by the DRC deck
+=======================================
+
+Seen
+   The first drawn core failed CntB.h1 and nSDB.e once at every npn13G2,
+   inside the kit's own cell.
+
+Cause
+   The layout script dropped the text labels of the kit cells. The deck
+   recognises an npn13G2 by its "npn13G2" text and leaves its contact bars
+   and nSD block out of those two rules only then.
+
+Fix
+   The kit cells keep their text labels. The base and collector bars are
+   widened to 0.05 um around their contact bars where the pins leave them.
+
+10. Diffusion far from a tie
+============================
+
+Seen
+   LU.a failed in the 44 um current mirror PMOS, and the project's LU.b
+   script found N+ up to 33 um from a tie in the trim switches and the
+   40 um start-up devices. The kit's deck passed the NMOS cases, because
+   it flags only an N+ polygon that lies wholly beyond 20 um.
+
+Cause
+   One tap at the right of each device, and devices up to 60 um wide.
+
+Fix
+   Every MOS has a tap at each end, a long channel gets ties along its
+   upper side every 14 um, and a many-finger device wider than 24 um is
+   drawn as equal parallel parts. The mirror is drawn finger by finger.
+
+11. Extracted core too slow to simulate
+=======================================
+
+Seen
+   One 80 us core transient took 48 s on Magic's netlist and 4 s on the
+   schematic, so the trim search alone would have taken most of the CI
+   budget.
+
+Cause
+   Three things, found by removing each in turn: the extraction drops the
+   schematic's selft=0, so every npn13G2 carried the self-heating node
+   again; each of the six 72-finger switches became 72 transistors; and
+   about 1,600 small coupling capacitors from the wiring crossings made the
+   matrix nearly dense (13.9 s with the first two mended, 4.0 s without
+   the capacitors).
+
+Fix
+   layout/extracted.py writes the netlist that is simulated: Magic's, with
+   selft=0 on every npn13G2, the fingers of each MOS merged as LVS merges
+   them, and couplings under 0.5 fF between signal nets tied to VSS at both
+   ends. The transient then took 4.8 s, and VBG agreed with the unmerged
+   extraction to 12 uV. KLU was tried as well and stalled on the merged
+   netlist, so every run keeps the default solver.
+
+12. Parallel PCell builds
+=========================
+
+Seen
+   A PCell build failed with a missing file under /tmp while another
+   worker built PCells.
+
+Cause
+   The kit's PCell library writes its preprocessed modules to the shared
+   temporary folder under fixed names.
+
+Fix
+   Each PCell build runs with its own TMPDIR under build/gds/pcells.

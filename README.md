@@ -26,8 +26,8 @@ The blocks are listed below with their files.
 
 | Block | File | Function |
 |---|---|---|
-| bgr_core | spice/bgr_core.spice | bandgap with N = 8 npn pair, current amplifier, shunt MX, string and 6-bit trim |
-| startup | spice/startup.spice | always-on start-up, released on a copy of the core current |
+| bgr_core | spice/bgr_core.spice | bandgap with N = 8 npn pair, current amplifier, shunt MX, string and 6-bit trim, drawn |
+| startup | spice/bgr_core.spice | always-on start-up, released on a copy of the core current, drawn inside bgr_core |
 | ladder | spice/ladder.spice | 12 equal rppd units on VBG |
 | dec3to8 | spice/dec3to8.spice | CODE to one-hot selects and complements |
 | mux8 | spice/mux8.spice | 1-of-8 transmission gates to VSEL |
