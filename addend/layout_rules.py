@@ -6,6 +6,7 @@
 KLayout DRC deck."""
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -223,15 +224,65 @@ def metal_spacing(layout, cell):
 
 
 # ------------------------------------------------------------------------------
+# Port labels
+# ------------------------------------------------------------------------------
+PIN_DATATYPES = (2, 25)   # the kit's pin and text purposes of each metal
+
+
+def read_ports(path, name):
+    """The ports of subcircuit name in a SPICE netlist, in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    lines = []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name.lower():
+            ports = [field.lower() for field in fields[2:] if "=" not in field]
+            if not ports:
+                raise BenchError(f"{path}: subcircuit {name} has no ports")
+            return ports
+    raise BenchError(f"{path}: no subcircuit named {name}")
+
+
+def unlabelled_ports(layout, cell, ports):
+    """Ports with no text in the top cell itself that sits on its metal."""
+    labelled = set()
+    for metal, (layer, datatype) in METALS.items():
+        drawn = flat(layout, cell, (layer, datatype))
+        for purpose in PIN_DATATYPES:
+            index = layout.find_layer(layer, purpose)
+            if index is None:
+                continue
+            for shape in cell.shapes(index).each():
+                if not shape.is_text():
+                    continue
+                point = shape.text_pos
+                if not drawn.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty():
+                    labelled.add(shape.text_string.lower())
+    return [port for port in ports if port not in labelled]
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
-def measure(path, name="bgr_core"):
-    """Figures, violation places and notes of one cell."""
+def measure(path, name="bgr_core", ports=None):
+    """Figures, violation places and notes of one cell; with ports, also the
+    ports that have no label on metal in the top cell."""
     layout, cell = read_cell(path, name)
     dbu = layout.dbu
 
     lub, lub_places, lub_note = latchup(layout, cell)
     metal, metal_places, notes = metal_spacing(layout, cell)
+    if ports is not None:
+        missing = unlabelled_ports(layout, cell, ports)
+        metal["unlabelled_ports"] = len(missing)
+        notes += [f"port {port} has no label on metal in {name}" for port in missing]
 
     places = [("LU.b", "Activ", point) for point in lub_places] + metal_places
     places = [(rule, layer, point.x * dbu, point.y * dbu) for rule, layer, point in places]
@@ -243,9 +294,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="LU.b and wide-metal spacing of one GDS cell.")
     parser.add_argument("gds")
     parser.add_argument("--cell", default="bgr_core")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="netlist whose subcircuit gives the ports to find labelled "
+                             "(default: $SIGNOFF_NETLIST)")
     args = parser.parse_args(argv)
     try:
-        figures, places, notes = measure(args.gds, args.cell)
+        if not args.netlist:
+            raise BenchError("no netlist given, so the ports can't be checked")
+        ports = read_ports(args.netlist, args.cell)
+        figures, places, notes = measure(args.gds, args.cell, ports)
     except BenchError as error:
         print(f"layout_rules: no figure: {error}", file=sys.stderr)
         return 1

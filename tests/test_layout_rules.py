@@ -228,9 +228,12 @@ def test_bad_files_give_no_figure(tmp_path, capsys):
 def test_command_line(tmp_path, capsys):
     path = write_gds(tmp_path, TIE + [(ACTIV, (15, 0, 22, 10)),
                                       (METAL1, (0, 20, 12, 32)), (METAL1, (12.5, 20, 24.5, 32))])
-    assert layout_rules.main([str(path)]) == 0
+    ports = tmp_path / "cells.spice"
+    ports.write_text(".subckt bgr_core vdd\n.ends\n")
+    assert layout_rules.main([str(path), "--netlist", str(ports)]) == 0
     output = capsys.readouterr()
     lines = output.out.splitlines()
+    assert "unlabelled_ports = 1" in lines
     assert "lub_violations = 1" in lines
     assert "lub_worst_um = 21" in lines
     assert "m1_f_violations = 1" in lines
@@ -238,3 +241,54 @@ def test_command_line(tmp_path, capsys):
     assert all(" = " in line for line in lines)
     assert "LU.b    Activ      at (21.500, 5.000) um" in output.err
     assert "M1.f    Metal1     at (12.250, 26.000) um" in output.err
+
+
+# ------------------------------------------------------------------------------
+# Port labels
+# ------------------------------------------------------------------------------
+METAL4_PIN = (50, 2)
+METAL4     = (50, 0)
+
+
+def labelled_gds(folder, labels):
+    """A Metal4 strip with texts (name, x) at y = 0.5 um on the pin purpose."""
+    path = write_gds(folder, [(METAL4, (0, 0, 10, 1)), (METAL4_PIN, (0, 0, 10, 1))])
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("bgr_core")
+    for name, x in labels:
+        top.shapes(layout.layer(*METAL4_PIN)).insert(db.DText(name, db.DTrans(db.DVector(x, 0.5))))
+    layout.write(str(path))
+    return path
+
+
+def netlist(folder, text=".subckt bgr_core vdd vss\n+ vbg\n.ends\n"):
+    path = Path(folder) / "cells.spice"
+    path.write_text(text)
+    return path
+
+
+def test_every_port_labelled_on_metal(tmp_path):
+    ports = layout_rules.read_ports(netlist(tmp_path), "bgr_core")
+    assert ports == ["vdd", "vss", "vbg"]
+    path = labelled_gds(tmp_path, [("VDD", 1), ("vss", 2), ("vbg", 3)])
+    assert layout_rules.measure(path, ports=ports)[0]["unlabelled_ports"] == 0
+
+
+def test_a_port_without_label_or_off_metal(tmp_path):
+    ports = layout_rules.read_ports(netlist(tmp_path), "bgr_core")
+    path = labelled_gds(tmp_path, [("vdd", 1), ("vss", 2)])
+    result, places, notes = layout_rules.measure(path, ports=ports)
+    assert result["unlabelled_ports"] == 1
+    assert any("vbg" in note for note in notes)
+    path = labelled_gds(tmp_path, [("vdd", 1), ("vss", 2), ("vbg", 12)])
+    assert layout_rules.measure(path, ports=ports)[0]["unlabelled_ports"] == 1
+
+
+def test_ports_need_a_readable_netlist(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        layout_rules.read_ports(tmp_path / "none.spice", "bgr_core")
+    with pytest.raises(BenchError, match="no subcircuit"):
+        layout_rules.read_ports(netlist(tmp_path, ".subckt other a b\n.ends\n"), "bgr_core")
+    path = labelled_gds(tmp_path, [("vdd", 1)])
+    assert layout_rules.main([str(path), "--netlist", str(tmp_path / "none.spice")]) == 1
