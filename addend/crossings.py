@@ -21,7 +21,7 @@ ROOT      = configuration.ROOT
 OUT       = ROOT / "build" / "crossings"
 HEADERS   = ROOT / "sim" / "corners"
 SPICEINIT = ROOT / "sim" / "spiceinit"
-JOBS      = 2      # the machine is shared
+JOBS      = 2      # default workers; the machine is shared
 
 CROSSINGS = ("ff_bcs_125c_2v7", "ss_wcs_125c_3v6", "ss_bcs_m40c_2v7", "ff_wcs_125c_2v7")
 
@@ -341,6 +341,7 @@ def document(lines, runs, labels, date, command,
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Shortest benches at the corner crossings.")
     parser.add_argument("--doc", required=True, help="document to write")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="parallel runs, one ngspice thread each")
     args = parser.parse_args(argv)
     words = sys.argv[1:] if argv is None else argv
     command = " ".join(["python3 -m addend.crossings"] + words)
@@ -358,7 +359,7 @@ def main(argv=None):
             for crossing in CROSSINGS for bench_name, conditions in BENCHES]
     OUT.mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = [pool.submit(execute, run, config, kit) for run in runs]
         for count, future in enumerate(as_completed(futures), 1):
             run = future.result()
@@ -378,7 +379,7 @@ def main(argv=None):
     source = ("the extracted bgr_core (" + ", ".join(drawn) + ") and the other blocks' schematics"
               if drawn else "the schematic netlist of every block")
     Path(args.doc).write_text(document(lines, runs, labels, date, command, source))
-    print(f"{len(runs)} runs, {JOBS} at a time, one ngspice thread each: {wall:.0f} s")
+    print(f"{len(runs)} runs, {args.jobs} at a time, one ngspice thread each: {wall:.0f} s")
     print(rst_table(("Crossing", "Testbench", "Row", "Value", "Limit", "Result"), lines))
     return 1 if any(run.reason for run in runs) else 0
 

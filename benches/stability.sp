@@ -9,7 +9,13 @@
 
 vsup vdd 0 dc {vdd}
 xdut vdd 0 code0 code1 code2 trim0 trim1 trim2 trim3 trim4 trim5 vout vbg fb inn
-+    addend_ref_loop
++    loop_ip
+
+* one level of hierarchy as in addend_ref, so the nodesets of op.spice
+* (xdut.xip.xcore...) reach the core
+.subckt loop_ip vdd vss code0 code1 code2 trim0 trim1 trim2 trim3 trim4 trim5 vout vbg fb inn
+xip vdd vss code0 code1 code2 trim0 trim1 trim2 trim3 trim4 trim5 vout vbg fb inn addend_ref_loop
+.ends loop_ip
 cload vout 0 {cload}
 vcode code_value 0 dc {code}
 

@@ -223,3 +223,79 @@ Cause
 
 Fix
    Each PCell build runs with its own TMPDIR under build/gds/pcells.
+
+13. Flicker noise of the amplifier's loads
+==========================================
+
+Seen
+   The first landing carried 25.2 uV/sqrt(Hz) at 1 Hz at VOUT (2.4 V
+   code, tt), 360 uVpp from 0.1 Hz to 10 Hz, 99 % of it from the core
+   amplifier's PMOS loads XMPL1 and XMPL2 (4 um by 8 um, no degeneration).
+
+Cause
+   The loads' current noise enters at the pair's collectors, where the
+   small npn transconductance refers it to the input as a large voltage,
+   and the core multiplies that by the bandgap's gain to VBG and the
+   buffer's 2 to VOUT.
+
+Fix
+   Attempt 1, the redesign that was drawn: loads 8 um by 16 um (four times
+   the area at the same current) with 52 kOhm of rppd degeneration in each
+   source. The noise bench on the extracted core at tt gives 10.1 uV/sqrt(Hz)
+   at 1 Hz and 145 uVpp (``signoff sim signoff/core.toml noise --corner
+   tt``, 2026-12-25); the two loads still give 48 % each. The schematic's
+   comments record two larger variants that were rejected during design
+   for other rows: 104 kOhm of degeneration cost 37 degrees of core_pm at
+   fast_hot, and larger loads slowed the mirror until the core chattered at
+   start. Their noise figures were not kept, so they are not counted as
+   attempts here. The stretch aim of 40 uVpp is still missed and stands in
+   signoff/pending with this figure.
+
+14. Start-up chatter at -40 C with mismatch
+===========================================
+
+Seen
+   On the extracted core, the drift bench's mismatch samples at tt (3.3 V)
+   left VBG at 0.72 V, 0.72 V, 1.16 V and 1.17 V after 80 us at -40 C in
+   four of ten samples, and drift_3sigma read 2306 ppm/C. A 400 us run of
+   sample 1 at -40 C showed a relaxation oscillation: VBG between 0.01 V
+   and 1.57 V, and the start-up's st node between 0.4 V and 2.9 V.
+
+Cause
+   The release compares Q5's copy of I/2 with MPS's fixed current. MPS
+   (0.5 um by 32 um, gate on VSS) gave 1.30 uA at -40 C and 3.3 V, where
+   Q5 carried 1.63 uA, so the start-up let go with only 0.33 uA to spare,
+   and mismatch between Q5, Q4 and the comparator ate that margin: the
+   comparator let go and took hold again on every swing of the core.
+
+Fix
+   MPS is 0.5 um by 64 um, about 0.7 uA, so the release comes near a third
+   of I at tt. Samples 1 and 5 at -40 C then settled at 1.1998 V and
+   1.1994 V in 100 us (the drift deck of each sample, run at -40 C only).
+
+15. Operating point at slow_cold
+================================
+
+Seen
+   At slow_cold, Newton, gmin stepping and source stepping fail on the
+   whole IP and on the core's loop break alike, and ngspice falls back to a
+   transient operating point (optran). Its end state there matches the
+   state a 100 us supply-ramp transient settles to (d1 1.794 V, shunt
+   7.76 uA), but the small-signal results after it are wrong: the core's
+   loop gain read 0.14 at 10 Hz, the output noise 1.7 uVpp and the
+   rejection 45.7 dB.
+
+Cause
+   Not found. Newton failed even from nodesets equal to the transient's end
+   state on all 31 core nodes, and with each of gmin 1e-10 and 1e-15, 200
+   gmin or source steps, itl1 5000, pivtol 1e-18 with pivrel 1e-2, and
+   reltol 1e-3. Replacing the trim filter's long triode PMOS (XMRT) with a
+   resistor, or shortening the start-up's pull-up XMPSU, let Newton
+   converge on the loop break at slow_cold; with MPS at 64 um Newton
+   converged instead to a DC state at VBG 0.96 V with the start-up half on
+   (st 0.99 V), which the transients of core_start never reach.
+
+Fix
+   None yet. The posts refuse an operating point from optran, so psrr,
+   noise, core_pm and buffer_pm give no figure at slow_cold; they stand in
+   signoff/pending with this reason.

@@ -400,10 +400,10 @@ Xopen vdd vss vbg trim0 trim1 trim2 trim3 trim4 trim5 ibias vg vg bgr_core_open
 .subckt startup vdd vss pk vcp vg vq vcn
 
 * release sense
-XMPS   sn  vss vdd vdd sg13_hv_pmos w=0.5u l=32u ng=1       $ about 1.4 uA, nearly flat over corners
+XMPS   sn  vss vdd vdd sg13_hv_pmos w=0.5u l=48u ng=1       $ about 0.9 uA; 32u chattered at -40 C (mismatch), 64u left a false state at fast_hot
 XMNC5  sn  vcn c5  vss sg13_hv_nmos w=2u l=1u ng=1          $ cascode, narrow so c5 (Q5 VCE) rests near 1.05 V, below 1.2 V
-XQ5_1  c5  vq  vss vss npn13G2 Nx=1 selft=0                         $ four Q4 units carry I/2, so release
-XQ5_2  c5  vq  vss vss npn13G2 Nx=1 selft=0                         $ comes near 70 % of I at tt
+XQ5_1  c5  vq  vss vss npn13G2 Nx=1 selft=0                         $ as Q4's four units: I/2, so the
+XQ5_2  c5  vq  vss vss npn13G2 Nx=1 selft=0                         $ release comes once I/2 passes MPS
 XQ5_3  c5  vq  vss vss npn13G2 Nx=1 selft=0
 XQ5_4  c5  vq  vss vss npn13G2 Nx=1 selft=0
 XMPK   sn  sn  vdd vdd sg13_hv_pmos w=2u l=4u ng=1          $ clamp, carries I/2 less MPS once released
