@@ -269,9 +269,15 @@ Cause
    comparator let go and took hold again on every swing of the core.
 
 Fix
-   MPS is 0.5 um by 64 um, about 0.7 uA, so the release comes near a third
-   of I at tt. Samples 1 and 5 at -40 C then settled at 1.1998 V and
-   1.1994 V in 100 us (the drift deck of each sample, run at -40 C only).
+   MPS is 0.5 um by 48 um, about 0.9 uA. The choice is bounded on both
+   sides: at 64 um (0.7 uA) the open-loop bench found a false state at
+   fast_hot (the core delivered 0.048 uA less than its load at VBG =
+   0.97 V), while 48 um leaves at least 2.06 uA at fast_hot, 2.55 uA at tt
+   and 1.22 uA at slow_cold (``sh scripts/run_deck.sh benches/open_loop.sp
+   CORNER``, against 4.07 uA, 4.99 uA and 3.87 uA with 32 um). With 48 um
+   the four samples that chattered settled at -40 C within 100 us, between
+   1.1994 V and 1.1999 V, with 0.55 uA to 0.70 uA of margin at the release
+   (the drift deck of each sample, run at -40 C only).
 
 15. Operating point at slow_cold
 ================================

@@ -296,8 +296,8 @@ XMS0  t0   g0  vq  vss sg13_hv_nmos w=720u l=0.45u ng=72    $ same
 * Above the core loop's bandwidth the switches' gate capacitance carries
 * supply ripple into the string, so the inverters run from vt, a copy of VDD
 * filtered near 50 kHz.
-XMRT  vt  vss vdd vdd sg13_hv_pmos w=0.5u l=60u ng=1        $ triode, about 2 MOhm tt; leakage only, so vt stays at VDD
-XCT   vt  vss cap_cmim w=32u l=32u                          $ 1.5 pF
+XMRT  vt  vss vdd vdd sg13_hv_pmos w=0.5u l=16u ng=1        $ triode, about 0.5 MOhm tt, leakage only so vt stays at VDD; at 60u Newton failed at slow_cold
+XCT   vt  vss cap_cmim w=62u l=62u                          $ 5.6 pF, so the pole stays where 60u and 1.5 pF put it
 XMTP5 g5 trim5 vt  vt  sg13_hv_pmos w=1u l=0.5u ng=1        $ static, leakage only
 XMTN5 g5 trim5 vss vss sg13_hv_nmos w=1u l=0.5u ng=1        $ static, leakage only
 XMTP4 g4 trim4 vt  vt  sg13_hv_pmos w=1u l=0.5u ng=1        $ same
