@@ -35,8 +35,9 @@ def trimmed_core(folder):
 
 def newton_operating_point(folder):
     """The deck's operating point came from Newton, not from the transient
-    fallback (optran), whose end state loaded the core amplifier's output
-    and gave a wrong small-signal answer."""
+    fallback (optran), after which the small-signal answers can't be
+    believed (the core's loop gain read 0.14 at 10 Hz at slow_cold, at the
+    state a transient settles to)."""
     path = folder / "run.log"
     if not path.is_file():
         raise BenchError(f"{path}: missing, so the operating point can't be checked")

@@ -7,10 +7,14 @@ Design review
 =============
 
 The plan was reviewed before design work, and a second reading of it added
-one more case (R2-1). The table below keeps each finding that held for the
-plan, with its severity, the fix or the reason for none, and the test or run
-that covers it in this project. A cover marked open is not built yet and has
-a row in signoff/pending.
+one more case (R2-1). The first landing was reviewed again before bgr_core
+was drawn (L-1 to L-8), and the work on the drawn core found three more
+cases (P-1 to P-3). The table below keeps each finding, with its severity,
+the fix or the reason for none, and the test or run that covers it in this
+project. A cover marked open is not built yet and has a row in
+signoff/pending. Figures named "the sign-off run" come from ``signoff run
+signoff/core.toml`` on 2026-12-25, with the extracted bgr_core and the other
+blocks on schematic.
 
 .. list-table::
    :header-rows: 1
@@ -49,8 +53,9 @@ a row in signoff/pending.
        below the live window, since the live state itself lies near 1.2 V.
      - core_start at 10 us and 1 ms ramps, and ``make open-loop``
        (benches/open_loop.sp), which fails if the core's surplus current
-       is not above zero at every point (least 7.9 uA at 1.05 V, tt,
-       ``make open-loop`` on 2026-12-25)
+       is not above zero at every point (least 2.55 uA at 0.90 V at tt,
+       ``make open-loop``; 1.22 uA at slow_cold and 2.06 uA at fast_hot with
+       ``sh scripts/run_deck.sh benches/open_loop.sp CORNER``; 2026-12-25)
    * - DR-4
      - With plain loads on VDD the core rejects only 38 dB to 44 dB, and
        the trim switches' gates add a second path.
@@ -74,7 +79,9 @@ a row in signoff/pending.
      - serious
      - bgr_core gets its own configuration of kind analog, with the start-up
        drawn inside it.
-     - open: signoff/bgr_core.toml and the layout are not built
+     - ``signoff run signoff/bgr_core.toml``: DRC, LVS and extraction of
+       the drawn core, core_trim on the extracted core for 10 samples at
+       every corner, and the layout fault
    * - DR-8
      - Trim switches between VN and R0 see too little VGS at slow_cold.
      - moderate
@@ -85,7 +92,9 @@ a row in signoff/pending.
        shunt margin.
      - moderate
      - RB draws at most 4 uA at 27 C, and K I is budgeted at 0.71.
-     - open: the shunt current is not printed by core_start yet
+     - core_start prints the shunt's current at the end of the run: 7.76 uA
+       at slow_cold, 13.5 uA at tt and 23.1 uA at fast_hot (``signoff run
+       signoff/core.toml``, 2026-12-25)
    * - DR-10
      - rppd flicker noise of a narrow R1 and fbdiv was left out of the
        noise split.
@@ -124,3 +133,95 @@ a row in signoff/pending.
        by a 3.75 pF capacitor across fbdiv's upper half.
      - buffer_pm, from the stability bench, and the measurement's unit
        test against a loop of known margin
+   * - L-1
+     - At tt the output carried 25.2 uV/sqrt(Hz) at 1 Hz (360 uVpp), 99 %
+       of it from the amplifier's loads XMPL1 and XMPL2 (4 um by 8 um).
+     - serious (stretch)
+     - Loads of 8 um by 16 um with 52 kOhm of source degeneration
+       (doc/failures.rst, entry 13).
+     - the noise bench, which prints the density at 1 Hz and the largest
+       share: 10.1 uV/sqrt(Hz) and 145 uVpp at tt, the two loads 48 % each
+       (the sign-off run). The stretch aim stays open in signoff/pending.
+   * - L-2
+     - VBG rejected 23 dB at 100 kHz and -3.8 dB at 1 MHz, and VOUT had gain
+       from the supply at 1 MHz, because the trim switches' gates followed
+       VDD.
+     - moderate
+     - The six trim inverters run from vt, VDD through a triode PMOS onto
+       5.6 pF.
+     - the psrr bench's figures without rows: VBG 49.6 dB at 100 kHz and
+       19.9 dB at 1 MHz, VOUT 20.6 dB and 8.1 dB at tt; VOUT at 1 MHz is
+       7.5 dB at fast_hot and 9.2 dB at slow_cold (the sign-off run)
+   * - L-3
+     - Once released, the start-up sense Q5 saturated (VCE near 30 mV).
+     - moderate
+     - A narrow cascode MNC5 holds Q5's collector near 1.05 V.
+     - core_start prints Q5's VCE, 1.026 V to 1.106 V over the three corners,
+       and the start-up's remaining injection, at most 1e-5 % of I (the
+       sign-off run)
+   * - L-4
+     - At slow_cold the amplifier's output PMOS cascode had 95 mV across it.
+     - moderate
+     - The cascode bias vcp comes from a diode MPV on the loads' level.
+     - core_start prints the least VDS above VDSAT over the PMOS cascodes:
+       163 mV at slow_cold, 418 mV at tt, 182 mV at fast_hot (the sign-off
+       run)
+   * - L-5
+     - With the extraction simulated, faults that patch only the schematic
+       would change nothing that runs.
+     - serious
+     - The layout script draws the core from the schematic, and both
+       circuit faults rebuild the GDS and the extraction (build "make
+       extract").
+     - the faults check of signoff/core.toml
+   * - L-6
+     - The wire-load capacitors of the schematic are ideal elements, which
+       LVS refuses.
+     - serious
+     - They were removed once the core was drawn.
+     - lvs in signoff/bgr_core.toml
+   * - L-7
+     - The shunt loop is broken inside bgr_core_open, which is not the drawn
+       cell.
+     - moderate
+     - core_loop stays on the transistor schematic, and the README says so.
+     - core_loop: core_pm 104.7 to 109.4 degrees (the sign-off run)
+   * - L-8
+     - One trim step was 2.17 mV at tt, where the specification gives
+       2.0 mV.
+     - moderate
+     - RT's unit resized.
+     - the trim bench's step_mv figure between its two final codes
+       (``signoff run signoff/bgr_core.toml``)
+   * - L-9
+     - The blocks' shortest benches had been run only at the three corners,
+       not where process, passives, temperature and supply cross.
+     - moderate
+     - ``make crossings`` at four crossings, outside CI.
+     - doc/crossings.rst, generated by that run
+   * - P-1
+     - On the extracted core, four of ten mismatch samples at tt and 3.3 V
+       chattered at -40 C (VBG between 0.01 V and 1.57 V), because the
+       start-up released with 0.33 uA of margin.
+     - serious
+     - MPS at 48 um, about 0.9 uA, bounded by a false state at 64 um
+       (doc/failures.rst, entry 14).
+     - drift_3sigma over 10 samples (16.6 ppm/C, the sign-off run), and the
+       open-loop bench of DR-3
+   * - P-2
+     - Newton failed at slow_cold on the whole IP, and the small-signal
+       benches there ran from ngspice's transient operating point, whose
+       results can't be believed.
+     - serious
+     - The posts refuse an operating point from optran; the trim filter's
+       PMOS is 16 um long with 5.6 pF, which lets Newton converge
+       (doc/failures.rst, entry 15).
+     - the unit test of that check, and psrr, noise, buffer_pm and core_pm
+       at slow_cold in the sign-off run
+   * - P-3
+     - The kit's DRC deck never flags two wide lines facing each other and
+       flags LU.b only for an N+ polygon lying wholly beyond 20 um.
+     - moderate
+     - The project's own script measures both rules on bgr_core.
+     - the layout_rules bench of signoff/bgr_core.toml (latchup,
+       wide_metal_space); the deck's gap is listed in signoff/pending

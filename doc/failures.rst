@@ -287,21 +287,25 @@ Seen
    whole IP and on the core's loop break alike, and ngspice falls back to a
    transient operating point (optran). Its end state there matches the
    state a 100 us supply-ramp transient settles to (d1 1.794 V, shunt
-   7.76 uA), but the small-signal results after it are wrong: the core's
-   loop gain read 0.14 at 10 Hz, the output noise 1.7 uVpp and the
-   rejection 45.7 dB.
+   7.76 uA), but the small-signal results after it can't be believed: the
+   core's loop gain read 0.14 at 10 Hz, the output noise 1.7 uVpp and the
+   rejection 45.7 dB, against 59 dB of loop gain at 1 kHz, 145 uVpp and
+   59.6 dB at tt.
 
 Cause
-   Not found. Newton failed even from nodesets equal to the transient's end
-   state on all 31 core nodes, and with each of gmin 1e-10 and 1e-15, 200
-   gmin or source steps, itl1 5000, pivtol 1e-18 with pivrel 1e-2, and
-   reltol 1e-3. Replacing the trim filter's long triode PMOS (XMRT) with a
-   resistor, or shortening the start-up's pull-up XMPSU, let Newton
-   converge on the loop break at slow_cold; with MPS at 64 um Newton
-   converged instead to a DC state at VBG 0.96 V with the start-up half on
-   (st 0.99 V), which the transients of core_start never reach.
+   The trim filter's triode PMOS XMRT, 0.5 um by 60 um, which passes no
+   current but leakage. Newton failed even from nodesets equal to the
+   transient's end state on all 31 core nodes, and with each of gmin 1e-10
+   and 1e-15, 200 gmin or source steps, itl1 5000, pivtol 1e-18 with pivrel
+   1e-2, and reltol 1e-3. With XMRT at 16 um, or a 1 kOhm resistor in its
+   place, Newton converged at once to the live state (VBG 1.19937 V, the
+   transient's value) on the whole extracted IP at slow_cold; at 30 um, and
+   as four 15 um devices in series, it still failed.
 
 Fix
-   None yet. The posts refuse an operating point from optran, so psrr,
-   noise, core_pm and buffer_pm give no figure at slow_cold; they stand in
-   signoff/pending with this reason.
+   XMRT is 0.5 um by 16 um, and the filter's capacitor grows from 1.5 pF to
+   5.6 pF (62 um by 62 um) so that its pole stays where it was. At
+   slow_cold the benches then read psrr 58.0 dB, core_pm 109.4 degrees and
+   noise 122 uVpp (``signoff sim signoff/core.toml BENCH --corner
+   slow_cold``, 2026-12-25). The posts still refuse an operating point from
+   optran.

@@ -9,10 +9,10 @@
 * point from a transient (optran), which stalls in the pair's VBIC model at
 * some codes unless every node has 1 TOhm to ground (rshunt); rshunt moved
 * VBG by 0.11 mV at tt (function bench, with and without it, before the
-* string was resized). The small-signal answer after optran is wrong even
-* where its end state is the live one (core_loop at slow_cold: the loop gain
-* read 0.14 at 10 Hz at the state a transient settles to), so the posts give
-* no figure from an optran operating point (addend/post.py).
+* string was resized). The small-signal answers after optran can't be
+* believed even where its end state is the live one (core_loop at slow_cold
+* read a loop gain of 0.14 at 10 Hz at the state a transient settles to), so
+* the posts give no figure from an optran operating point (addend/post.py).
 * Every bench checks VBG and VOUT, so a wrong state gives no figure.
 * The core is simulated as extracted, whose flat nets join the instance path
 * with '_' (xopen_pk for xopen.pk).
