@@ -2,7 +2,6 @@
 # corners.py              every row's bench at slow_cold and fast_hot
 # ==============================================================================
 import argparse
-import math
 import re
 import subprocess
 import sys
@@ -12,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import config as configuration
+from .data import number as number_of
 from .errors import BenchError
 
 ROOT           = configuration.ROOT
@@ -134,12 +134,7 @@ def read_figures(path):
         if not match:
             raise BenchError(f"{path.name}:{number}: {line}")
         name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise BenchError(f"{path.name}:{number}: {name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{path.name}:{number}: {name} is not finite: {text!r}")
+        number_of(text, f"{path.name}:{number}: {name}")
         if name in figures:
             raise BenchError(f"{path.name}:{number}: {name} printed twice")
         figures[name] = text

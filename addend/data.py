@@ -7,26 +7,28 @@ from pathlib import Path
 from .errors import BenchError
 
 
+def number(text, where):
+    """A finite float from text, or a BenchError that names where it stood."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{where}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{where}: not finite: {text!r}")
+    return value
+
+
 def read_records(path):
     """Lines of 'key value value ...' as a list of (key, [floats])."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: missing")
     records = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for line_number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
         if not fields:
             continue
-        values = []
-        for field in fields[1:]:
-            try:
-                value = float(field)
-            except ValueError:
-                raise BenchError(f"{path}:{number}: not a number: {field!r}") from None
-            if not math.isfinite(value):
-                raise BenchError(f"{path}:{number}: not finite: {field!r}")
-            values.append(value)
-        records.append((fields[0], values))
+        records.append((fields[0], [number(field, f"{path}:{line_number}") for field in fields[1:]]))
     if not records:
         raise BenchError(f"{path}: empty")
     return records
@@ -52,17 +54,11 @@ def read_columns(path, names):
         raise BenchError(f"{path}: fewer than two rows")
     header = lines[0]
     columns = {name: [] for name in header}
-    for number, fields in enumerate(lines[1:], 2):
+    for line_number, fields in enumerate(lines[1:], 2):
         if len(fields) != len(header):
-            raise BenchError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            raise BenchError(f"{path}:{line_number}: {len(fields)} fields, header has {len(header)}")
         for name, field in zip(header, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise BenchError(f"{path}:{number}: not a number: {field!r}") from None
-            if not math.isfinite(value):
-                raise BenchError(f"{path}:{number}: not finite: {field!r}")
-            columns[name].append(value)
+            columns[name].append(number(field, f"{path}:{line_number}"))
     missing = [name for name in names if name not in columns]
     if missing:
         raise BenchError(f"{path}: no column {', '.join(missing)} (has {', '.join(header)})")
@@ -78,13 +74,13 @@ def read_raw(path):
     header = {}
     names = []
     start = None
-    for number, line in enumerate(lines):
+    for index, line in enumerate(lines):
         if line.startswith("Variables:"):
             count = int(header.get("No. Variables", "0"))
-            names = [field.split()[1] for field in lines[number + 1:number + 1 + count]
+            names = [field.split()[1] for field in lines[index + 1:index + 1 + count]
                      if len(field.split()) >= 2]
         elif line.startswith("Values:"):
-            start = number + 1
+            start = index + 1
             break
         elif ":" in line:
             key, value = line.split(":", 1)
@@ -105,11 +101,5 @@ def read_raw(path):
     for point in range(points):
         row = fields[point * width:(point + 1) * width]
         for name, field in zip(names, row[1:]):
-            try:
-                value = float(field)
-            except ValueError:
-                raise BenchError(f"{path}: not a number: {field!r}") from None
-            if not math.isfinite(value):
-                raise BenchError(f"{path}: not finite: {field!r}")
-            vectors[name].append(value)
+            vectors[name].append(number(field, path))
     return vectors

@@ -6,7 +6,7 @@
 Design failures
 ================
 
-Each entry below was met while the first cut was brought up at tt. It gives
+Each entry below was met while the IP was brought up and drawn. It gives
 what was seen, the cause and the fix.
 
 1. Core relaxation oscillation

@@ -50,60 +50,134 @@ The blocks are listed below with their files.
 ## 3 Results
 
 Every figure below comes from one run of `signoff run signoff/core.toml` on
-2026-12-25 (signoff 1.6c, ngspice 45, all blocks on schematic), at the three
-corners of the specification: tt (3.3 V, 27 C), slow_cold (ss, wcs, 2.7 V,
--40 C) and fast_hot (ff, bcs, 3.6 V, 125 C). The worst column is the worst
-over those corners (and over the mismatch samples where the row has them),
-copied from that run's build/signoff/core/spec/table.md. The run took 578 s
-for the rows and 125 s for the two planted faults on 8 cores.
+2026-12-25 (signoff 1.6c, ngspice 45), which simulates bgr_core as extracted
+from its layout (build/extracted/bgr_core_sim.spice, made by `make extract`)
+and the other blocks as schematic, at the three corners of the
+specification: tt (3.3 V, 27 C), slow_cold (ss, wcs, 2.7 V, -40 C) and
+fast_hot (ff, bcs, 3.6 V, 125 C). The one exception is core_pm: the core's
+shunt loop is broken inside bgr_core_open, which is not the drawn cell, so
+benches/core_loop.sp runs on the transistor schematic of spice/bgr_core.spice.
+The worst column is the worst over the corners (and over the mismatch
+samples where the row has them), copied from that run's
+build/signoff/core/spec/table.md; signoff marks these rows "on the
+schematic" because blocks other than bgr_core have no layout. The run took
+31 min on 8 cores, shared with other runs during part of it; its
+core_start runs still used steps of a two-thousandth of the ramp, which
+benches/core_start.sp has since raised to a two-hundredth.
 
-| Row | Limit | tt | Worst | Where | Status |
-|---|---|---|---|---|---|
-| core_trim, core error after trim (mV) | -3 to 3 | | -1.10 | slow_cold, sample 10 | met |
-| trim_spread, error before trim, 3 sigma (mV) | stretch, no limit | -20.7 | -20.7 | tt, 10 samples | measured |
-| drift, box method (ppm/C) | at most 60 | 13.3 | 13.6 | fast_hot | met |
-| drift_3sigma (ppm/C) | stretch, at most 100 | 26.7 | 26.7 | tt, 10 samples | met |
-| function_typ, worst output error (%) | at most 0.25 | 0.044 | 0.044 | tt | met |
-| function_corners, worst output error (%) | at most 1 | 0.044 | 0.047 | fast_hot | met |
-| psrr at 1 kHz (dB) | at least 46 | 63.3 | 60.9 | slow_cold | met |
-| noise, 0.1 Hz to 10 Hz (uVpp) | stretch, at most 40 | 360 | 442 | fast_hot | missed |
-| buffer_pm (deg) | at least 50 | 77.6 | 71.5 | fast_hot, 10 pF, code 0 | met |
-| core_pm (deg) | at least 45 | 105.1 | 104.2 | fast_hot | met |
-| startup, 2.4 V code with 200 pF (us) | at most 100 | 32.5 | 40.9 | slow_cold | met |
-| core_start, core with the ladder (us) | at most 50 | 5.5 | 11.1 | slow_cold, 10 us ramp | met |
-| supply_current (uA) | at most 160 | 100.0 | 100.0 | tt | met |
-| model_match (mV) | at most 1 | | | | not built, pending |
+| Row | Limit | tt | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| core_trim, core error after trim (mV) | -3 to 3 | -0.96 to 0.92 | 1.00 | fast_hot, sample 2 | extracted core | met |
+| trim_spread, error before trim, 3 sigma (mV) | stretch, no limit | -19.9 to 23.7 | 29.3 | slow_cold, 10 samples | extracted core | measured |
+| drift, box method (ppm/C) | at most 60 | 10.8 | 13.7 | fast_hot | extracted core | met |
+| drift_3sigma (ppm/C) | stretch, at most 100 | 16.6 | 16.6 | tt, 10 samples | extracted core | met |
+| function_typ, worst output error (%) | at most 0.25 | 0.0056 | 0.0056 | tt | extracted core | met |
+| function_corners, worst output error (%) | at most 1 | 0.0056 | 0.208 | fast_hot | extracted core | met |
+| psrr at 1 kHz (dB) | at least 46 | 59.6 | 58.0 | slow_cold | extracted core | met |
+| noise, 0.1 Hz to 10 Hz (uVpp) | stretch, at most 40 | 145 | 178 | fast_hot | extracted core | missed |
+| buffer_pm (deg) | at least 50 | 75.1 | 65.4 | fast_hot, 10 pF, code 7 | extracted core | met |
+| core_pm (deg) | at least 45 | 106.1 | 104.7 | fast_hot | schematic core | met |
+| startup, 2.4 V code with 200 pF (us) | at most 100 | 34.2 | 42.6 | slow_cold | extracted core | met |
+| core_start, core with the ladder (us) | at most 50 | 15.2 | 23.4 | fast_hot, 10 us ramp | extracted core | met |
+| supply_current (uA) | at most 160 | 102.2 | 102.2 | tt | extracted core | met |
+| model_match (mV) | at most 1 | | | | | not built, pending |
 
-The trim search picks code 33 at tt. Both planted faults are caught: four
-Q1 units left out fails function_typ, and a disabled start-up fails
-core_start. The verdict of that run is SIGNOFF OPEN, with model_match the
-only open row. The stretch noise row is far from its aim, and the noise has
-not yet been split by device. What is not built yet is listed in
-signoff/pending.
+"extracted core" means the extracted bgr_core with the other blocks on
+schematic; "schematic core" means every device from the schematics. The
+verdict of that run is SIGNOFF OPEN, with model_match the only open row.
+Both planted circuit faults were caught (436 s): four Q1 units left out
+fails function_typ, and a start-up whose pull-up never turns on fails
+core_start. Each patches the schematic, and its build remakes the GDS and
+the extraction, so the fault reaches what is simulated.
 
-The open-loop bench (`make open-loop`, tt, same date) forces VBG from 0 V to
-1.13 V and finds the core delivering at least 7.9 uA more than its load, at
-1.05 V.
+Beside the rows, the same run prints these figures at tt (slow_cold and
+fast_hot in brackets):
 
-## 4 Use
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| VBG rejection at 1 kHz, 100 kHz, 1 MHz (dB) | 81.4, 49.6, 19.9 | 76.3, 36.8, 19.3 | 81.7, 41.5, 18.6 |
+| VOUT rejection at 100 kHz, 1 MHz (dB) | 20.6, 8.1 | 18.9, 9.2 | 21.1, 7.5 |
+| output noise density at 1 Hz (uV/sqrt(Hz)) | 10.1 | 8.5 | 12.4 |
+| largest noise share (%) | 48.0 | 47.8 | 48.1 |
+| Q5's VCE at the end of core_start (V) | 1.079 | 1.106 | 1.026 |
+| start-up injection left, share of I (%) | 9e-9 | 2e-12 | 1e-5 |
+| shunt MX's current (uA) | 13.5 | 7.76 | 23.1 |
+| least VDS above VDSAT over the PMOS cascodes (mV) | 418 | 163 | 182 |
 
-The main job simulates the whole IP on transistors at 27 C and 3.3 V, trimmed,
-at every code, and prints each code's output and error:
+The five largest noise contributors at 1 Hz at tt, from that run's
+noise_split.txt (the extracted core's loads appear under Magic's device
+names X453 and X183, which are XMPL1 and XMPL2 by their nets):
+
+| Device | uV/sqrt(Hz) | share (%) |
+|---|---|---|
+| bgr_core XMPL1 (X453) | 7.00 | 48.0 |
+| bgr_core XMPL2 (X183) | 7.00 | 48.0 |
+| buffer xmp2 | 1.10 | 1.2 |
+| buffer xmp3 | 1.10 | 1.2 |
+| buffer xmn3 | 0.39 | 0.15 |
+
+The drawn core's own configuration, `signoff run signoff/bgr_core.toml` on
+2026-12-25, ends SIGNOFF PASS: KLayout DRC with no violation, an LVS match
+of 286 devices and 10 ports, Magic extraction, core_trim on the extracted
+core for 10 samples at every corner (-0.96 mV to 1.00 mV), the project's
+layout rules (no N+ beyond 20 um of a tie, worst 14.7 um; no wide-metal
+space violation; every port labelled on metal) and the layout fault (one Q1
+unit wired into Q2's group fails LVS). One trim step, between the two
+final codes of each search, is 1.96 mV to 2.11 mV over the ten tt samples.
+The core measures 0.216 mm2.
+
+The open-loop bench (`make open-loop`, tt, 2026-12-25) forces VBG from 0 V
+to 1.13 V and finds the core delivering at least 2.55 uA more than its
+load, at 0.90 V (1.22 uA at slow_cold and 2.06 uA at fast_hot, with
+`sh scripts/run_deck.sh benches/open_loop.sp CORNER`).
+
+`make corners` runs every row's bench at slow_cold and fast_hot with the
+rows' fixed-seed mismatch samples, and prints the output error at every code
+for 10 fixed seeds at tt; CORNERS_RUN. `make crossings` runs each block's
+shortest bench at four crossings of process, passives, temperature and
+supply, outside CI, and writes doc/crossings.rst.
+
+## 4 Layout
+
+`make gds` runs layout/bgr_core.py, a gdstk script for this core alone: it
+reads spice/bgr_core.spice, places the kit's npn13G2 cells from
+sg13g2_pr.gds and the kit's KLayout PCells (rppd, HV MOS, cap_cmim, made one
+at a time through $PYTHON_EXE by layout/pcell.py) in rows, and routes them
+in channels (layout/draw.py). The nine npn units of ten instances each stand
+in a 3 x 3 common-centroid array with Q2 in the centre and a ring of dummies,
+with Q3, Q4 and Q5 beside it; RA, R1 and R0 are interleaved with dummies at
+the ends; the amplifier's loads and the current amplifier's mirrors are
+interleaved finger by finger. `make extract` runs signoff's Magic
+extraction and layout/extracted.py, which gives every npn13G2 selft=0 as in
+the schematic, merges the fingers of each MOS as LVS does, and ties
+couplings under 0.5 fF to VSS at both ends (doc/failures.rst, entry 11).
+`make layout` runs DRC, LVS and extraction through signoff, and
+`make layout-png` draws doc/bgr_core_layout.png with layout/plot.py.
+
+![bgr_core layout](doc/bgr_core_layout.png)
+
+## 5 Use
+
+The main job draws and extracts bgr_core, then simulates the whole IP on
+transistors (the extracted core, the other blocks from their schematics) at
+27 C and 3.3 V, trimmed, at every code, and prints each code's output and
+error:
 
     make sim-typ
 
-The tests run the unit tests of the measurement code, the open-loop core
-bench, `signoff run` on every configuration in signoff/, and then print
-signoff/pending:
+The tests run the unit tests of the measurement and layout-rule code, the
+open-loop core bench, `signoff run` on every configuration in signoff/
+(core.toml and bgr_core.toml), and then print signoff/pending:
 
     make test
 
-`make trim` searches the trim code at tt and prints it (TRIM=33 in the
-run above). Both commands need ngspice 45, the ihp-sg13g2 kit under
-$PDK_ROOT, Python 3 with numpy, scipy and pytest, and signoff. .ci/run
-installs the Python packages and runs `make test` in a clean clone.
+`make trim` searches the trim code of the extracted core at tt and prints
+it (the function bench of the run above chose code 33). The commands need
+ngspice 45, Magic, KLayout and its Python module, the ihp-sg13g2 kit under
+$PDK_ROOT, Python 3 with numpy, scipy, pytest and gdstk, and signoff. .ci/run
+installs the Python packages and runs `make test` in a clean clone. CI_TIME
 
-## 5 Changes from the source design
+## 6 Changes from the source design
 
 The core follows "A 180 nm Self-Biased Bandgap Reference with High PSRR
 Enhancement" (section Method), a design for a 3 V to 5 V, 180 nm BCD process.
@@ -117,15 +191,18 @@ Three changes fit it to SG13G2.
 3. The trim is 6 bits of 2.0 mV steps at VBG, with code 32 at the nominal
    1.200 V.
 
-Beyond these, the amplifier's loads sit on VDD with PMOS cascodes, and the
-gate of the current amplifier's output mirror is filtered below 15 kHz so
-that the self-bias loop stays slower than the shunt loop (doc/failures.rst).
+Beyond these, the amplifier's loads sit on VDD with PMOS cascodes and
+source degeneration, the gate of the current amplifier's output mirror is
+filtered below 15 kHz so that the self-bias loop stays slower than the shunt
+loop, the trim switches' gates run from a filtered copy of VDD, and the
+start-up is released on a copy of the core current (doc/failures.rst).
 
-## 6 Sign-off
+## 7 Sign-off
 
 signoff is the sign-off tool the project needs, and it judges every row of
-the specification from signoff/core.toml. Its last line is the verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is listed in signoff/pending with its reason, and it is what this
-first cut reaches. The design review's findings and their cover are in
+the specification from signoff/core.toml, and the drawn core from
+signoff/bgr_core.toml. Its last line is the verdict, and only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending with its reason: bgr_core.toml reaches SIGNOFF PASS, and
+core.toml SIGNOFF OPEN with model_match open. The design review's findings and their cover are in
 doc/design_review.rst, and the failures met on the way in doc/failures.rst.
