@@ -400,7 +400,7 @@ Xopen vdd vss vbg trim0 trim1 trim2 trim3 trim4 trim5 ibias vg vg bgr_core_open
 .subckt startup vdd vss pk vcp vg vq vcn
 
 * release sense
-XMPS   sn  vss vdd vdd sg13_hv_pmos w=0.5u l=48u ng=1       $ about 0.9 uA; 32u chattered at -40 C (mismatch), 64u left a false state at fast_hot
+XMPS   sn  vss vdd vdd sg13_hv_pmos w=0.5u l=40u ng=1       $ about 1 uA; 32u chattered at -40 C (mismatch), 48u left a false state at ff, bcs, 125 C, 2.7 V
 XMNC5  sn  vcn c5  vss sg13_hv_nmos w=2u l=1u ng=1          $ cascode, narrow so c5 (Q5 VCE) rests near 1.05 V, below 1.2 V
 XQ5_1  c5  vq  vss vss npn13G2 Nx=1 selft=0                         $ as Q4's four units: I/2, so the
 XQ5_2  c5  vq  vss vss npn13G2 Nx=1 selft=0                         $ release comes once I/2 passes MPS
