@@ -52,10 +52,14 @@ test: unit extract open-loop
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# DR-3: VBG forced from 0 V to 1.2 V, the core must deliver more than its load
+# DR-3: VBG forced from 0 V to 1.13 V, the core must deliver more than its
+# load at every point, at each corner of the specification
+OPEN_LOOP_CORNERS := tt slow_cold fast_hot
 open-loop:
-	sh scripts/run_deck.sh benches/open_loop.sp tt
-	$(PYTHON) -m addend.post open_loop --dir build/project/open_loop_tt
+	@for corner in $(OPEN_LOOP_CORNERS); do \
+	  sh scripts/run_deck.sh benches/open_loop.sp $$corner || exit 1; \
+	  $(PYTHON) -m addend.post open_loop --dir build/project/open_loop_$$corner || exit 1; \
+	done
 
 signoff: extract
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -52,10 +52,11 @@ blocks on schematic.
        runs with the ladder. A bench forces VBG from 0 V to 1.13 V, just
        below the live window, since the live state itself lies near 1.2 V.
      - core_start at 10 us and 1 ms ramps, and ``make open-loop``
-       (benches/open_loop.sp), which fails if the core's surplus current
-       is not above zero at every point (least 2.55 uA at 0.90 V at tt,
-       ``make open-loop``; 1.22 uA at slow_cold and 2.06 uA at fast_hot with
-       ``sh scripts/run_deck.sh benches/open_loop.sp CORNER``; 2026-12-25)
+       (benches/open_loop.sp at tt, slow_cold and fast_hot), which fails if
+       the core's surplus current is not above zero at every point (least
+       3.58 uA at tt, 2.20 uA at slow_cold, 2.72 uA at fast_hot, and 0.51 uA
+       to 3.09 uA at the four crossings with ``sh scripts/run_deck.sh
+       benches/open_loop.sp CROSSING``; 2026-12-25)
    * - DR-4
      - With plain loads on VDD the core rejects only 38 dB to 44 dB, and
        the trim switches' gates add a second path.
@@ -202,12 +203,13 @@ blocks on schematic.
    * - P-1
      - On the extracted core, four of ten mismatch samples at tt and 3.3 V
        chattered at -40 C (VBG between 0.01 V and 1.57 V), because the
-       start-up released with 0.33 uA of margin.
+       start-up released with 0.33 uA of margin. A smaller release current
+       opens false states instead (at 48 um, at ff, bcs, 125 C, 2.7 V).
      - serious
-     - MPS at 48 um, about 0.9 uA, bounded by a false state at 64 um
-       (doc/failures.rst, entry 14).
-     - drift_3sigma over 10 samples (16.6 ppm/C, the sign-off run), and the
-       open-loop bench of DR-3
+     - MPS at 40 um, about 1 uA, between the two bounds (doc/failures.rst,
+       entry 14). Both margins stay thin.
+     - drift_3sigma over 10 samples at tt (the sign-off run), and the
+       open-loop bench of DR-3 at the corners and crossings
    * - P-2
      - Newton failed at slow_cold on the whole IP, and the small-signal
        benches there ran from ngspice's transient operating point, whose

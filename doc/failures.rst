@@ -269,15 +269,20 @@ Cause
    comparator let go and took hold again on every swing of the core.
 
 Fix
-   MPS is 0.5 um by 48 um, about 0.9 uA. The choice is bounded on both
-   sides: at 64 um (0.7 uA) the open-loop bench found a false state at
-   fast_hot (the core delivered 0.048 uA less than its load at VBG =
-   0.97 V), while 48 um leaves at least 2.06 uA at fast_hot, 2.55 uA at tt
-   and 1.22 uA at slow_cold (``sh scripts/run_deck.sh benches/open_loop.sp
-   CORNER``, against 4.07 uA, 4.99 uA and 3.87 uA with 32 um). With 48 um
-   the four samples that chattered settled at -40 C within 100 us, between
-   1.1994 V and 1.1999 V, with 0.55 uA to 0.70 uA of margin at the release
-   (the drift deck of each sample, run at -40 C only).
+   MPS is 0.5 um by 40 um, about 1 uA. The choice is bounded on both
+   sides, and the open-loop bench (``sh scripts/run_deck.sh
+   benches/open_loop.sp CORNER``, the core's least surplus of current over
+   its load below the live window) sets the upper bound. At 64 um it found
+   a false state at fast_hot (0.048 uA short at VBG = 0.97 V), and at 48 um
+   one at the crossing of ff MOS, bcs passives, 125 C and 2.7 V (0.043 uA
+   short at 0.58 V), where the stability bench's Newton operating point had
+   landed at 0.577 V. At 40 um the least surplus is 3.58 uA at tt, 2.20 uA
+   at slow_cold, 2.72 uA at fast_hot and 0.51 uA to 3.09 uA at the four
+   crossings (0.51 uA at that one). The four samples that chattered with
+   32 um settled at -40 C within 100 us, between 1.1994 V and 1.1999 V,
+   with 0.40 uA to 0.54 uA of margin at the release (the drift deck of each
+   sample, run at -40 C only). Both margins are thin; a start-up whose
+   threshold follows the core's current across corners would widen them.
 
 15. Operating point at slow_cold
 ================================

@@ -14,24 +14,44 @@
 * read a loop gain of 0.14 at 10 Hz at the state a transient settles to), so
 * the posts give no figure from an optran operating point (addend/post.py).
 * Every bench checks VBG and VOUT, so a wrong state gives no figure.
+* The levels that follow a VBE or a VDSAT move with temperature, so their
+* nodesets carry a slope, from the transients' end states at -40 C and
+* 125 C; optemp (declared in trim.spice) is the temperature of the
+* operating point, which trim.spice sets when it puts the corner back. With the levels of 27 C
+* alone, Newton failed at 125 C and 2.7 V with ff MOS and bcs passives.
 * The core is simulated as extracted, whose flat nets join the instance path
 * with '_' (xopen_pk for xopen.pk).
 .nodeset v(vbg)=1.2
-+ v(xdut.xip.xcore.xopen_pk)={vdd-1.04}         v(xdut.xip.xcore.xopen_pkf)={vdd-1.04}
-+ v(xdut.xip.xcore.xopen_pl)={vdd-0.95}         v(xdut.xip.xcore.xopen_vcp)={vdd-1.28}
-+ v(xdut.xip.xcore.xopen_vh)={vdd-0.33}         v(xdut.xip.xcore.xopen_s1)={vdd-0.41}
-+ v(xdut.xip.xcore.xopen_s2)={vdd-0.41}         v(xdut.xip.xcore.xopen_ls1)={vdd-0.02}
-+ v(xdut.xip.xcore.xopen_ls2)={vdd-0.02}        v(xdut.xip.xcore.xopen_k2)={vdd-0.33}
-+ v(xdut.xip.xcore.xopen_k3)={vdd-0.33}         v(xdut.xip.xcore.xopen_kt)={vdd-0.33}
-+ v(xdut.xip.xcore.xopen_kb)={vdd-0.33}         v(xdut.xip.xcore.xopen_ki)={vdd-0.33}
-+ v(xdut.xip.xcore.xopen_vt)={vdd}              v(xdut.xip.xcore.xopen_vcn)=2.09
-+ v(xdut.xip.xcore.xopen_nb)=1.02               v(xdut.xip.xcore.xopen_d1)=1.69
-+ v(xdut.xip.xcore.xopen_vq)=0.65               v(xdut.xip.xcore.xopen_vx)=0.9
-+ v(xdut.xip.xcore.xopen_vn)=0.85               v(xdut.xip.xcore.xopen_tail)=0.3
-+ v(xdut.xip.xcore.xopen_c1)=1.17               v(xdut.xip.xcore.xopen_c2)=1.17
-+ v(xdut.xip.xcore.xopen_c3)=1.14               v(xdut.xip.xcore.xopen_xstart_sn)={vdd-1.02}
-+ v(xdut.xip.xcore.xopen_xstart_st)=0           v(xdut.xip.xcore.xopen_xstart_rl)=0.88
-+ v(xdut.xip.xcore.xopen_xstart_c5)=1.08        v(xdut.xip.xcore.vg)=0.76
++ v(xdut.xip.xcore.xopen_pk)={vdd-1.04}
++ v(xdut.xip.xcore.xopen_pkf)={vdd-1.04}
++ v(xdut.xip.xcore.xopen_pl)={vdd-0.95+0.54e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_vcp)={vdd-1.28-0.64e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_vh)={vdd-0.33-1.15e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_s1)={vdd-0.41-1.46e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_s2)={vdd-0.41-1.46e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_ls1)={vdd-0.02}
++ v(xdut.xip.xcore.xopen_ls2)={vdd-0.02}
++ v(xdut.xip.xcore.xopen_k2)={vdd-0.33-1.15e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_k3)={vdd-0.33-1.15e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_kt)={vdd-0.33-1.15e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_kb)={vdd-0.33-1.15e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_ki)={vdd-0.33-1.15e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_vt)={vdd}
++ v(xdut.xip.xcore.xopen_vcn)={2.09-1.26e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_nb)=1.02
++ v(xdut.xip.xcore.xopen_d1)={1.69-1.41e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_vq)={0.65-1.44e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_vx)={0.9-0.52e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_vn)={0.85-0.71e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_tail)={0.3+1.14e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_c1)=1.17
++ v(xdut.xip.xcore.xopen_c2)=1.17
++ v(xdut.xip.xcore.xopen_c3)=1.14
++ v(xdut.xip.xcore.xopen_xstart_sn)={vdd-1.02-1.05e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_xstart_st)=0
++ v(xdut.xip.xcore.xopen_xstart_rl)={0.88+0.72e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_xstart_c5)={1.08-0.50e-3*(optemp-27)}
++ v(xdut.xip.xcore.vg)={0.76-0.51e-3*(optemp-27)}
 
 .control
 option rshunt=1e12

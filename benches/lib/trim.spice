@@ -12,6 +12,9 @@
 * and so can ngspice's transient operating point (optran) at some codes. The
 * ramp is the start-up the core is built for. With steps of up to 200 ns the
 * transient stalled in the pair's VBIC model during the ramp at fast_hot.
+* temperature of the operating point for the nodesets of op.spice
+.param optemp=27
+
 .control
 set num_threads=1
 
@@ -99,6 +102,7 @@ alter vtrim_sel dc = $&trim_select
 
 * corner back, and the supply as the bench wrote it
 alterparam vdd=$corner_vdd
+alterparam optemp=$corner_temp
 reset
 option method=gear reltol=1e-4 temp=$corner_temp
 alter vtrim_sel dc = $&trim_select

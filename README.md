@@ -126,10 +126,11 @@ unit wired into Q2's group fails LVS). One trim step, between the two
 final codes of each search, is 1.96 mV to 2.11 mV over the ten tt samples.
 The core measures 0.216 mm2.
 
-The open-loop bench (`make open-loop`, tt, 2026-12-25) forces VBG from 0 V
-to 1.13 V and finds the core delivering at least 2.55 uA more than its
-load, at 0.90 V (1.22 uA at slow_cold and 2.06 uA at fast_hot, with
-`sh scripts/run_deck.sh benches/open_loop.sp CORNER`).
+The open-loop bench (`make open-loop`, 2026-12-25, schematic core) forces
+VBG from 0 V to 1.13 V and finds the core delivering at least 3.58 uA more
+than its load at tt (at 0.93 V), 2.20 uA at slow_cold and 2.72 uA at
+fast_hot; at the four crossings of doc/crossings.rst it keeps 0.51 uA to
+3.09 uA (`sh scripts/run_deck.sh benches/open_loop.sp CROSSING`).
 
 `make corners` runs every row's bench at slow_cold and fast_hot with the
 rows' fixed-seed mismatch samples, and prints the output error at every code
