@@ -9,7 +9,7 @@ Design review
 The plan was reviewed before design work, and a second reading of it added
 one more case (R2-1). The first landing was reviewed again before bgr_core
 was drawn (L-1 to L-8), and the work on the drawn core found three more
-cases (P-1 to P-3). The table below keeps each finding, with its severity,
+cases (P-1 to P-5). The table below keeps each finding, with its severity,
 the fix or the reason for none, and the test or run that covers it in this
 project. A cover marked open is not built yet and has a row in
 signoff/pending. Figures named "the sign-off run" come from ``signoff run
@@ -157,7 +157,7 @@ blocks on schematic.
      - Once released, the start-up sense Q5 saturated (VCE near 30 mV).
      - moderate
      - A narrow cascode MNC5 holds Q5's collector near 1.05 V.
-     - core_start prints Q5's VCE, 1.026 V to 1.106 V over the three corners,
+     - core_start prints Q5's VCE, 1.027 V to 1.106 V over the three corners,
        and the start-up's remaining injection, at most 1e-5 % of I (the
        sign-off run)
    * - L-4
@@ -220,6 +220,19 @@ blocks on schematic.
        (doc/failures.rst, entry 15).
      - the unit test of that check, and psrr, noise, buffer_pm and core_pm
        at slow_cold in the sign-off run
+   * - P-4
+     - At ss MOS, bcs passives, -40 C and 2.7 V the extracted core chatters:
+       core_start 59.6 us, and the whole IP does not settle in 200 us.
+     - serious
+     - open: a start-up release with hysteresis, or a threshold that
+       follows the core's current (doc/failures.rst, entry 16)
+     - ``make crossings`` (doc/crossings.rst); listed in signoff/pending
+   * - P-5
+     - At ff MOS, bcs passives, 125 C and 2.7 V Newton fails on the whole
+       IP, so psrr and buffer_pm have no figure there.
+     - moderate
+     - open (doc/failures.rst, entry 17)
+     - ``make crossings`` (doc/crossings.rst); listed in signoff/pending
    * - P-3
      - The kit's DRC deck never flags two wide lines facing each other and
        flags LU.b only for an N+ polygon lying wholly beyond 20 um.

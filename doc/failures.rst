@@ -314,3 +314,42 @@ Fix
    noise 122 uVpp (``signoff sim signoff/core.toml BENCH --corner
    slow_cold``, 2026-12-25). The posts still refuse an operating point from
    optran.
+
+16. Core chatter at the cold, slow crossing
+===========================================
+
+Seen
+   ``make crossings`` (2026-12-25) at ss MOS, bcs passives, -40 C and 2.7 V:
+   core_start settled only after 59.6 us (limit 50 us), with VBG swinging
+   between 0.49 V and 1.71 V from 20 us to 50 us, and in the whole IP
+   (startup bench, 200 pF) VBG still swung between 0.69 V and 1.39 V at
+   150 us to 200 us, so the output never settled.
+
+Cause
+   Not settled yet. The start-up releases on an absolute current (MPS)
+   while the core's current moves with corner and temperature. The same
+   whole-IP run at that crossing with the trim code fixed at 34 swung
+   between 0.91 V and 1.36 V with MPS at 32 um, between 0.69 V and 1.39 V
+   at 40 um, and between 1.175 V and 1.222 V at 48 um (one 200 us
+   transient each on the extracted core, MPS edited in a copy); 48 um
+   opens a false state at the hot crossing (entry 14).
+
+Fix
+   None yet: a release with hysteresis, or a threshold that follows the
+   core's current over corners, is the next step. The case stands in
+   signoff/pending.
+
+17. Operating point at the hot, fast crossing
+=============================================
+
+Seen
+   ``make crossings`` at ff MOS, bcs passives, 125 C and 2.7 V: Newton
+   fails, optran takes over, and psrr and stability give no figure.
+
+Cause
+   Not found. Nodesets with a temperature slope (benches/lib/op.spice) came
+   within 0.06 V of a transient's end state there and Newton still failed;
+   nodesets equal to that end state on every core node let it converge.
+
+Fix
+   None yet; the case stands in signoff/pending.

@@ -17,8 +17,10 @@
 * The levels that follow a VBE or a VDSAT move with temperature, so their
 * nodesets carry a slope, from the transients' end states at -40 C and
 * 125 C; optemp (declared in trim.spice) is the temperature of the
-* operating point, which trim.spice sets when it puts the corner back. With the levels of 27 C
-* alone, Newton failed at 125 C and 2.7 V with ff MOS and bcs passives.
+* operating point, which trim.spice sets when it puts the corner back. At
+* the crossing of ff MOS, bcs passives, 125 C and 2.7 V Newton still fails
+* with them; it converged there only from nodesets equal to a transient's
+* end state on every core node.
 * The core is simulated as extracted, whose flat nets join the instance path
 * with '_' (xopen_pk for xopen.pk).
 .nodeset v(vbg)=1.2

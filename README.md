@@ -61,9 +61,8 @@ The worst column is the worst over the corners (and over the mismatch
 samples where the row has them), copied from that run's
 build/signoff/core/spec/table.md; signoff marks these rows "on the
 schematic" because blocks other than bgr_core have no layout. The run took
-31 min on 8 cores, shared with other runs during part of it; its
-core_start runs still used steps of a two-thousandth of the ramp, which
-benches/core_start.sp has since raised to a two-hundredth.
+29 min on 8 cores, which it shared with `make crossings` and `make corners`
+for most of that time.
 
 | Row | Limit | tt | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -73,19 +72,19 @@ benches/core_start.sp has since raised to a two-hundredth.
 | drift_3sigma (ppm/C) | stretch, at most 100 | 16.6 | 16.6 | tt, 10 samples | extracted core | met |
 | function_typ, worst output error (%) | at most 0.25 | 0.0056 | 0.0056 | tt | extracted core | met |
 | function_corners, worst output error (%) | at most 1 | 0.0056 | 0.208 | fast_hot | extracted core | met |
-| psrr at 1 kHz (dB) | at least 46 | 59.6 | 58.0 | slow_cold | extracted core | met |
+| psrr at 1 kHz (dB) | at least 46 | 59.6 | 58.1 | slow_cold | extracted core | met |
 | noise, 0.1 Hz to 10 Hz (uVpp) | stretch, at most 40 | 145 | 178 | fast_hot | extracted core | missed |
-| buffer_pm (deg) | at least 50 | 75.1 | 65.4 | fast_hot, 10 pF, code 7 | extracted core | met |
+| buffer_pm (deg) | at least 50 | 75.1 to 85.3 | 65.4 | fast_hot, 10 pF, code 7 | extracted core | met |
 | core_pm (deg) | at least 45 | 106.1 | 104.7 | fast_hot | schematic core | met |
-| startup, 2.4 V code with 200 pF (us) | at most 100 | 34.2 | 42.6 | slow_cold | extracted core | met |
-| core_start, core with the ladder (us) | at most 50 | 15.2 | 23.4 | fast_hot, 10 us ramp | extracted core | met |
+| startup, 2.4 V code with 200 pF (us) | at most 100 | 34.0 | 42.3 | slow_cold | extracted core | met |
+| core_start, core with the ladder (us) | at most 50 | 15.0 | 23.2 | fast_hot, 10 us ramp | extracted core | met |
 | supply_current (uA) | at most 160 | 102.2 | 102.2 | tt | extracted core | met |
 | model_match (mV) | at most 1 | | | | | not built, pending |
 
 "extracted core" means the extracted bgr_core with the other blocks on
 schematic; "schematic core" means every device from the schematics. The
 verdict of that run is SIGNOFF OPEN, with model_match the only open row.
-Both planted circuit faults were caught (436 s): four Q1 units left out
+Both planted circuit faults were caught (146 s): four Q1 units left out
 fails function_typ, and a start-up whose pull-up never turns on fails
 core_start. Each patches the schematic, and its build remakes the GDS and
 the extraction, so the fault reaches what is simulated.
@@ -95,11 +94,11 @@ fast_hot in brackets):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| VBG rejection at 1 kHz, 100 kHz, 1 MHz (dB) | 81.4, 49.6, 19.9 | 76.3, 36.8, 19.3 | 81.7, 41.5, 18.6 |
+| VBG rejection at 1 kHz, 100 kHz, 1 MHz (dB) | 81.4, 49.6, 19.9 | 76.4, 36.8, 19.3 | 81.7, 41.5, 18.6 |
 | VOUT rejection at 100 kHz, 1 MHz (dB) | 20.6, 8.1 | 18.9, 9.2 | 21.1, 7.5 |
 | output noise density at 1 Hz (uV/sqrt(Hz)) | 10.1 | 8.5 | 12.4 |
 | largest noise share (%) | 48.0 | 47.8 | 48.1 |
-| Q5's VCE at the end of core_start (V) | 1.079 | 1.106 | 1.026 |
+| Q5's VCE at the end of core_start (V) | 1.079 | 1.106 | 1.027 |
 | start-up injection left, share of I (%) | 9e-9 | 2e-12 | 1e-5 |
 | shunt MX's current (uA) | 13.5 | 7.76 | 23.1 |
 | least VDS above VDSAT over the PMOS cascodes (mV) | 418 | 163 | 182 |
@@ -136,7 +135,11 @@ fast_hot; at the four crossings of doc/crossings.rst it keeps 0.51 uA to
 rows' fixed-seed mismatch samples, and prints the output error at every code
 for 10 fixed seeds at tt; CORNERS_RUN. `make crossings` runs each block's
 shortest bench at four crossings of process, passives, temperature and
-supply, outside CI, and writes doc/crossings.rst.
+supply, outside CI, and writes doc/crossings.rst. Its run of 2026-12-25 on
+this circuit met 23 of 28 figures; the core chatters at ss MOS, bcs
+passives, -40 C and 2.7 V (core_start 59.6 us, and the startup bench never
+settles), and Newton finds no operating point for psrr and stability at ff
+MOS, bcs passives, 125 C and 2.7 V. Both stand open in signoff/pending.
 
 ## 4 Layout
 
