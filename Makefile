@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FUNC_DIR = build/signoff/core.sim.function/spec/function/tt
 TRIM_DIR = build/signoff/core.sim.trim/spec/trim/tt
 
-.PHONY: sim-typ trim corners crossings test unit open-loop signoff gmid blocks layout gds extract layout-png clean
+.PHONY: sim-typ trim corners crossings test unit open-loop load-noise signoff gmid blocks layout gds extract layout-png clean
 
 # whole IP on transistors at 27 C and 3.3 V, trimmed, every code
 sim-typ: extract
@@ -60,6 +60,12 @@ open-loop:
 	  sh scripts/run_deck.sh benches/open_loop.sp $$corner || exit 1; \
 	  $(PYTHON) -m addend.post open_loop --dir build/project/open_loop_$$corner || exit 1; \
 	done
+
+# one amplifier load's 0.1 Hz to 10 Hz current noise against its source
+# degeneration, a record for the noise stretch row (doc/failures.rst, entry 13)
+load-noise:
+	sh scripts/run_deck.sh benches/load_noise.sp tt
+	cat build/project/load_noise_tt/load_noise.dat
 
 signoff: extract
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -142,7 +142,10 @@ blocks on schematic.
        (doc/failures.rst, entry 13).
      - the noise bench, which prints the density at 1 Hz and the largest
        share: 10.1 uV/sqrt(Hz) and 145 uVpp at tt, the two loads 48 % each
-       (the sign-off run). The stretch aim stays open in signoff/pending.
+       (the sign-off run). Two further schematic attempts and the load
+       bench (benches/load_noise.sp) show 40 uVpp out of reach in this
+       amplifier's headroom (doc/failures.rst, entry 13); the stretch aim
+       stays open in signoff/pending.
    * - L-2
      - VBG rejected 23 dB at 100 kHz and -3.8 dB at 1 MHz, and VOUT had gain
        from the supply at 1 MHz, because the trim switches' gates followed

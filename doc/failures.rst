@@ -248,8 +248,47 @@ Fix
    for other rows: 104 kOhm of degeneration cost 37 degrees of core_pm at
    fast_hot, and larger loads slowed the mirror until the core chattered at
    start. Their noise figures were not kept, so they are not counted as
-   attempts here. The stretch aim of 40 uVpp is still missed and stands in
-   signoff/pending with this figure.
+   attempts here.
+
+   The drawn loads carry 0.48 uA at tt with a gm of 3.3 uS (the core's
+   schematic after a supply ramp, 2026-12-25), so 52 kOhm gives a gm RS
+   of only 0.17: the degeneration hardly acts. benches/load_noise.sp
+   measures one load's drain current noise from 0.1 Hz to 10 Hz against
+   RS at that bias (``sh scripts/run_deck.sh benches/load_noise.sp tt``,
+   2026-12-25): 15.6 pA rms at 52 kOhm, 8.19 pA at 290 kOhm, 5.82 pA at
+   500 kOhm, 3.51 pA at 1 MOhm. Scaling the loads' 142.1 uVpp (their
+   95.9 % of the power) by that ratio, with the other devices' 29.3 uVpp
+   left as they are, gives the output noise each RS would reach.
+
+   Attempt 2, schematic only, not drawn: 500 kOhm in each source (the two
+   RL units 960 um long). The cascode gate vcp is shared with every other
+   PMOS cascode and does not move with the sources, so the loads fell into
+   triode (VDS 0.18 V against a VDSAT of 0.22 V at tt, 0.14 V against
+   0.16 V at slow_cold), and Newton found no operating point of the whole
+   IP at tt (noise bench) or of the core at fast_hot (core_loop bench), so
+   neither bench gave a figure. Scaled from the load bench: 60.5 uVpp at
+   tt had the loads stayed saturated.
+
+   Attempt 3, schematic only, not drawn: 290 kOhm (RL units 560 um). The
+   loads stay saturated (VDS 0.27 V against 0.21 V at tt, 0.21 V against
+   0.16 V at slow_cold, 0.37 V against 0.29 V at fast_hot) and core_start
+   at slow_cold settles in 18.6 us with a cascode margin of 163 mV, but
+   Newton again failed on the whole IP at tt and on the core at fast_hot
+   from nodesets moved to the new levels, so no bench figure; scaled from
+   the load bench: 80.0 uVpp.
+
+   Why 40 uVpp is out of reach in this amplifier: with the other devices
+   at 29.3 uVpp the loads may give at most 27.2 uVpp, a cut of 5.2 times.
+   Even 1 MOhm cuts them only 4.5 times (43.3 uVpp), and it drops 0.33 V
+   at slow_cold, which leaves the Q2 collector cascode MNC2 about 100 mV
+   above its VDSAT, at the edge of the cascode rule, with vcp moved for
+   the loads alone. The loads' noise referred to the input falls only as
+   the square root of the pair's current (npn gm grows as I, the loads'
+   noise current as its square root), so the next step is a larger pair
+   current at a supply cost, or a topology that chops the loads' noise.
+   The stretch aim of 40 uVpp stays missed after three attempts, with the
+   drawn figure of attempt 1, 145.1 uVpp at tt, as the best measured one
+   in signoff/pending.
 
 14. Start-up chatter at -40 C with mismatch
 ===========================================

@@ -115,6 +115,12 @@ names X453 and X183, which are XMPL1 and XMPL2 by their nets):
 | buffer xmp3 | 1.10 | 1.2 |
 | buffer xmn3 | 0.39 | 0.15 |
 
+The 40 uVpp stretch aim stays missed after three attempts on the loads
+(doc/failures.rst, entry 13): the load bench (`sh scripts/run_deck.sh
+benches/load_noise.sp tt`, 2026-12-25) shows that even 1 MOhm of source
+degeneration, at the edge of the headroom at 2.7 V and -40 C, would leave
+about 43 uVpp.
+
 The drawn core's own configuration, `signoff run signoff/bgr_core.toml` on
 2026-12-25, ends SIGNOFF PASS: KLayout DRC with no violation, an LVS match
 of 286 devices and 10 ports, Magic extraction, core_trim on the extracted
