@@ -203,9 +203,9 @@ Three changes fit it to SG13G2.
 
 Beyond these, the amplifier's loads sit on VDD with PMOS cascodes and
 source degeneration, the gate of the current amplifier's output mirror is
-filtered below 15 kHz so that the self-bias loop stays slower than the shunt
-loop, the trim switches' gates run from a filtered copy of VDD, and the
-start-up is released on a copy of the core current (doc/failures.rst).
+filtered near 53 kHz at tt so that the self-bias loop stays slower than the
+shunt loop, the trim switches' gates run from a filtered copy of VDD, and
+the start-up is released on a copy of the core current (doc/failures.rst).
 
 ## 7 Sign-off
 
