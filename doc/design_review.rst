@@ -8,8 +8,8 @@ Design review
 
 The plan was reviewed before design work, and a second reading of it added
 one more case (R2-1). The first landing was reviewed again before bgr_core
-was drawn (L-1 to L-8), and the work on the drawn core found three more
-cases (P-1 to P-5). The table below keeps each finding, with its severity,
+was drawn (L-1 to L-9), and the work on the drawn core found six more
+cases (P-1 to P-6). The table below keeps each finding, with its severity,
 the fix or the reason for none, and the test or run that covers it in this
 project. A cover marked open is not built yet and has a row in
 signoff/pending. Figures named "the sign-off run" come from ``signoff run
@@ -236,6 +236,15 @@ blocks on schematic.
      - moderate
      - open (doc/failures.rst, entry 17)
      - ``make crossings`` (doc/crossings.rst); listed in signoff/pending
+   * - P-6
+     - At fast_hot's models and 3.6 V, mismatch sample 5 of the drift
+       bench runs a limit cycle at -40 C (VBG 0.04 V to 1.67 V, period
+       1.57 us): the start-up releases with VBG far above its live point
+       and the shunt empties VBG.
+     - serious
+     - open (doc/failures.rst, entry 18)
+     - ``make corners`` (drift at fast_hot, sample 5: 1386.7 ppm/C);
+       listed in signoff/pending
    * - P-3
      - The kit's DRC deck never flags two wide lines facing each other and
        flags LU.b only for an N+ polygon lying wholly beyond 20 um.

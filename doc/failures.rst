@@ -392,3 +392,34 @@ Cause
 
 Fix
    None yet; the case stands in signoff/pending.
+
+18. Limit cycle at -40 C on fast models
+=======================================
+
+Seen
+   ``make corners`` (2026-12-25): the drift bench at fast_hot (ff MOS,
+   bcs passives, 3.6 V) with mismatch sample 5 read VBG 0.779 V after
+   80 us at -40 C, a drift of 1386.7 ppm/C for that sample and a
+   drift_3sigma of 1453.6 ppm/C (at most 100); the other nine samples and
+   the nominal run stayed between 8.3 ppm/C and 14.6 ppm/C. The same deck
+   (build/corners/runs/drift.fast_hot, sample 5) with its temperature loop
+   cut to one 130 us transient at -40 C shows a limit cycle with a period
+   of 1.57 us: while the start-up injects (st near 3.1 V) VBG climbs to
+   1.67 V with the amplifier's output d1 at 3.7 V, above VDD, and the
+   shunt's gate held at 0.3 V by MNG; when st falls the shunt's gate rises to
+   1.1 V to 1.7 V and MX pulls VBG from 1.67 V to 0.04 V within about
+   50 ns, the core's current dies with it, and st rises again.
+
+Cause
+   The release compares Q5's copy of I/2 with the fixed current of MPS, as
+   in entries 14 and 16. Here the core reaches that current only with VBG
+   far above its live point, so the release comes with the amplifier
+   saturated, and the shunt, let go all at once, empties VBG before the
+   shunt loop can settle.
+
+Fix
+   None yet. The start-up needs a release that follows the core's current
+   over corners (or hysteresis), and a shunt that is let go gradually, so
+   that VBG never overshoots to where the amplifier saturates. The case
+   stands in signoff/pending; the drift row of signoff/core.toml judges
+   its mismatch samples at tt only, where all ten settle.

@@ -139,7 +139,20 @@ fast_hot; at the four crossings of doc/crossings.rst it keeps 0.51 uA to
 
 `make corners` runs every row's bench at slow_cold and fast_hot with the
 rows' fixed-seed mismatch samples, and prints the output error at every code
-for 10 fixed seeds at tt; CORNERS_RUN. `make crossings` runs each block's
+for 10 fixed seeds at tt (build/corners/summary.txt and function_tt.txt).
+Its run of 2026-12-25 on the extracted core (21 runs of signoff sim, two at
+a time, 83 min) met every binding row at slow_cold and fast_hot: core_trim
+-0.71 mV to 1.00 mV over the samples, core_pm 109.4 and 104.7 degrees,
+core_start 18.0 us and 23.2 us, function 0.064 % and 0.208 %, drift 10.5
+and 13.7 ppm/C, psrr 58.1 dB and 60.5 dB, buffer_pm at least 77.9 and 65.4
+degrees, startup 42.3 us and 34.3 us, supply 71.5 uA and 150.9 uA; noise
+read 122.0 and 178.0 uVpp (stretch, missed). drift_3sigma read 14.2 ppm/C
+at slow_cold but 1453.6 ppm/C at fast_hot: mismatch sample 5 runs a limit
+cycle at -40 C (doc/failures.rst, entry 18), which stands open in
+signoff/pending. At tt the ten seeds' output error stays within 2.53 mV
+(0.142 % at worst, sample 5 at code 0), with a sigma of 0.86 mV at the
+1.0 V code and 1.56 mV at the 2.4 V code. The run ends with a failure
+because model_match has no bench yet. `make crossings` runs each block's
 shortest bench at four crossings of process, passives, temperature and
 supply, outside CI, and writes doc/crossings.rst. Its run of 2026-12-25 on
 this circuit met 23 of 28 figures; the core chatters at ss MOS, bcs
