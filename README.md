@@ -198,7 +198,11 @@ open-loop core bench, `signoff run` on every configuration in signoff/
 it (the function bench of the run above chose code 33). The commands need
 ngspice 45, Magic, KLayout and its Python module, the ihp-sg13g2 kit under
 $PDK_ROOT, Python 3 with numpy, scipy, pytest and gdstk, and signoff. .ci/run
-installs the Python packages and runs `make test` in a clean clone. CI_TIME
+installs the Python packages and runs `make test`. Its run of 2026-12-25 in a
+clean clone of commit 58557cd with an empty HOME took 27 min (1637 s) on 8
+cores and passed: 106 unit tests, SIGNOFF PASS for bgr_core, and SIGNOFF
+OPEN for core with model_match the only open row and both circuit faults
+caught.
 
 ## 6 Changes from the source design
 
