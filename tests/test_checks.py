@@ -109,24 +109,41 @@ def test_open_loop_surplus():
         checks.delivers([0.5, 1.2], [1e-6, 1e-6])
 
 
-def test_core_start_dead_core_never_settles():
-    dead = post.core_start(CASES / "core_start" / "dead")
+# core_start's VBG record, made here: 0 us to 210 us in 1 us steps. A live
+# core ramps at 40 mV/us to 1.2 V and stays there; a dead one sits near
+# 2.4 uV with a 7 us ripple, as a core that never started.
+def write_core_start(folder, live):
+    lines = [" time            v(vbg)         "]
+    for step in range(211):
+        vbg = min(0.04 * step, 1.2) if live else (2.34 + 0.02 * (step % 7)) * 1e-6
+        lines.append(f" {step * 1e-6:.8e}  {vbg:.8e} ")
+    (folder / "core_start.dat").write_text("\n".join(lines) + "\n")
+
+
+def core_start_case(tmp_path, kind):
+    folder = tmp_path / kind
+    shutil.copytree(CASES / "core_start" / kind, folder)
+    write_core_start(folder, kind == "live")
+    return folder
+
+
+def test_core_start_dead_core_never_settles(tmp_path):
+    dead = post.core_start(core_start_case(tmp_path, "dead"))
     assert dead["started"] == 0
     assert dead["settle_us"] == pytest.approx(200.0)
-    live = post.core_start(CASES / "core_start" / "live")
+    live = post.core_start(core_start_case(tmp_path, "live"))
     assert live["started"] == 1
     assert live["settle_us"] == pytest.approx(20.0, abs=1.0)
 
 
 def test_core_start_bias_figures(tmp_path):
-    live = post.core_start(CASES / "core_start" / "live")
+    folder = core_start_case(tmp_path, "live")
+    live = post.core_start(folder)
     assert live["q5_vce_v"] == pytest.approx(1.079)
     assert live["injection_pct"] == pytest.approx(0.5)
     assert live["shunt_ua"] == pytest.approx(13.5)
     assert live["cascode_margin_mv"] == pytest.approx(130.0)   # xmpbc
 
-    folder = tmp_path / "core_start"
-    shutil.copytree(CASES / "core_start" / "live", folder)
     path = folder / "core_op.dat"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(line for line in lines if not line.startswith("cascode_xmpic")) + "\n")
@@ -143,9 +160,42 @@ def test_core_start_bias_figures(tmp_path):
         post.core_start(folder)
 
 
-def test_noise_split_by_device(tmp_path):
+# The 1 Hz noise summary that ngspice writes as an ASCII raw file, made here
+# from typed-in densities (V/sqrt(Hz)): the total, then each device's
+# contribution and its drain or collector part.
+NOISE_1HZ = [
+    ("onoise_spectrum", 5e-06),
+    ("onoise_m.xdut.xa.pmos", 4e-06),
+    ("onoise_m.xdut.xa.pmos_id", 4e-06),
+    ("onoise_m.xdut.xb.pmos", 3e-06),
+    ("onoise_m.xdut.xb.pmos_id", 3e-06),
+    ("onoise_q.xdut.xq.npn", 1e-08),
+    ("onoise_q.xdut.xq.npn_ic", 1e-08),
+]
+
+
+def write_noise_1hz(folder, vectors=NOISE_1HZ):
+    names = ["\t0\tfrequency\tfrequency"]
+    names += [f"\t{index}\t{name}\tvoltage" for index, (name, _) in enumerate(vectors, 1)]
+    values = [" 0\t1.000000000000000e+00"] + [f"\t{value:.15e}" for _, value in vectors]
+    text = ["Title: noise split test case", "Date: none",
+            "Plotname: Noise Spectral Density Curves", "Flags: real",
+            f"No. Variables: {len(vectors) + 1}", "No. Points: 1", "Variables:",
+            *names, "Values:", *values]
+    path = folder / "noise_1hz.raw"
+    path.write_text("\n".join(text) + "\n")
+    return path
+
+
+def noise_case(tmp_path):
     folder = tmp_path / "noise"
     shutil.copytree(CASES / "noise" / "live", folder)
+    write_noise_1hz(folder)
+    return folder
+
+
+def test_noise_split_by_device(tmp_path):
+    folder = noise_case(tmp_path)
     figures = post.noise(folder)
     # flat 1 uV/rtHz from 0.1 Hz to 10 Hz, times the crest factor
     assert figures["vpp_uv"] == pytest.approx(6.6 * math.sqrt(9.9), rel=1e-6)
@@ -157,8 +207,7 @@ def test_noise_split_by_device(tmp_path):
 
 
 def test_noise_split_refuses_a_garbled_or_missing_summary(tmp_path):
-    folder = tmp_path / "noise"
-    shutil.copytree(CASES / "noise" / "live", folder)
+    folder = noise_case(tmp_path)
     path = folder / "noise_1hz.raw"
     text = path.read_text()
     path.write_text(text.replace("3.000000000000000e-06\n\t3.000000000000000e-06",
