@@ -412,10 +412,15 @@ Seen
 
 Cause
    The release compares Q5's copy of I/2 with the fixed current of MPS, as
-   in entries 14 and 16. Here the core reaches that current only with VBG
-   far above its live point, so the release comes with the amplifier
-   saturated, and the shunt, let go all at once, empties VBG before the
-   shunt loop can settle.
+   in entries 14 and 16. Without mismatch, at ff, bcs, -40 C and 3.6 V,
+   MPS carries 1.21 uA against Q5's 1.81 uA at the live point, a margin
+   of 0.59 uA (one 150 us transient of core_start's schematic copy of the
+   core at fast_hot's models with the temperature set to -40 C, run once
+   on 2026-12-25 and not kept as a bench); in
+   sample 5 the release comes only once VBG has reached 1.67 V, so it
+   comes with the amplifier saturated, and the shunt, let go all at once,
+   empties VBG before the shunt loop can settle. Which of the sample's
+   devices takes the margin was not looked into.
 
 Fix
    None yet. The start-up needs a release that follows the core's current
