@@ -89,8 +89,8 @@ fails function_typ, and a start-up whose pull-up never turns on fails
 core_start. Each patches the schematic, and its build remakes the GDS and
 the extraction, so the fault reaches what is simulated.
 
-Beside the rows, the same run prints these figures at tt (slow_cold and
-fast_hot in brackets):
+Beside the rows, the same run prints these figures at tt, slow_cold and
+fast_hot:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -199,7 +199,7 @@ it (the function bench of the run above chose code 33). The commands need
 ngspice 45, Magic, KLayout and its Python module, the ihp-sg13g2 kit under
 $PDK_ROOT, Python 3 with numpy, scipy, pytest and gdstk, and signoff. .ci/run
 installs the Python packages and runs `make test`. Its run of 2026-12-25 in a
-clean clone of commit 58557cd with an empty HOME took 27 min (1637 s) on 8
+clean clone of commit fe652f2 with an empty HOME took 25 min (1488 s) on 8
 cores and passed: 106 unit tests, SIGNOFF PASS for bgr_core, and SIGNOFF
 OPEN for core with model_match the only open row and both circuit faults
 caught.
