@@ -7,8 +7,9 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FUNC_DIR = build/signoff/core.sim.function/spec/function/tt
 TRIM_DIR = build/signoff/core.sim.trim/spec/trim/tt
+MODEL_DIR = build/signoff/core.sim.model/spec/model
 
-.PHONY: sim-typ trim corners crossings test unit open-loop load-noise signoff gmid blocks layout gds extract layout-png clean
+.PHONY: sim-typ trim model datasheet corners crossings test unit open-loop load-noise signoff gmid blocks layout gds extract layout-png clean
 
 # whole IP on transistors at 27 C and 3.3 V, trimmed, every code
 sim-typ: extract
@@ -19,6 +20,16 @@ sim-typ: extract
 trim: extract
 	signoff sim signoff/core.toml trim --corner tt --samples 0
 	@awk '$$1 == "trimmed" { print "TRIM=" $$2 }' $(TRIM_DIR)/trim.dat
+
+# output model at every corner: block runs, fit, error budget, and the
+# agreement with the whole IP at the 1.2 V code
+model: extract
+	signoff sim signoff/core.toml model -j 3
+	@$(PYTHON) -m addend.model --report $(MODEL_DIR)
+
+# doc/datasheet plots and tables, from the last signoff run of core.toml
+datasheet:
+	$(PYTHON) -m addend.datasheet --run build/signoff/core --out doc/datasheet
 
 # every row's bench at slow_cold and fast_hot, and the function record at tt
 corners: extract

@@ -4,46 +4,20 @@
 """Runs benches/trim_core.sp on the netlist and models that signoff hands over."""
 import argparse
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-from . import checks
+from . import checks, spice
 from .data import read_records, record
 from .errors import BenchError
 
-ROOT = Path(__file__).resolve().parent.parent
-TEMPLATE = ROOT / "benches" / "trim_core.sp"
-SPICEINIT = ROOT / "sim" / "spiceinit"
-ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small", re.I | re.M)
-
-
-def deck_text(header, netlist):
-    text = TEMPLATE.read_text()
-    for key, value in (("@HEADER@", header), ("@NETLIST@", netlist), ("@ROOT@", ROOT)):
-        text = text.replace(key, str(value))
-    return text
+TEMPLATE = Path(__file__).resolve().parent.parent / "benches" / "trim_core.sp"
 
 
 def run(header, netlist, folder):
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for path in (header, netlist):
-        if not Path(path).is_file():
-            raise BenchError(f"{path}: missing")
-    (folder / ".spiceinit").write_text(SPICEINIT.read_text())
-    (folder / "trim.sp").write_text(deck_text(header, netlist))
     (folder / "trim.dat").unlink(missing_ok=True)
-    environment = dict(os.environ)
-    environment.pop("SPICE_USERINIT_DIR", None)
-    done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    (folder / "trim.log").write_text(done.stdout + done.stderr)
-    found = ERROR_LINE.search(done.stdout + done.stderr)
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed ({reason}); see {folder / 'trim.log'}")
+    spice.run(TEMPLATE, {"HEADER": header, "NETLIST": netlist}, folder, "trim")
     return result(folder / "trim.dat")
 
 

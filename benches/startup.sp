@@ -21,6 +21,6 @@ let output_code = 7
 set wr_singlescale
 set wr_vecnames
 tran 20n 200u 0 100n
-wrdata startup.dat v(vout) v(vbg)
+wrdata startup.dat v(vout) v(vbg) v(vdd)
 .endc
 .end
