@@ -124,7 +124,7 @@ def stability(folder):
     trimmed_core(folder)
     operating_point(folder, code)
     freqs, gains = loop_gain(folder)
-    return {"dc_loop_gain_db": -measure.rejection_db(abs(gains[0])),
+    return {"loop_gain_100hz_db": -measure.rejection_db(measure.gain_at(freqs, gains, 100.0)),
             "pm_deg": measure.phase_margin(freqs, gains)}
 
 

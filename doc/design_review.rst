@@ -8,8 +8,9 @@ Design review
 
 The plan was reviewed before design work, and a second reading of it added
 one more case (R2-1). The first landing was reviewed again before bgr_core
-was drawn (L-1 to L-9), and the work on the drawn core found six more
-cases (P-1 to P-6). The table below keeps each finding, with its severity,
+was drawn (L-1 to L-9), the work on the drawn core found six more cases
+(P-1 to P-6), and the output model and the planted faults found four
+(M-1 to M-4). The table below keeps each finding, with its severity,
 the fix or the reason for none, and the test or run that covers it in this
 project. A cover marked open is not built yet and has a row in
 signoff/pending. Figures named "the sign-off run" come from ``signoff run
@@ -31,7 +32,10 @@ blocks on schematic.
      - serious
      - The fault leaves out four of the eight units (N = 4) and is aimed at
        function_typ.
-     - [[fault]] tests/faults/q1_four_units.patch in signoff/core.toml
+     - [[fault]] q1_four_units (function_typ) and q1_four_units_model
+       (model_match: the model's trim term reads -123.3 mV at tt and the
+       model bench gives no figure, ``signoff sim`` on a patched copy,
+       2026-12-25) in signoff/core.toml
    * - DR-2
      - A dead core passes psrr, and a core parked at a wrong level passes
        the settling rows.
@@ -114,7 +118,7 @@ blocks on schematic.
      - moderate
      - None, because a higher current density needs fewer instances and
        breaks DR-6.
-     - open: the datasheet, which states the caveat, is not written
+     - doc/datasheet.rst, section 8
    * - DR-13
      - The zero-TC sum may lie near 1.04 V, so the lift and RB's current
        grow.
@@ -252,3 +256,39 @@ blocks on schematic.
      - The project's own script measures both rules on bgr_core.
      - the layout_rules bench of signoff/bgr_core.toml (latchup,
        wide_metal_space); the deck's gap is listed in signoff/pending
+   * - M-1
+     - The model's first cut missed the whole IP by 0.72 mV at tt: its core
+       fit had no leakage term (0.60 mV residual), the core run's VBG
+       carried op.spice's rshunt (0.11 mV), and echo wrote levels to 10 uV.
+     - serious
+     - A junction-leakage basis function, temperature sweeps without
+       op.spice, small-signal runs in decks of their own, levels written
+       in uV (doc/failures.rst, entry 19).
+     - model_match at every corner: 8.8 uV, 9.7 uV and 8.4 uV (one
+       ``signoff sim`` run each, 2026-12-25), and tests/test_model.py
+   * - M-2
+     - With the buffer's Miller capacitor cut to a tenth the startup row
+       still passes (35.4 us, 43.4 us, 34.2 us at tt, slow_cold, fast_hot),
+       so a fault aimed at it would go uncaught.
+     - moderate
+     - The fault is aimed at buffer_pm, which falls to 39.6, 40.3 and
+       36.8 degrees (worst at 2.2 pF, code 7).
+     - [[fault]] miller_tenth in signoff/core.toml (``signoff sim`` on a
+       patched copy at each corner, 2026-12-25)
+   * - M-3
+     - The stability bench's dc_loop_gain_db was the loop gain at 100 Hz,
+       the sweep's first point, above the dominant pole, and it rose from
+       74.6 dB to 91 dB to 93 dB when the Miller capacitor was cut.
+     - minor
+     - Renamed loop_gain_100hz_db and taken at 100 Hz by interpolation. No
+       row uses it.
+     - the stability bench's printout
+   * - M-4
+     - VBG and VOUT rise by about 1.35 mV between 105 C and 125 C at tt,
+       with the shape of junction leakage, after falling from 0 C.
+     - minor
+     - None. The box over temperature stays within the drift row
+       (10.8 ppm/C at tt in the model run), and the model carries the
+       shape as a term of its own. Which junction leaks was not looked
+       into.
+     - drift, and the model's fit residual core_fit_uv (8.4 uV at tt)

@@ -428,3 +428,30 @@ Fix
    that VBG never overshoots to where the amplifier saturates. The case
    stands in signoff/pending; the drift row of signoff/core.toml judges
    its mismatch samples at tt only, where all ten settle.
+
+19. Model off the transistors by 0.72 mV
+========================================
+
+Seen
+   The first run of the model bench at tt (``signoff sim signoff/core.toml
+   model --corner tt``, 2026-12-25) read max_err_mv = 0.716. Its core fit
+   left 0.60 mV of residual, VBG in the core run stood 0.11 mV above the
+   whole IP's at every temperature, and the buffer's gain came out in steps
+   of 2e-4.
+
+Cause
+   Three things. The fit, c0 + c1 T + c2 T ln(T/T0) + c3 (T - T0)^2, has
+   no term for the rise of VBG by 1.35 mV between 105 C and 125 C, which
+   grows as junction leakage does. The core run included op.spice for its
+   small-signal part, and the 1 TOhm rshunt that op.spice sets on every
+   node shifts VBG by 0.11 mV in the transients too. ngspice's echo writes
+   six significant digits, so a level near 1.2 V was written to 10 uV.
+
+Fix
+   The leakage shape (T/T0)^3 exp(-Eg/k (1/T - 1/T0)) with Eg = 1.12 eV
+   became the fourth basis function, and the fit residual fell to 8.4 uV.
+   The temperature sweeps run without op.spice, and the small-signal runs
+   have decks of their own (core_ac.sp and buffer_ac.sp). Levels are
+   written in uV from their nominal values. The model then met the
+   transistors within 8.8 uV at tt, 9.7 uV at slow_cold and 8.4 uV at
+   fast_hot (one run each, 2026-12-25).
