@@ -21,17 +21,17 @@ OP_SET  = Path(__file__).resolve().parent.parent / "benches" / "lib" / "op.spice
 # ------------------------------------------------------------------------------
 # Constants
 # ------------------------------------------------------------------------------
-TEMPS     = (-40, -20, 0, 27, 45, 65, 85, 105, 125)   # C
-T_TRIM    = 27.0                                       # C
-KELVIN    = 273.15
-CODE      = 1                                          # the 1.2 V code
-TAP       = 6 / 12                                     # ideal VSEL/VBG at CODE
-GAIN      = 2.0                                        # ideal buffer gain
-PSRR_HZ   = 1e3
-PEAK      = measure.CREST_FACTOR / 2                   # peak over rms, one side
-SILICON_EG   = 1.12                                 # eV
-BOLTZMANN_EV = 8.617333e-5                          # eV/K
-TERMS     = ("trim", "rejection", "curvature", "ladder", "gain", "offset", "noise")
+TEMPS        = (-40, -20, 0, 27, 45, 65, 85, 105, 125)   # C
+T_TRIM       = 27.0                                      # C
+KELVIN       = 273.15
+CODE         = 1                                         # the 1.2 V code
+TAP          = 6 / 12                                    # ideal VSEL/VBG at CODE
+GAIN         = 2.0                                       # ideal buffer gain
+PSRR_HZ      = 1e3
+PEAK         = measure.CREST_FACTOR / 2                  # peak over rms, one side
+SILICON_EG   = 1.12                                      # eV
+BOLTZMANN_EV = 8.617333e-5                               # eV/K
+TERMS        = ("trim", "rejection", "curvature", "ladder", "gain", "offset", "noise")
 
 
 # ------------------------------------------------------------------------------
@@ -412,7 +412,8 @@ def report(folder):
     """Each term's largest magnitude over temperature at every corner, mV."""
     figures_by_corner = {corner: read_figures(Path(folder) / corner) for corner in CORNERS}
     header = ("term, mV", *CORNERS)
-    lines = [(label, *(f"{figures_by_corner[corner][name]:.3f}" for corner in CORNERS))
+    lines = [(label, *(f"{figures_by_corner[corner][name]:.{4 if name == 'max_err_mv' else 3}f}"
+                       for corner in CORNERS))
              for name, label in REPORT]
     lines.append(("noise, uVpp", *(f"{figures_by_corner[corner]['noise_uvpp']:.1f}"
                                    for corner in CORNERS)))

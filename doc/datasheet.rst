@@ -14,8 +14,8 @@ self-biased bandgap core makes 1.200 V at VBG, trimmed by six bits of
 2.0 mV. An rppd ladder divides VBG into eight taps, a transmission-gate
 multiplexer selects one by CODE, and a two-stage Miller buffer with a gain of
 2 drives the output pad with 1.0 V to 2.4 V in 0.2 V steps. The IP runs
-from one supply of 2.7 V to 3.6 V over -40 C to 125 C, draws about 100 uA,
-and needs no clock. The core's amplifier carries a built-in offset of
+from one supply of 2.7 V to 3.6 V over -40 C to 125 C and needs no clock.
+Its supply current is given in section 4. The core's amplifier carries a built-in offset of
 VT ln 8 from an npn13G2 input pair with an area ratio of 8, and a current
 amplifier closes the self-bias loop.
 
@@ -43,10 +43,11 @@ VBG        output      1.200 V        core node for the trim measurement, at mos
 --------
 
 TRIM is chosen once per part at 27 C and 3.3 V by measuring VBG and
-searching for the code nearest to 1.200 V. A step is 1.96 mV to 2.11 mV
-over process and mismatch, and the range is about -64 mV to +62 mV around
-the value at code 32. The trimmed core is within 3 mV of 1.200 V at every
-corner and mismatch sample of the sign-off.
+searching for the code nearest to 1.200 V. The range is about -64 mV to
++62 mV around the value at code 32. One step measured 1.96 mV to 2.11 mV
+over ten mismatch samples at tt in the sign-off of the drawn core
+(``signoff run signoff/bgr_core.toml``, 2026-12-25), and the core's error
+after trim is given in section 4.
 
 3.2 Output codes
 ----------------
@@ -62,7 +63,7 @@ The core starts by itself from a supply ramp. A start-up branch injects
 current into the current amplifier until a copy of the core current passes
 70 % of its final value, and then stays on with a negligible residue. With
 a 10 us supply ramp and 200 pF on the pad, VOUT at the 2.4 V code settles
-within 0.5 % in well under 100 us.
+within 0.5 % in the time given in section 4.
 
 4 Electrical characteristics
 ============================
@@ -116,8 +117,8 @@ resistance (gain and offset over temperature), and the buffer's supply gain
 and noise density. VBG is fitted with c0 + c1 T + c2 T ln(T/T0) + c3 L(T)
 and the other parameters with a quadratic in temperature plus c3 L(T),
 where L(T) = (T/T0)^3 exp(-Eg/k (1/T - 1/T0)) is the growth of junction
-leakage, which lifts VBG by about 1.3 mV between 105 C and 125 C. The
-output is
+leakage. In the run of section 4 it lifts VBG by 1.35 mV between 105 C and
+125 C at tt. The output is
 
     VOUT(T) = A(T) (r(T) VBG(T) + Vos(T))
 
@@ -152,7 +153,7 @@ model composes from the blocks' runs at the corner's temperature.
 bgr_core is drawn by layout/bgr_core.py from the kit's npn13G2 cell and its
 KLayout PCells, with the nine npn units in a 3 x 3 common-centroid array.
 It is clean in the kit's DRC, matches its schematic in LVS, and measures
-0.216 mm2. The ladder, multiplexer, buffer and pad are not drawn.
+0.216 mm2 (the area that ``signoff run signoff/bgr_core.toml`` reported in the CI run of section 4). The ladder, multiplexer, buffer and pad are not drawn.
 
 .. figure:: bgr_core_layout.png
 
@@ -167,11 +168,11 @@ current density would need fewer instances per unit and break the trim
 window under mismatch, so the caveat stands, and silicon may show a
 curvature and trim spread that differ from the figures here.
 
-The output noise from 0.1 Hz to 10 Hz is about 145 uVpp at the 2.4 V code
-at tt, against an aim of 40 uVpp. It is set by the flicker noise of the
-core amplifier's PMOS loads.
+The output noise from 0.1 Hz to 10 Hz at the 2.4 V code misses its aim of
+40 uVpp (section 4). It is set by the flicker noise of the core amplifier's
+PMOS loads.
 
-At fast_hot, with 3.6 V, one mismatch sample of ten runs a limit cycle at
--40 C, and at the crossing of ss MOS, bcs passives, -40 C and 2.7 V the core
-chatters after start-up. Both come from the start-up's release, which
+At fast_hot's models with 3.6 V, one mismatch sample of ten runs a limit
+cycle at -40 C (``make corners``, 2026-12-25), and at the crossing of ss MOS, bcs passives, -40 C and 2.7 V the core
+chatters after start-up (``make crossings``, 2026-12-25). Both come from the start-up's release, which
 switches on a fixed current. The list of open items is signoff/pending.

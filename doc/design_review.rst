@@ -32,10 +32,11 @@ blocks on schematic.
      - serious
      - The fault leaves out four of the eight units (N = 4) and is aimed at
        function_typ.
-     - [[fault]] q1_four_units (function_typ) and q1_four_units_model
-       (model_match: the model's trim term reads -123.3 mV at tt and the
-       model bench gives no figure, ``signoff sim`` on a patched copy,
-       2026-12-25) in signoff/core.toml
+     - [[fault]] q1_four_units (function_typ) and q1_four_units_model in
+       signoff/core.toml. The latter runs the model bench at tt on the
+       patched copy, which refuses it and quotes a trim term of -123.3 mV
+       (0.07 mV on the clean copy). A bench that gives no figure is no
+       catch for the faults check, which is why that entry is a command.
    * - DR-2
      - A dead core passes psrr, and a core parked at a wrong level passes
        the settling rows.
@@ -273,8 +274,12 @@ blocks on schematic.
      - moderate
      - The fault is aimed at buffer_pm, which falls to 39.6, 40.3 and
        36.8 degrees (worst at 2.2 pF, code 7).
-     - [[fault]] miller_tenth in signoff/core.toml (``signoff sim`` on a
-       patched copy at each corner, 2026-12-25)
+     - [[fault]] miller_tenth in signoff/core.toml, which runs buffer_pm
+       on the patched copy at 2.2 pF for both codes at every corner, the
+       load where the cut leaves least margin (``signoff sim`` of all 12
+       loads and codes on a patched copy at each corner, 2026-12-25). With
+       fails = "spec:buffer_pm" the faults check ran all 36 runs two at a
+       time and took over 20 minutes of CI.
    * - M-3
      - The stability bench's dc_loop_gain_db was the loop gain at 100 Hz,
        the sweep's first point, above the dominant pole, and it rose from

@@ -95,27 +95,27 @@ def vbg_of(temp):
     return float(BOW(temp)[0]) - float(BOW(27.0)[0]) + 1.2004
 
 
+def columns(path, header, rows):
+    path.write_text(header + "\n" + "".join(" ".join(f"{value:g}" for value in row) + "\n"
+                                           for row in rows))
+
+
 def write_runs(folder, vout_shift=0.0, ladder_ratio=0.5, trimmed=1.2004):
     (folder / "trim.dat").write_text(f"untrimmed 1.213\ntrimmed 31 {trimmed}\n"
                                      f"bracket 31 {trimmed} {trimmed + 2.05e-3}\n")
     lines = [f"vbg {t} {(vbg_of(t) - 1.2) * 1e6:.4f}" for t in TEMPS]
     (folder / "core.dat").write_text("\n".join(lines) + "\n")
     (folder / "core_op.dat").write_text(f"op {(vbg_of(27) - 1.2) * 1e6 + 100:.4f}\n")
-    (folder / "core_ac.dat").write_text(
-        "frequency vbg_re vbg_im\n" + "".join(f"{f:g} 1e-3 0\n" for f in AC))
-    (folder / "core_noise.dat").write_text(
-        "frequency onoise_spectrum\n" + "".join(f"{f:g} 1e-6\n" for f in FREQS))
-    (folder / "ladder.dat").write_text(
-        "temp-sweep ratio\n" + "".join(f"{t} {ladder_ratio}\n" for t in range(-40, 130, 5)))
+    columns(folder / "core_ac.dat", "frequency vbg_re vbg_im", [(f, 1e-3, 0) for f in AC])
+    columns(folder / "core_noise.dat", "frequency onoise_spectrum", [(f, 1e-6) for f in FREQS])
+    columns(folder / "ladder.dat", "temp-sweep ratio", [(t, ladder_ratio) for t in range(-40, 130, 5)])
     gain, offset = 1.999, 0.2e-3
     rows = [f"buffer {t} 0 {(gain * (0.6 + offset) - 1.2) * 1e6:.4f} "
             f"0 {(gain * (0.65 + offset) - 1.3) * 1e6:.4f}" for t in TEMPS]
     (folder / "buffer.dat").write_text("\n".join(rows) + "\n")
     (folder / "buffer_op.dat").write_text(f"op 100 {(gain * (0.6 + offset) - 1.2) * 1e6:.4f}\n")
-    (folder / "buffer_ac.dat").write_text(
-        "frequency vout_re vout_im\n" + "".join(f"{f:g} 0 0\n" for f in AC))
-    (folder / "buffer_noise.dat").write_text(
-        "frequency onoise_spectrum\n" + "".join(f"{f:g} 0\n" for f in FREQS))
+    columns(folder / "buffer_ac.dat", "frequency vout_re vout_im", [(f, 0, 0) for f in AC])
+    columns(folder / "buffer_noise.dat", "frequency onoise_spectrum", [(f, 0) for f in FREQS])
     rows = [f"ip {t} {(gain * (ladder_ratio * vbg_of(t) + offset) + vout_shift - 1.2) * 1e6:.4f} "
             f"{(vbg_of(t) - 1.2) * 1e6:.4f} 0" for t in TEMPS]
     (folder / "ip.dat").write_text("\n".join(rows) + "\n")

@@ -49,20 +49,19 @@ The blocks are listed below with their files.
 
 ## 3 Results
 
-Every figure below comes from one run of `signoff run signoff/core.toml` on
-2026-12-25 (signoff 1.6c, ngspice 45), which simulates bgr_core as extracted
-from its layout (build/extracted/bgr_core_sim.spice, made by `make extract`)
-and the other blocks as schematic, at the three corners of the
-specification: tt (3.3 V, 27 C), slow_cold (ss, wcs, 2.7 V, -40 C) and
-fast_hot (ff, bcs, 3.6 V, 125 C). The one exception is core_pm: the core's
-shunt loop is broken inside bgr_core_open, which is not the drawn cell, so
-benches/core_loop.sp runs on the transistor schematic of spice/bgr_core.spice.
-The worst column is the worst over the corners (and over the mismatch
-samples where the row has them), copied from that run's
-build/signoff/core/spec/table.md; signoff marks these rows "on the
-schematic" because blocks other than bgr_core have no layout. The run took
-29 min on 8 cores, which it shared with `make crossings` and `make corners`
-for most of that time.
+Every figure below comes from the run of `signoff run signoff/core.toml`
+inside `.ci/run` in a clean clone of commit fc4dd83 on 2026-12-25 (signoff
+1.6c, ngspice 45), which simulates bgr_core as extracted from its layout
+(build/extracted/bgr_core_sim.spice, made by `make extract`) and the other
+blocks as schematic, at the three corners of the specification: tt (3.3 V,
+27 C), slow_cold (ss, wcs, 2.7 V, -40 C) and fast_hot (ff, bcs, 3.6 V,
+125 C). The one exception is core_pm: the core's shunt loop is broken
+inside bgr_core_open, which is not the drawn cell, so benches/core_loop.sp
+runs on the transistor schematic of spice/bgr_core.spice. The worst column
+is the worst over the corners (and over the mismatch samples where the row
+has them), copied from that run's build/signoff/core/spec/table.md; signoff
+marks these rows "on the schematic" because blocks other than bgr_core have
+no layout. Its rows took 18 min (1088 s) on 8 cores.
 
 | Row | Limit | tt | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -79,15 +78,19 @@ for most of that time.
 | startup, 2.4 V code with 200 pF (us) | at most 100 | 34.0 | 42.3 | slow_cold | extracted core | met |
 | core_start, core with the ladder (us) | at most 50 | 15.0 | 23.2 | fast_hot, 10 us ramp | extracted core | met |
 | supply_current (uA) | at most 160 | 102.2 | 102.2 | tt | extracted core | met |
-| model_match (mV) | at most 1 | | | | | not built, pending |
+| model_match, model against transistors (mV) | at most 1 | 0.0088 | 0.0097 | slow_cold | extracted core | met |
 
 "extracted core" means the extracted bgr_core with the other blocks on
 schematic; "schematic core" means every device from the schematics. The
-verdict of that run is SIGNOFF OPEN, with model_match the only open row.
-Both planted circuit faults were caught (146 s): four Q1 units left out
-fails function_typ, and a start-up whose pull-up never turns on fails
-core_start. Each patches the schematic, and its build remakes the GDS and
-the extraction, so the fault reaches what is simulated.
+verdict of that run is SIGNOFF OPEN: every binding row is met, and what
+stays open is listed in signoff/pending (section 7). Four planted circuit
+faults were caught. Four Q1 units left out fails function_typ, and, as a
+second entry, leaves the model without a figure because its trim term
+moves from 0.07 mV to -123.3 mV at tt. A start-up whose pull-up never
+turns on fails core_start. Each of these patches the schematic, and its
+build remakes the GDS and the extraction, so the fault reaches what is
+simulated. The buffer's Miller capacitor cut to a tenth fails buffer_pm
+(36.8 to 40.3 degrees at 2.2 pF) while the startup row still passes.
 
 Beside the rows, the same run prints these figures at tt, slow_cold and
 fast_hot:
@@ -151,14 +154,45 @@ at slow_cold but 1453.6 ppm/C at fast_hot: mismatch sample 5 runs a limit
 cycle at -40 C (doc/failures.rst, entry 18), which stands open in
 signoff/pending. At tt the ten seeds' output error stays within 2.53 mV
 (0.142 % at worst, sample 5 at code 0), with a sigma of 0.86 mV at the
-1.0 V code and 1.56 mV at the 2.4 V code. The run ends with a failure
-because model_match has no bench yet. `make crossings` runs each block's
+1.0 V code and 1.56 mV at the 2.4 V code. That run ended with a failure
+because model_match had no bench then. `make crossings` runs each block's
 shortest bench at four crossings of process, passives, temperature and
 supply, outside CI, and writes doc/crossings.rst. Its run of 2026-12-25 on
 this circuit met 23 of 28 figures; the core chatters at ss MOS, bcs
 passives, -40 C and 2.7 V (core_start 59.6 us, and the startup bench never
 settles), and Newton finds no operating point for psrr and stability at ff
 MOS, bcs passives, 125 C and 2.7 V. Both stand open in signoff/pending.
+
+### 3.1 Output model
+
+The model (addend/model.py, bench model of signoff/core.toml, `make
+model`) predicts VOUT(T) = A(T) (r(T) VBG(T) + Vos(T)) at the 1.2 V code
+from block runs at each corner: the core with the ladder over temperature,
+the ladder with the decoder and multiplexer, and the buffer with fbdiv and
+the pad from a held input, plus the core's and the buffer's supply gain
+and noise density. It is compared with the whole IP at the same trim code
+at nine temperatures. The table gives, from the run above, each error term's
+largest magnitude over temperature at the output (mV) and the model's
+composed noise and rejection. doc/datasheet.rst defines the terms.
+
+| Term | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| trim | 0.070 | 0.300 | 1.000 |
+| rejection (trim supply to the corner's) | 0.004 | 0.022 | 0.011 |
+| curvature | 2.027 | 1.978 | 2.474 |
+| ladder | 0.024 | 0.018 | 0.044 |
+| buffer gain | 0.013 | 0.120 | 0.023 |
+| buffer offset | 0.002 | 0.161 | 0.020 |
+| noise (peak) | 0.038 | 0.032 | 0.046 |
+| worst-case sum | 2.158 | 2.363 | 3.578 |
+| root-sum-square | 2.029 | 2.001 | 2.669 |
+| model against transistors | 0.0088 | 0.0097 | 0.0084 |
+| noise at the 1.2 V code, 0.1 Hz to 10 Hz (uVpp) | 75.8 | 64.0 | 92.6 |
+| PSRR at 1 kHz (dB) | 59.8 | 57.1 | 62.0 |
+| drift of the model's VOUT (ppm/C) | 10.8 | 10.7 | 13.7 |
+
+The buffer's offset here is systematic only, because model_match runs
+without mismatch.
 
 ## 4 Layout
 
@@ -195,9 +229,13 @@ open-loop core bench, `signoff run` on every configuration in signoff/
     make test
 
 `make trim` searches the trim code of the extracted core at tt and prints
-it (the function bench of the run above chose code 33). The commands need
-ngspice 45, Magic, KLayout and its Python module, the ihp-sg13g2 kit under
-$PDK_ROOT, Python 3 with numpy, scipy, pytest and gdstk, and signoff. .ci/run
+it (the function bench of the run above chose code 33). `make model` runs
+the output model's bench at the three corners and prints its error budget
+(section 3.1). `make datasheet` draws doc/datasheet's plots and writes its
+tables from the last `signoff run signoff/core.toml` in build/signoff/core.
+The commands need ngspice 45, Magic, KLayout and its Python module, the
+ihp-sg13g2 kit under $PDK_ROOT, Python 3 with numpy, scipy, matplotlib,
+pytest and gdstk, and signoff. .ci/run
 installs the Python packages and runs `make test`. Its run of 2026-12-25 in a
 clean clone of commit fe652f2 with an empty HOME took 25 min (1488 s) on 8
 cores and passed: 106 unit tests, SIGNOFF PASS for bgr_core, and SIGNOFF
