@@ -3,7 +3,8 @@
 * ladder.sp               model block run: tap ratio at the 1.2 V code
 * ==============================================================================
 * VBG is held at the core's value, so VSEL/VBG is the tap ratio with the
-* mux's on-resistance and the seven off gates' leakage.
+* mux's on-resistance and the seven off gates' leakage. A source stands in
+* for the core because VBG is shunt regulated and this run is DC only.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/lib/pins.spice

@@ -50,7 +50,7 @@ The blocks are listed below with their files.
 ## 3 Results
 
 Every figure below comes from the run of `signoff run signoff/core.toml`
-inside `.ci/run` in a clean clone of commit fc4dd83 on 2026-12-25 (signoff
+inside `.ci/run` in a clean clone of commit 06a1f80 on 2026-12-25 (signoff
 1.6c, ngspice 45), which simulates bgr_core as extracted from its layout
 (build/extracted/bgr_core_sim.spice, made by `make extract`) and the other
 blocks as schematic, at the three corners of the specification: tt (3.3 V,
@@ -61,7 +61,9 @@ runs on the transistor schematic of spice/bgr_core.spice. The worst column
 is the worst over the corners (and over the mismatch samples where the row
 has them), copied from that run's build/signoff/core/spec/table.md; signoff
 marks these rows "on the schematic" because blocks other than bgr_core have
-no layout. Its rows took 18 min (1088 s) on 8 cores.
+no layout. Its rows took 18 min (1104 s) on 8 cores. doc/datasheet.rst
+carries the same table and the main curves, drawn from that run by `make
+datasheet`.
 
 | Row | Limit | tt | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -82,9 +84,10 @@ no layout. Its rows took 18 min (1088 s) on 8 cores.
 
 "extracted core" means the extracted bgr_core with the other blocks on
 schematic; "schematic core" means every device from the schematics. The
-verdict of that run is SIGNOFF OPEN: every binding row is met, and what
-stays open is listed in signoff/pending (section 7). Four planted circuit
-faults were caught. Four Q1 units left out fails function_typ, and, as a
+verdict of that run is SIGNOFF PASS: every binding row is met, and the
+stretch rows are printed (noise missed). What stays open beyond the rows
+is listed in signoff/pending (section 7). Four planted circuit faults were
+caught (357 s). Four Q1 units left out fails function_typ, and, as a
 second entry, leaves the model without a figure because its trim term
 moves from 0.07 mV to -123.3 mV at tt. A start-up whose pull-up never
 turns on fails core_start. Each of these patches the schematic, and its
@@ -237,10 +240,9 @@ The commands need ngspice 45, Magic, KLayout and its Python module, the
 ihp-sg13g2 kit under $PDK_ROOT, Python 3 with numpy, scipy, matplotlib,
 pytest and gdstk, and signoff. .ci/run
 installs the Python packages and runs `make test`. Its run of 2026-12-25 in a
-clean clone of commit fe652f2 with an empty HOME took 25 min (1488 s) on 8
-cores and passed: 106 unit tests, SIGNOFF PASS for bgr_core, and SIGNOFF
-OPEN for core with model_match the only open row and both circuit faults
-caught.
+clean clone of commit 06a1f80 with an empty HOME took 28 min (1682 s) on 8
+cores and passed: 142 unit tests, SIGNOFF PASS for bgr_core and SIGNOFF
+PASS for core, with all four circuit faults and the layout fault caught.
 
 ## 6 Changes from the source design
 
@@ -268,6 +270,10 @@ signoff is the sign-off tool the project needs, and it judges every row of
 the specification from signoff/core.toml, and the drawn core from
 signoff/bgr_core.toml. Its last line is the verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending with its reason: bgr_core.toml reaches SIGNOFF PASS, and
-core.toml SIGNOFF OPEN with model_match open. The design review's findings and their cover are in
-doc/design_review.rst, and the failures met on the way in doc/failures.rst.
+signoff/pending with its reason. Both configurations reach SIGNOFF PASS.
+signoff/pending still lists the project's own open items, which no
+configuration judges: the noise stretch row, the kit deck's gap on two
+layout rules, two crossings and one mismatch sample at fast_hot's models
+at -40 C. The design review's findings and their cover are in
+doc/design_review.rst, the failures met on the way in doc/failures.rst, and
+the datasheet in doc/datasheet.rst.
