@@ -31,7 +31,8 @@ model: extract
 datasheet:
 	$(PYTHON) -m addend.datasheet --run build/signoff/core --out doc/datasheet
 
-# every row's bench at slow_cold and fast_hot, and the function record at tt
+# every row's bench at slow_cold and fast_hot, the function record at tt, and
+# core_start and drift with ten seeds at the corners and crossings
 corners: extract
 	$(PYTHON) -m addend.corners
 

@@ -22,8 +22,14 @@ def load(path=CONFIG, root=ROOT):
     except tomllib.TOMLDecodeError as error:
         raise BenchError(f"{path}: {error}") from None
 
-    include = data.pop("include", None)
-    merged = load(Path(root) / include, root) if include else {}
+    include = data.pop("include", [])
+    merged = {}
+    for name in [include] if isinstance(include, str) else include:
+        join(merged, load(Path(root) / name, root))
+    return join(merged, data)
+
+
+def join(merged, data):
     for key, value in data.items():
         if isinstance(value, list) and isinstance(merged.get(key), list):
             merged[key] = merged[key] + value

@@ -1,7 +1,8 @@
 # ==============================================================================
-# corners.py              every row's bench at slow_cold and fast_hot
+# corners.py              every row's bench at the corners, seeded starts
 # ==============================================================================
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -20,7 +21,14 @@ CORNERS        = ("slow_cold", "fast_hot")
 RECORD_BENCH   = "function"
 RECORD_CORNER  = "tt"
 RECORD_SAMPLES = 10
-JOBS           = 2      # the machine is shared
+SEED_CONFIG    = ROOT / "sim" / "seeds.toml"
+SEEDS          = 10
+CROSSINGS      = ("ff_bcs_125c_2v7", "ss_wcs_125c_3v6", "ss_bcs_m40c_2v7",
+                  "ff_wcs_125c_2v7", "ff_bcs_m40c_3v6")
+# core.toml already runs drift with its ten seeds at slow_cold and fast_hot
+SEEDED         = (("core_start", CORNERS + CROSSINGS),
+                  ("drift",      CROSSINGS))
+JOBS           = os.cpu_count() or 2
 FIGURE_LINE    = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 CODE_ERROR     = "err_code{}_mv"
 
@@ -36,13 +44,15 @@ class Job:
     out:     Path = None
     status:  int = None
     seconds: float = 0.0
+    config:  Path = None               # None runs the main configuration
 
     def __post_init__(self):
         if self.out is None:
             self.out = OUT / "runs" / f"{self.bench}.{self.corner}"
 
     def command(self, config_path):
-        words = ["signoff", "sim", relative(config_path), self.bench, "--corner", self.corner,
+        words = ["signoff", "sim", relative(self.config or config_path), self.bench,
+                 "--corner", self.corner,
                  "-j", "1", "--out", relative(self.out)]
         if self.samples:
             words += ["--samples", str(self.samples)]
@@ -99,6 +109,19 @@ def make_job(config, bench_name, corner, samples=None, out=None):
     log = "command.log" if "command" in entry else "post.log"
     return Job(bench_name, corner, samples, expected_runs(rows, samples),
                configuration.figure_names(rows), log, out)
+
+
+def seeded_plan(config, seeded=SEEDED, samples=SEEDS, path=SEED_CONFIG):
+    """Every seed of the start and drift benches at each corner that they name."""
+    jobs = []
+    for bench_name, corner_names in seeded:
+        for name in corner_names:
+            configuration.corner(config, name)
+            job = make_job(config, bench_name, name, samples,
+                           out=OUT / "runs" / f"{bench_name}.{name}.seeds")
+            job.config = Path(path)
+            jobs.append(job)
+    return jobs
 
 
 def plan(config, corners=CORNERS):
@@ -244,23 +267,27 @@ def execute(job, config_path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Every row's bench at slow_cold and fast_hot.")
+    parser = argparse.ArgumentParser(description="Every row's bench at slow_cold and fast_hot, "
+                                                 "and the seeded start and drift runs.")
     parser.add_argument("--config", default=str(configuration.CONFIG))
+    parser.add_argument("--seeds", default=str(SEED_CONFIG))
+    parser.add_argument("--jobs", type=int, default=JOBS)
     args = parser.parse_args(argv)
 
     try:
         config = configuration.load(args.config)
         jobs, orphans = plan(config)
+        jobs += seeded_plan(configuration.load(args.seeds), path=args.seeds)
         record = make_job(config, RECORD_BENCH, RECORD_CORNER, RECORD_SAMPLES)
     except BenchError as error:
         print(f"corners: {error}", file=sys.stderr)
         return 2
 
-    # longest first, so the two slots end together
+    # longest first, so the slots end together
     queue = sorted(jobs + [record], key=lambda job: -len(job.runs))
     OUT.mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = [pool.submit(execute, job, args.config) for job in queue]
         for count, future in enumerate(as_completed(futures), 1):
             job = future.result()
@@ -280,7 +307,7 @@ def main(argv=None):
 
     print()
     print(record_text)
-    print(f"{len(queue)} runs of signoff sim, {JOBS} at a time, one ngspice thread each: "
+    print(f"{len(queue)} runs of signoff sim, {args.jobs} at a time, one ngspice thread each: "
           f"{wall:.0f} s")
     print(summary_text, end="")
     if record_failed or summary_failed:

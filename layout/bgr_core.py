@@ -27,22 +27,39 @@ UNIT_COLUMNS, UNIT_ROWS = 5, 2
 TAP_EVERY = 3          # a substrate tie after every third npn, for LU.b
 
 # ------------------------------------------------------------------------------
-# Other rows, bottom to top, by instance name
+# Named groups, one row each, bottom to top
 # ------------------------------------------------------------------------------
+# Every device must match one group: an unplaced device stops the script.
+# Q5 sits with Q4 and Q3 because its current is a copy of Q4's; the rest of
+# the start-up shares one row. The bias string sits beside the mirror that
+# it biases.
 ROWS = [
-    ("side npn",   [r"XQ4_\d+", r"XQ3_\d+", r"XQ5_\d+"]),
-    ("string",     [r"XRA\d+", r"XR1_\d+", r"XR0_\d+"]),
-    ("rb",         [r"XRB\d+"]),
-    ("trim",       [r"XRT\d_\d+"]),
-    ("switches a", [r"XMS[012]$"]),
-    ("switches b", [r"XMS[345]$"]),
-    ("nmos",       [r"XMNC\d", r"XMNT", r"XMNF", r"XMNFS", r"XMX", r"XMN7", r"XMNV", r"XMNB",
-                    r"XMNI", r"XMNIC", r"XMNG", r"XMTN\d"]),
-    ("loads",      [r"XMPL\d", r"XMPC\d", r"XMPV", r"XMPS", r"XMRF", r"XMTP\d"]),
-    ("mirror",     [r"XMP2$", r"XMP3$", r"XMPT$", r"XMPB$", r"XMPI$",
-                    r"XMP2C", r"XMP3C", r"XMPTC", r"XMPBC", r"XMPIC"]),
-    ("caps",       [r"XC\w+"]),
+    ("side npn",     [r"XQ4_\d+", r"XQ3_\d+", r"XQ5_\d+"]),
+    ("string",       [r"XRA\d+", r"XR1_\d+", r"XR0_\d+"]),
+    ("rb",           [r"XRB\d+"]),
+    ("trim",         [r"XRTF_\d+", r"XRT\d_\d+"]),
+    ("switches a",   [r"XMS[012]$"]),
+    ("switches b",   [r"XMS[345]$"]),
+    ("trim drivers", [r"XMTN\d", r"XMTP\d", r"XMRT"]),
+    ("amplifier",    [r"XMNC[12]$", r"XMNT\w*", r"XMNF", r"XMNFS", r"XMX"]),
+    ("degeneration", [r"XRL[12]_\d+"]),
+    ("loads",        [r"XMPL\d", r"XMPC[12]$"]),
+    ("mirror",       [r"XMP2$", r"XMP3$", r"XMPT$", r"XMPB$", r"XMPI$",
+                      r"XMP2C", r"XMP3C", r"XMPTC", r"XMPBC", r"XMPIC", r"XMRF"]),
+    ("bias",         [r"XRV\d+", r"XMPV", r"XMN7", r"XMNV", r"XMNB", r"XMNC3"]),
+    ("start-up",     [r"XMPS\w*", r"XMNC5", r"XMPK\w*", r"XMPR\w*", r"XMND\w*", r"XMNS\w*",
+                      r"XMPSU\w*", r"XMNI\w*", r"XMNG\w*", r"XMST\w*", r"XMNH\w*", r"XMPH\w*",
+                      r"XRST\w*", r"XCST\w*"]),
+    ("caps",         [r"XC\w+"]),
 ]
+
+# Resistor rows drawn as interleaved units, each group spread evenly and
+# mirrored about the row's centre, with a dummy at each end
+INTERDIGITATED = {
+    "string":       (r"XRA\d+", r"XR1_\d+", r"XR0_\d+"),
+    "degeneration": (r"XRL1_\d+", r"XRL2_\d+"),
+}
+DUMMY_ENDS = ("string", "rb", "trim", "degeneration")
 
 
 # ------------------------------------------------------------------------------
@@ -198,9 +215,9 @@ def build(out, schematic=SCHEMATIC, pcell_folder=None, overrides=None):
                    and any(re.fullmatch(p, d.name) for p in patterns)]
         placed |= {d.name for d in members}
         rows.append((title, members))
-    left = [d for d in devices if d.name not in placed]
+    left = [d.name for d in devices if d.name not in placed]
     if left:
-        rows.append(("other", left))
+        raise SystemExit(f"layout: no group for {', '.join(left)}")
 
     for title, members in rows[:1]:
         plan.add_row(draw.Row(with_taps(library, [drawn(library, d) for d in members], title)))
@@ -221,11 +238,11 @@ def build(out, schematic=SCHEMATIC, pcell_folder=None, overrides=None):
                 done |= {d.name for d in group_devices}
             else:
                 parts += in_parts(library, device)
-        if title == "string":
+        if title in INTERDIGITATED:
             groups = [[d for d in members if re.fullmatch(p, d.name)]
-                      for p in (r"XRA\d+", r"XR1_\d+", r"XR0_\d+")]
+                      for p in INTERDIGITATED[title]]
             parts = [drawn(library, d) for d in spread(groups)]
-        if title in ("string", "rb", "trim"):
+        if title in DUMMY_ENDS:
             first = members[0].params
             parts = ([dummy_rppd(library, f"DR_{title}_0", first["w"], first["l"])] + parts
                      + [dummy_rppd(library, f"DR_{title}_1", first["w"], first["l"])])

@@ -184,3 +184,30 @@ def test_format_table_aligns_columns():
     assert rows[1] == "bench      value"
     assert rows[3] == "psrr       60.9"
     assert rows[4] == "stability  71.5"
+
+
+# ------------------------------------------------------------------------------
+# Seeded runs
+# ------------------------------------------------------------------------------
+def test_load_takes_a_list_of_includes_in_order():
+    loaded = config.load(SIGNOFF / "seeds.toml", root=SIGNOFF)
+    assert [corner["name"] for corner in loaded["corner"]] == \
+        ["tt", "slow_cold", "fast_hot", "ss_bcs_m40c_2v7"]
+    assert loaded["spec"][-1]["name"] == "core_start_seeds"
+
+
+def test_seeded_plan_runs_every_seed_from_its_own_configuration():
+    loaded = config.load(SIGNOFF / "seeds.toml", root=SIGNOFF)
+    seeds = SIGNOFF / "seeds.toml"
+    jobs = corners.seeded_plan(loaded, (("core_start", ("slow_cold", "ss_bcs_m40c_2v7")),),
+                               samples=10, path=seeds)
+    assert [(one.bench, one.corner, one.samples) for one in jobs] == [
+        ("core_start", "slow_cold", 10), ("core_start", "ss_bcs_m40c_2v7", 10)]
+    words = jobs[1].command(SIGNOFF / "core.toml")
+    assert words[2] == corners.relative(seeds)
+    assert words[-2:] == ["--samples", "10"]
+    assert jobs[1].out.name == "core_start.ss_bcs_m40c_2v7.seeds"
+    seeded = [run for run in jobs[1].runs if run[1] is not None]
+    assert [sample for _, sample in seeded][:3] == [1, 2, 3] and len(seeded) == 20
+    with pytest.raises(BenchError, match="corners named"):
+        corners.seeded_plan(loaded, (("core_start", ("nokit_corner",)),), path=seeds)
