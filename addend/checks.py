@@ -45,6 +45,19 @@ def output(vout, code):
     return vout
 
 
+def untrimmed_output(vout, code, vbg):
+    """VOUT of an untrimmed core, from its own VBG: the code's tap of the
+    ladder (code + 5 of 12 units) times the buffer's gain of 2."""
+    alive(vbg)
+    code_voltage(code)
+    target = vbg * (code + 5) / 12 * 2
+    if abs(vout - target) > VOUT_TOL * target:
+        raise BenchError(f"VOUT {vout:.4f} V at code {code} is more than "
+                         f"{VOUT_TOL * 100:.0f} % from {target:.4f} V, its value from "
+                         f"VBG {vbg:.4f} V before trim")
+    return vout
+
+
 def delivers(volts, surplus, low=0.0, high=1.13):
     """DR-3: with VBG forced from low to high (just below the live window),
     the core delivers more than its load at every point, so no false state

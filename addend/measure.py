@@ -56,6 +56,18 @@ def final_value(times, values, window, flatness):
     return mean
 
 
+def peak_to_peak(times, values, start, stop):
+    """max - min of values over start to stop, which the record must cover."""
+    _paired(times, values, "transient")
+    if times[0] > start or times[-1] < stop:
+        raise BenchError(f"transient: {times[0]:.3g} s to {times[-1]:.3g} s does not cover "
+                         f"{start:.3g} s to {stop:.3g} s")
+    window = [v for t, v in zip(times, values) if start <= t <= stop]
+    if len(window) < 2:
+        raise BenchError("transient: fewer than two points in the window")
+    return max(window) - min(window)
+
+
 def settle_time(times, values, final, tolerance, start):
     """Time after start at which values enter final +- tolerance*final for good."""
     _paired(times, values, "transient")

@@ -14,6 +14,9 @@ from .errors import BenchError
 
 LOOP_CODE  = 1   # 1.2 V output
 START_CODE = 7   # 2.4 V output
+TOP_CODE   = 7   # 2.4 V output, the buffer's least balanced input
+WINDOW     = (70e-6, 80e-6)   # s, function's averaging window
+RIPPLE_MAX = 1e-3             # V peak to peak over that window
 CASCODES   = ("xmpc1", "xmpc2", "xmp2c", "xmp3c", "xmptc", "xmpbc", "xmpic")
 
 
@@ -78,22 +81,36 @@ def loop_gain(folder):
 def function(folder):
     """The row's figure is itself the check of the output: a dead or wrong
     core gives a large error and fails it, so it is printed whatever the
-    core did. Only incomplete or garbled data gives no figure."""
+    core did. Incomplete or garbled data gives no figure, and so does an
+    output that moves by more than RIPPLE_MAX in the averaging window,
+    because an oscillation about the code has the right mean."""
     path = folder / "trim.dat"
     records = read_records(path)
     code, vbg = record(records, "trimmed", 2, path)
     path = folder / "function.dat"
     records = read_records(path)
     outputs = {}
+    ripples = {}
     for output_code in checks.CODES:
         vbg_now, vout = record(records, f"code{output_code}", 2, path)
         outputs[output_code] = vout
-    figures = {"trim_code": code, "vbg_trim_v": vbg}
+        ripples[output_code] = output_ripple(folder / f"function_code{output_code}.dat", output_code)
+    figures = {"trim_code": code, "vbg_trim_v": vbg,
+               "vout_pp_mv": max(ripples.values()) * 1e3}
     for output_code, vout in outputs.items():
         figures[f"vout_code{output_code}_v"] = vout
         figures[f"err_code{output_code}_mv"] = (vout - checks.code_voltage(output_code)) * 1e3
     figures["worst_err_pct"] = measure.worst_error_pct(outputs)
     return figures
+
+
+def output_ripple(path, code):
+    times, vouts = read_columns(path, ["time", "v(vout)"])
+    ripple = measure.peak_to_peak(times, vouts, *WINDOW)
+    if ripple > RIPPLE_MAX:
+        raise BenchError(f"{path}: VOUT at code {code} moves by {ripple * 1e3:.3g} mV peak to peak "
+                         f"in the averaging window, more than {RIPPLE_MAX * 1e3:.0f} mV")
+    return ripple
 
 
 def drift(folder):
@@ -109,6 +126,9 @@ def drift(folder):
 
 
 def psrr(folder):
+    """The row's figure at the 1.2 V code, then the rejection at the 2.4 V
+    code from a second operating point of the same run, which is checked
+    as the first."""
     trimmed_core(folder)
     operating_point(folder, LOOP_CODE)
     freqs, (vout, vbg) = complex_columns(folder / "psrr.dat", ["vout", "vbg"])
@@ -116,13 +136,23 @@ def psrr(folder):
     for label, frequency in (("1k", 1e3), ("100k", 1e5), ("1m", 1e6)):
         figures[f"psrr_vbg_{label}_db"] = measure.rejection_db(measure.gain_at(freqs, vbg, frequency))
         figures[f"psrr_{label}_db"] = measure.rejection_db(measure.gain_at(freqs, vout, frequency))
+    path = folder / "op.dat"
+    vbg_top, vout_top = record(read_records(path), f"op_code{TOP_CODE}", 2, path)
+    checks.alive(vbg_top)
+    checks.output(vout_top, TOP_CODE)
+    freqs, (vout,) = complex_columns(folder / f"psrr_code{TOP_CODE}.dat", ["vout"])
+    figures[f"psrr_code{TOP_CODE}_1k_db"] = measure.rejection_db(measure.gain_at(freqs, vout, 1e3))
     return figures
 
 
 def stability(folder):
+    """Untrimmed, so the live window before trim stands in for the trim, and
+    VOUT is judged against its code's value from that VBG."""
     code = int(record(read_records(folder / "code.dat"), "code", 1, folder / "code.dat")[0])
-    trimmed_core(folder)
-    operating_point(folder, code)
+    newton_operating_point(folder)
+    path = folder / "op.dat"
+    vbg, vout = record(read_records(path), "op", 2, path)
+    checks.untrimmed_output(vout, code, vbg)
     freqs, gains = loop_gain(folder)
     return {"loop_gain_100hz_db": -measure.rejection_db(measure.gain_at(freqs, gains, 100.0)),
             "pm_deg": measure.phase_margin(freqs, gains)}
@@ -201,12 +231,14 @@ def supply(folder):
     path = folder / "supply.dat"
     records = read_records(path)
     currents = {}
+    ripples = {}
     for code in checks.CODES:
-        idd, vout = record(records, f"code{code}", 2, path)
+        idd, vout, ripples[code] = record(records, f"code{code}", 3, path)
         checks.output(vout, code)
         currents[code] = idd
     figures = {f"idd_code{code}_ua": idd * 1e6 for code, idd in currents.items()}
     figures["idd_ua"] = max(currents.values()) * 1e6
+    figures["vout_pp_mv"] = max(ripples.values()) * 1e3
     return figures
 
 

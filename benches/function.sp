@@ -4,6 +4,9 @@
 * ==============================================================================
 * Each code is a transient from the supply ramp, and VBG and VOUT are their
 * means over the last 10 us of 80 us; see trim.spice for why not an op.
+* VOUT's record is written too, and the post refuses an output that moves by
+* more than 1 mV peak to peak in that window, because one that oscillates
+* about its code has the right mean.
 .include $ROOT/spice/addend_ref.spice
 .include $ROOT/benches/lib/pins.spice
 
@@ -13,6 +16,8 @@ xdut vdd 0 code0 code1 code2 trim0 trim1 trim2 trim3 trim4 trim5 vout vbg addend
 .include $ROOT/benches/lib/trim.spice
 
 .control
+set wr_singlescale
+set wr_vecnames
 echo "" > function.dat
 foreach output_code 0 1 2 3 4 5 6 7
   let code_select = $output_code + 0.5
@@ -21,6 +26,7 @@ foreach output_code 0 1 2 3 4 5 6 7
   meas tran vbg_now avg v(vbg) from=70u to=80u
   meas tran vout_now avg v(vout) from=70u to=80u
   echo "code$output_code $&vbg_now $&vout_now" >> function.dat
+  wrdata function_code$output_code.dat v(vout)
   echo "code $output_code: VBG $&vbg_now V, VOUT $&vout_now V"
 end
 .endc

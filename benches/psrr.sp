@@ -28,5 +28,15 @@ let vout_im = imag(v(vout))
 let vbg_re = real(v(vbg))
 let vbg_im = imag(v(vbg))
 wrdata psrr.dat vout_re vout_im vbg_re vbg_im
+
+* 2.4 V code, from the same run: the buffer's two inputs see the most unequal
+* source resistances there (fbdiv against the tap)
+alter vcode_sel dc = 7.5
+op
+echo "op_code7 $&v(vbg) $&v(vout)" >> op.dat
+ac dec 20 100 10k
+let vout_re = real(v(vout))
+let vout_im = imag(v(vout))
+wrdata psrr_code7.dat vout_re vout_im
 .endc
 .end

@@ -24,7 +24,18 @@ vsense fb forward dc 0
 iinj   0 forward dc 0 ac 0
 vinj   inn forward dc 0 ac 1
 
-.include $ROOT/benches/lib/trim.spice
+* Untrimmed (code 32): the margin does not depend on the code within the
+* trim range, so the post checks the live window before trim instead and no
+* trim search is run. The operating point's nodesets follow optemp, which
+* trim.spice would have set to the corner's temperature; reset drops the
+* options, so they are set again.
+.param optemp=27
+.control
+set corner_temp = "$temp"
+alterparam optemp=$corner_temp
+reset
+option method=gear reltol=1e-4 temp=$corner_temp
+.endc
 .include $ROOT/benches/lib/op.spice
 
 .control

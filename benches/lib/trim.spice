@@ -1,10 +1,10 @@
 * ==============================================================================
 * trim.spice              TRIM search at 27 C and 3.3 V
 * ==============================================================================
-* Successive approximation on VBG, then the nearer of the two codes around
-* 1.200 V. It runs at 27 C and 3.3 V and puts the corner's temperature and
-* supply back afterwards. Needs the node vbg, the supply source vsup and the
-* pin drivers of pins.spice.
+* Secant search on VBG from code 32, until two adjacent codes bracket 1.200 V,
+* then the nearer of the two. It runs at 27 C and 3.3 V and puts the corner's
+* temperature and supply back afterwards. Needs the node vbg, the supply
+* source vsup and the pin drivers of pins.spice.
 *
 * Each trial is a transient from a supply ramp of 10 us, and VBG is its mean
 * over the last 10 us of 80 us: the self-biased core has a zero-current
@@ -12,6 +12,14 @@
 * and so can ngspice's transient operating point (optran) at some codes. The
 * ramp is the start-up the core is built for. With steps of up to 200 ns the
 * transient stalled in the pair's VBIC model during the ramp at fast_hot.
+*
+* VBG rises with the code. The bracket is the highest code with VBG at or
+* below 1.200 V and the code above it, as a successive approximation finds
+* them. Codes between the highest tried code below the target and the lowest
+* tried code above it are never tried yet, so each trial is clipped into that
+* gap and the search ends within 64 trials on any monotonic core. A core that
+* does not bracket within max_trials, or whose tried codes are out of order,
+* writes no trim.dat, so every bench that reads it gives no figure.
 * temperature of the operating point for the nodesets of op.spice
 .param optemp=27
 
@@ -32,71 +40,129 @@ alter @vsup[pwl] = [ 0 0 10u 3.3 ]
 * makes a new current plot.
 setplot const
 let target = 1.2
-let trim_code = 0
+let nominal_step = 2.0e-3
+let max_trials = 10
+let vbg_code = vector(64) * 0
+let tried = vector(64) * 0
+let trials = 0
 let trim_trial = 32
-let vbg_low = 0
-let vbg_high = 0
+let trim_low = -1
+let trim_high = 64
+let previous_code = -1
+let previous_vbg = 0
 let vbg_mid = 0
-let vbg_trim = 0
-let trim_low = 0
+let search_state = 0
 
-* stage >= 0: SAR bit, -1: lower code, -2: upper code, -3: the nearer, -4: code 32
-foreach stage -4 5 4 3 2 1 0 -1 -2 -3
-  if $stage >= 0
-    let const.trim_trial = trim_code + 2^$stage
-  end
-  if $stage = -4
-    let const.trim_trial = 32
-  end
-  if $stage = -1
-    let const.trim_trial = trim_code
-    let const.trim_low = trim_code
-  end
-  if $stage = -2
-    let const.trim_trial = trim_code + 1
-    if trim_trial > 63
-      let const.trim_trial = 63
-    end
-  end
-  if $stage = -3
-    if abs(vbg_high - target) < abs(vbg_low - target)
-      let const.trim_code = trim_code + 1
-      if trim_code > 63
-        let const.trim_code = 63
-      end
-    end
-    let const.trim_trial = trim_code
-  end
-
+* search_state 0: searching, 1: bracketed, 2: failed
+while search_state = 0
   let trim_select = trim_trial + 0.5
   alter vtrim_sel dc = $&trim_select
   tran 50n 80u 0 100n
   meas tran vbg_end avg v(vbg) from=70u to=80u
   let vbg_now = vbg_end
-
-  if $stage >= 0
-    if vbg_now <= target
-      let const.trim_code = trim_trial
-    end
-  end
-  if $stage = -4
+  let const.vbg_code[trim_trial] = vbg_now
+  let const.tried[trim_trial] = 1
+  let const.trials = trials + 1
+  if trim_trial = 32
     let const.vbg_mid = vbg_now
   end
-  if $stage = -1
-    let const.vbg_low = vbg_now
+
+  * bracket so far
+  if vbg_now <= target
+    if trim_trial > trim_low
+      let const.trim_low = trim_trial
+    end
+  else
+    if trim_trial < trim_high
+      let const.trim_high = trim_trial
+    end
   end
-  if $stage = -2
-    let const.vbg_high = vbg_now
+
+  * a core whose VBG falls with the code has no bracket to find
+  if previous_code >= 0
+    if (vbg_now - previous_vbg) * (trim_trial - previous_code) <= 0
+      echo "trim search: VBG does not rise from code $&previous_code to code $&trim_trial"
+      let const.search_state = 2
+    end
   end
-  if $stage = -3
-    let const.vbg_trim = vbg_now
+  if trim_low >= 0
+    if trim_high < trim_low
+      echo "trim search: VBG falls from code $&trim_high to code $&trim_low"
+      let const.search_state = 2
+    end
+  end
+
+  * bracketed, or at an end: every code below the target, or code 0 above it
+  if search_state = 0
+    if trim_low >= 0
+      if trim_high = trim_low + 1
+        let const.search_state = 1
+      end
+    end
+    if trim_low = 63
+      let const.trim_high = 63
+      let const.search_state = 1
+    end
+    if trim_high = 0
+      if tried[1] = 1
+        let const.trim_low = 0
+        let const.trim_high = 1
+        let const.search_state = 1
+      end
+    end
+  end
+
+  * next trial: the secant of the last two, clipped into the untried gap
+  if search_state = 0
+    let slope = nominal_step
+    if previous_code >= 0
+      let secant = (vbg_now - previous_vbg) / (trim_trial - previous_code)
+      if secant >= 0.25 * nominal_step
+        if secant <= 4 * nominal_step
+          let slope = secant
+        end
+      end
+    end
+    let next_trial = floor(trim_trial + (target - vbg_now) / slope + 0.5)
+    let first_free = trim_low + 1
+    let last_free = trim_high - 1
+    if trim_high = 0
+      let first_free = 1
+      let last_free = 1
+    end
+    if next_trial < first_free
+      let next_trial = first_free
+    end
+    if next_trial > last_free
+      let next_trial = last_free
+    end
+    let const.previous_code = trim_trial
+    let const.previous_vbg = vbg_now
+    let const.trim_trial = next_trial
+  end
+  if search_state = 0
+    if trials >= max_trials
+      echo "trim search: no bracket after $&trials trials"
+      let const.search_state = 2
+    end
   end
 end
 
-echo "untrimmed $&vbg_mid" > trim.dat
-echo "trimmed $&trim_code $&vbg_trim" >> trim.dat
-echo "bracket $&trim_low $&vbg_low $&vbg_high" >> trim.dat
-echo "trim search: code $&trim_code, VBG $&vbg_trim V, code 32 gave $&vbg_mid V"
+if search_state = 1
+  let trim_code = trim_low
+  let vbg_low = vbg_code[trim_low]
+  let vbg_high = vbg_code[trim_high]
+  if abs(vbg_high - target) < abs(vbg_low - target)
+    let trim_code = trim_high
+  end
+  let vbg_trim = vbg_code[trim_code]
+  echo "untrimmed $&vbg_mid" > trim.dat
+  echo "trimmed $&trim_code $&vbg_trim" >> trim.dat
+  echo "bracket $&trim_low $&vbg_low $&vbg_high" >> trim.dat
+  echo "trim search: code $&trim_code, VBG $&vbg_trim V, code 32 gave $&vbg_mid V, $&trials trials"
+else
+  let trim_code = 32
+end
 let trim_select = trim_code + 0.5
 alter vtrim_sel dc = $&trim_select
 
