@@ -111,7 +111,8 @@ def phase_margin(freqs, gains, unstable_poles=0):
     right half-plane, as the core's shunt loop has while the self-bias loop
     runs away with the shunt's gate held. Its T starts near 180 degrees, and
     the margin is the distance of T's phase at the crossing from -1. Whether
-    such a loop turns once round -1 the stable way is not decided here.
+    such a loop turns once round -1 the stable way is decided by
+    nyquist_turns, which the bench must check first.
     """
     if len(freqs) != len(gains) or len(freqs) < 2:
         raise BenchError(f"loop gain: {len(freqs)} frequencies and {len(gains)} gains")
@@ -140,6 +141,56 @@ def phase_margin(freqs, gains, unstable_poles=0):
                 return 180.0 + phase
             return abs((phase - 180.0 + 180.0) % 360.0 - 180.0)
     raise BenchError("loop gain: |T| never falls through 1 in the sweep")
+
+
+def nyquist_turns(freqs, gains, closure_deg=15.0, high_end=0.5, largest_step_deg=90.0):
+    """Net counter-clockwise turns of T round -1 over the whole Nyquist contour.
+
+    The contour runs from the highest swept frequency down to the lowest on
+    the mirror image (T at -f is conj(T at f)), across the real axis to the
+    sweep itself, up to the highest frequency, and back across the real axis
+    to its start. A loop with P open-loop poles in the right half-plane is
+    stable when it turns P times. The closures are straight chords, which
+    hold only where the sweep reaches the ends of the plot: at the lowest
+    frequency T must lie within closure_deg of the real axis, seen from the
+    origin and from -1 (the DC gain is real), and at the highest |T| must be
+    below high_end. A step that turns by more than largest_step_deg round -1
+    leaves the count in doubt. Each of these gives no figure.
+    """
+    if len(freqs) != len(gains) or len(freqs) < 2:
+        raise BenchError(f"nyquist: {len(freqs)} frequencies and {len(gains)} gains")
+    for value in list(freqs) + [part for g in gains for part in (g.real, g.imag)]:
+        if not math.isfinite(value):
+            raise BenchError("nyquist: a frequency or gain is not finite")
+    if freqs[0] > freqs[-1]:
+        freqs, gains = list(reversed(freqs)), list(reversed(gains))
+    if freqs[0] <= 0 or any(b <= a for a, b in zip(freqs, freqs[1:])):
+        raise BenchError("nyquist: the frequencies are not positive and in order")
+
+    lowest, highest = gains[0], gains[-1]
+    slope = math.tan(math.radians(closure_deg))
+    if abs(lowest.imag) > slope * min(abs(lowest.real), abs(lowest.real + 1)):
+        raise BenchError(f"nyquist: T = {lowest:.3g} at {freqs[0]:.3g} Hz, off the real axis, "
+                         "so the sweep does not reach low enough to close the plot at DC")
+    if abs(highest) >= high_end:
+        raise BenchError(f"nyquist: |T| = {abs(highest):.3g} at {freqs[-1]:.3g} Hz, "
+                         "so the sweep does not reach high enough to close the plot")
+
+    contour = [g.conjugate() for g in reversed(gains)] + list(gains)
+    contour.append(contour[0])
+    total = 0.0
+    for here, there in zip(contour, contour[1:]):
+        if here == -1 or there == -1:
+            raise BenchError("nyquist: T passes through -1")
+        step = cmath.phase((1 + there) / (1 + here))
+        if abs(step) > math.radians(largest_step_deg):
+            raise BenchError(f"nyquist: T turns by {math.degrees(step):.0f} degrees round -1 "
+                             "between two points, too coarse a sweep to count")
+        total += step
+    turns = total / (2 * math.pi)
+    if abs(turns - round(turns)) > 1e-6:
+        raise BenchError(f"nyquist: the contour does not close ({turns:.6f} turns)")
+    return int(round(turns))
 
 
 def gain_at(freqs, gains, frequency):

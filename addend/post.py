@@ -17,6 +17,11 @@ START_CODE = 7   # 2.4 V output
 TOP_CODE   = 7   # 2.4 V output, the buffer's least balanced input
 WINDOW     = (70e-6, 80e-6)   # s, function's averaging window
 RIPPLE_MAX = 1e-3             # V peak to peak over that window
+# With the shunt's gate held, the self-bias loop (VBG, string, Q4, Q3, MP2,
+# MP3, back to VBG) has a DC gain near 2.9, so the opened core has one real
+# pole in the right half-plane and the shunt loop must turn once round -1,
+# counter-clockwise, to hold VBG.
+CORE_UNSTABLE_POLES = 1
 CASCODES   = ("xmpc1", "xmpc2", "xmp2c", "xmp3c", "xmptc", "xmpbc", "xmpic")
 
 
@@ -159,15 +164,24 @@ def stability(folder):
 
 
 def core_loop(folder):
+    """The margin is printed only when the Nyquist plot turns round -1 as
+    often as the opened loop has unstable poles, and the row then fails on
+    its missing figure."""
     newton_operating_point(folder)
     path = folder / "op.dat"
     vbg, = record(read_records(path), "vbg", 1, path)
     checks.alive(vbg)
     freqs, gains = loop_gain(folder)
-    unstable = 1 if abs(cmath.phase(gains[0])) > math.pi / 2 else 0
-    return {"a_beta_1k_db": -measure.rejection_db(measure.gain_at(freqs, gains, 1e3)),
-            "open_loop_unstable_poles": unstable,
-            "pm_deg": measure.phase_margin(freqs, gains, unstable)}
+    turns = measure.nyquist_turns(freqs, gains)
+    figures = {"a_beta_1k_db": -measure.rejection_db(measure.gain_at(freqs, gains, 1e3)),
+               "open_loop_unstable_poles": CORE_UNSTABLE_POLES,
+               "nyquist_turns": turns}
+    if turns != CORE_UNSTABLE_POLES:
+        print(f"core_loop: no margin: the loop turns {turns} times round -1, "
+              f"not {CORE_UNSTABLE_POLES}, so it is unstable when closed", file=sys.stderr)
+        return figures
+    figures["pm_deg"] = measure.phase_margin(freqs, gains, CORE_UNSTABLE_POLES)
+    return figures
 
 
 def startup(folder):
