@@ -27,9 +27,10 @@ model: extract
 	signoff sim signoff/core.toml model -j 3
 	@$(PYTHON) -m addend.model --report $(MODEL_DIR)
 
-# doc/datasheet plots and tables, from the last signoff run of core.toml
+# doc/datasheet plots and tables, and the README's results block, from the
+# last signoff run of core.toml
 datasheet:
-	$(PYTHON) -m addend.datasheet --run build/signoff/core --out doc/datasheet
+	$(PYTHON) -m addend.datasheet --run build/signoff/core --out doc/datasheet --readme README.md
 
 # every row's bench at slow_cold and fast_hot, and the function record at tt
 corners: extract

@@ -9,6 +9,7 @@ import pytest
 
 from addend import checks, measure, post
 from addend.errors import BenchError
+from tian import write_injections
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -105,19 +106,7 @@ def loop_folder(folder, code, vbg, vout):
     (folder / "op.dat").write_text(f"op {vbg} {vout}\n")
     (folder / "run.log").write_text("Circuit: stability\n")
     freqs = [10 ** (2 + k / 20) for k in range(121)]
-    v_lines = ["frequency vforward_re vforward_im vreturn_re vreturn_im"]
-    i_lines = ["frequency iforward_re iforward_im ireturn_re ireturn_im"]
-    for f in freqs:
-        loop = 1e4 / ((1 + 1j * f / 100) * (1 + 1j * f / 1e6))
-        g = -2 * loop
-        v_return = 1 / (2 - g)
-        v_forward = (g - 1) * v_return
-        i_forward = g - 1
-        v_lines.append(f"{f:.9e} {v_forward.real:.12e} {v_forward.imag:.12e} "
-                       f"{v_return.real:.12e} {v_return.imag:.12e}")
-        i_lines.append(f"{f:.9e} {i_forward.real:.12e} {i_forward.imag:.12e} 1 0")
-    (folder / "tian_v.dat").write_text("\n".join(v_lines) + "\n")
-    (folder / "tian_i.dat").write_text("\n".join(i_lines) + "\n")
+    write_injections(folder, freqs, lambda f: 1e4 / ((1 + 1j * f / 100) * (1 + 1j * f / 1e6)))
     return folder
 
 

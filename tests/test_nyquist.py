@@ -7,6 +7,7 @@ import pytest
 
 from addend import measure, post
 from addend.errors import BenchError
+from tian import write_injections
 
 FREQS = [10 ** (1 + k / 20) for k in range(141)]   # 10 Hz to 100 MHz, as core_loop
 
@@ -94,18 +95,7 @@ def loop_folder(folder, loop):
     folder.mkdir()
     (folder / "op.dat").write_text("vbg 1.2\n")
     (folder / "run.log").write_text("Circuit: core_loop\n")
-    v_lines = ["frequency vforward_re vforward_im vreturn_re vreturn_im"]
-    i_lines = ["frequency iforward_re iforward_im ireturn_re ireturn_im"]
-    for f in FREQS:
-        g = -2 * loop(f)
-        v_return = 1 / (2 - g)
-        v_forward = (g - 1) * v_return
-        i_forward = g - 1
-        v_lines.append(f"{f:.12e} {v_forward.real:.15e} {v_forward.imag:.15e} "
-                       f"{v_return.real:.15e} {v_return.imag:.15e}")
-        i_lines.append(f"{f:.12e} {i_forward.real:.15e} {i_forward.imag:.15e} 1 0")
-    (folder / "tian_v.dat").write_text("\n".join(v_lines) + "\n")
-    (folder / "tian_i.dat").write_text("\n".join(i_lines) + "\n")
+    write_injections(folder, FREQS, loop)
     return folder
 
 
