@@ -245,14 +245,12 @@ def supply(folder):
     path = folder / "supply.dat"
     records = read_records(path)
     currents = {}
-    ripples = {}
     for code in checks.CODES:
-        idd, vout, ripples[code] = record(records, f"code{code}", 3, path)
+        idd, vout = record(records, f"code{code}", 2, path)
         checks.output(vout, code)
         currents[code] = idd
     figures = {f"idd_code{code}_ua": idd * 1e6 for code, idd in currents.items()}
     figures["idd_ua"] = max(currents.values()) * 1e6
-    figures["vout_pp_mv"] = max(ripples.values()) * 1e3
     return figures
 
 

@@ -7,6 +7,9 @@
 * capacitance. The ladder and a replica of the buffer's bias diode load the
 * core as in the IP. Untrimmed (code 32): the loop does not depend on the
 * code to first order, and the VBG window check proves the live state.
+* The sweeps start at 1 mHz because T's lowest pole lies near 4 Hz at tt (T
+* at 10 Hz is 67 degrees off its DC phase), and the Nyquist count needs T
+* back on the real axis at the low end.
 .include $ROOT/spice/bgr_core.spice
 .include $ROOT/spice/ladder.spice
 .include $ROOT/benches/lib/pins.spice
@@ -48,7 +51,7 @@ op
 echo "vbg $&v(vbg)" > op.dat
 
 * voltage injection
-ac dec 20 10 100meg
+ac dec 20 1m 100meg
 let vforward_re = real(v(forward))
 let vforward_im = imag(v(forward))
 let vreturn_re = real(v(gate))
@@ -58,7 +61,7 @@ wrdata tian_v.dat vforward_re vforward_im vreturn_re vreturn_im
 * current injection
 alter vinj acmag=0
 alter iinj acmag=1
-ac dec 20 10 100meg
+ac dec 20 1m 100meg
 let iforward_re = real(i(vsense))
 let iforward_im = imag(i(vsense))
 let ireturn_re = -real(i(vinj))

@@ -26,7 +26,7 @@ foreach output_code 0 1 2 3 4 5 6 7
   meas tran vbg_now avg v(vbg) from=70u to=80u
   meas tran vout_now avg v(vout) from=70u to=80u
   echo "code$output_code $&vbg_now $&vout_now" >> function.dat
-  wrdata function_code$output_code.dat v(vout)
+  wrdata function_code{$output_code}.dat v(vout)
   echo "code $output_code: VBG $&vbg_now V, VOUT $&vout_now V"
 end
 .endc

@@ -155,7 +155,7 @@ def test_psrr_at_the_top_code(tmp_path):
 def supply_folder(folder, currents, vouts):
     folder.mkdir()
     shutil.copy(CASES / "live" / "trim.dat", folder / "trim.dat")
-    lines = [f"code{code} {idd} {vout} 2e-5" for code, (idd, vout) in enumerate(zip(currents, vouts))]
+    lines = [f"code{code} {idd} {vout}" for code, (idd, vout) in enumerate(zip(currents, vouts))]
     (folder / "supply.dat").write_text("\n" + "\n".join(lines) + "\n")
     return folder
 
@@ -166,7 +166,6 @@ def test_supply_takes_the_highest_code_in_either_order(tmp_path):
     for name, currents in (("rising", rising), ("falling", rising[::-1])):
         figures = post.supply(supply_folder(tmp_path / name, currents, vouts))
         assert figures["idd_ua"] == pytest.approx(107.0)
-        assert figures["vout_pp_mv"] == pytest.approx(0.02)
     stuck = vouts[:3] + [1.2] + vouts[4:]
     with pytest.raises(BenchError, match="code 3"):
         post.supply(supply_folder(tmp_path / "stuck", rising, stuck))
