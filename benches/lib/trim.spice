@@ -15,11 +15,12 @@
 *
 * VBG rises with the code. The bracket is the highest code with VBG at or
 * below 1.200 V and the code above it, as a successive approximation finds
-* them. Codes between the highest tried code below the target and the lowest
-* tried code above it are never tried yet, so each trial is clipped into that
-* gap and the search ends within 64 trials on any monotonic core. A core that
-* does not bracket within max_trials, or whose tried codes are out of order,
-* writes no trim.dat, so every bench that reads it gives no figure.
+* them. No code between the highest tried code below the target and the
+* lowest tried code above it has been tried, so each trial is clipped into
+* that gap and narrows it. A core that has not bracketed after max_trials
+* trials, or whose VBG falls between two trials, writes no trim.dat, so every
+* bench that reads it gives no figure. Two or three trials were enough for
+* every mismatch sample at tt, slow_cold and fast_hot.
 * temperature of the operating point for the nodesets of op.spice
 .param optemp=27
 
