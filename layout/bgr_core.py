@@ -46,7 +46,7 @@ ROWS = [
     ("loads",        [r"XMPL\d", r"XMPC[12]$"]),
     ("mirror",       [r"XMP2$", r"XMP3$", r"XMPT$", r"XMPB$", r"XMPI$",
                       r"XMP2C", r"XMP3C", r"XMPTC", r"XMPBC", r"XMPIC", r"XMRF"]),
-    ("bias",         [r"XRV\d+", r"XMPV", r"XMN7", r"XMNV", r"XMNB", r"XMNC3"]),
+    ("bias",         [r"XRV\d+", r"XRVL\d+", r"XMPV", r"XMN7", r"XMNV", r"XMNB", r"XMNC3"]),
     ("start-up",     [r"XMPS\w*", r"XMNC5", r"XMPK\w*", r"XMPR\w*", r"XMND\w*", r"XMNS\w*",
                       r"XMPSU\w*", r"XMNI\w*", r"XMNG\w*", r"XMST\w*", r"XMNH\w*", r"XMPH\w*",
                       r"XRST\w*", r"XCST\w*"]),
