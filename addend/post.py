@@ -170,8 +170,9 @@ def core_start(folder):
 def core_bias(folder):
     """The bias of the core's schematic copy at the end of the run, which
     must have started too: Q5's VCE, what the start-up still injects as a
-    share of I (Q3's copy of it), the shunt's current and the least VDS above
-    VDSAT over the PMOS cascodes."""
+    share of I (Q3's copy of it), the shunt's current, the least VDS above
+    VDSAT over the PMOS cascodes, and the same margin of MNC2, whose drain
+    pl also sets the degenerated loads' gates."""
     path = folder / "core_op.dat"
     records = read_records(path)
     checks.alive(record(records, "vbg_copy", 1, path)[0])
@@ -184,10 +185,12 @@ def core_bias(folder):
     if len(cascodes) != len(CASCODES) or set(cascodes) != set(CASCODES):
         raise BenchError(f"{path}: cascodes {sorted(cascodes)}, expected {sorted(CASCODES)}")
     name, margin = measure.least_headroom(cascodes)
+    _, mnc2_margin = measure.least_headroom({"xmnc2": tuple(record(records, "collector_xmnc2", 2, path))})
     return {"q5_vce_v": vce,
             "injection_pct": measure.share_pct(injection, core_current),
             "shunt_ua": shunt * 1e6,
-            "cascode_margin_mv": margin * 1e3}
+            "cascode_margin_mv": margin * 1e3,
+            "mnc2_margin_mv": mnc2_margin * 1e3}
 
 
 def open_loop(folder):

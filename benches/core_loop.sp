@@ -19,20 +19,21 @@ xbias ibias ibias 0 0 sg13_hv_nmos w=4u l=4u ng=2      $ the buffer's bias diode
 * operating point as in benches/lib/op.spice, for this hierarchy
 .nodeset v(vbg)=1.2
 + v(xcore.pk)={vdd-1.04}         v(xcore.pkf)={vdd-1.04}
-+ v(xcore.pl)={vdd-0.95}         v(xcore.vcp)={vdd-1.28}
-+ v(xcore.vh)={vdd-0.33}         v(xcore.s1)={vdd-0.41}
-+ v(xcore.s2)={vdd-0.41}         v(xcore.ls1)={vdd-0.02}
-+ v(xcore.ls2)={vdd-0.02}        v(xcore.k2)={vdd-0.33}
++ v(xcore.pl)={vdd-1.23}         v(xcore.vcp)={vdd-1.28}
++ v(xcore.vh)={vdd-0.33}         v(xcore.s1)={vdd-0.56}
++ v(xcore.s2)={vdd-0.56}         v(xcore.ls1)={vdd-0.21}
++ v(xcore.ls2)={vdd-0.21}        v(xcore.k2)={vdd-0.33}
 + v(xcore.k3)={vdd-0.33}         v(xcore.kt)={vdd-0.33}
 + v(xcore.kb)={vdd-0.33}         v(xcore.ki)={vdd-0.33}
 + v(xcore.vt)={vdd}              v(xcore.vcn)=2.09
-+ v(xcore.nb)=1.02               v(xcore.d1)=1.69
++ v(xcore.nb)=1.02               v(xcore.d1)=1.68
 + v(xcore.vq)=0.65               v(xcore.vx)=0.9
-+ v(xcore.vn)=0.85               v(xcore.tail)=0.3
++ v(xcore.vn)=0.84               v(xcore.tail)=0.26
 + v(xcore.c1)=1.17               v(xcore.c2)=1.17
 + v(xcore.c3)=1.14               v(xcore.xstart.sn)={vdd-1.02}
 + v(xcore.xstart.st)=0           v(xcore.xstart.rl)=0.88
 + v(xcore.xstart.c5)=1.08        v(gate)=0.76
++ v(xcore.vcl)={vdd-1.50}
 
 * injection
 vsense amp forward dc 0

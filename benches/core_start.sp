@@ -50,6 +50,7 @@ save @n.xcopy.xmp3c.nsg13_hv_pmos[vds] @n.xcopy.xmp3c.nsg13_hv_pmos[vdss]
 save @n.xcopy.xmptc.nsg13_hv_pmos[vds] @n.xcopy.xmptc.nsg13_hv_pmos[vdss]
 save @n.xcopy.xmpbc.nsg13_hv_pmos[vds] @n.xcopy.xmpbc.nsg13_hv_pmos[vdss]
 save @n.xcopy.xmpic.nsg13_hv_pmos[vds] @n.xcopy.xmpic.nsg13_hv_pmos[vdss]
+save @n.xcopy.xmnc2.nsg13_hv_nmos[vds] @n.xcopy.xmnc2.nsg13_hv_nmos[vdss]
 tran $&step $&stop 0 $&step
 wrdata core_start.dat v(vbg) v(vbg_copy)
 
@@ -85,5 +86,10 @@ echo "cascode_xmpbc $&cascode_vds $&cascode_vdsat" >> core_op.dat
 let cascode_vds = @n.xcopy.xmpic.nsg13_hv_pmos[vds][last]
 let cascode_vdsat = @n.xcopy.xmpic.nsg13_hv_pmos[vdss][last]
 echo "cascode_xmpic $&cascode_vds $&cascode_vdsat" >> core_op.dat
+
+* Q2's collector cascode, whose drain is the loads' gate pl
+let cascode_vds = @n.xcopy.xmnc2.nsg13_hv_nmos[vds][last]
+let cascode_vdsat = @n.xcopy.xmnc2.nsg13_hv_nmos[vdss][last]
+echo "collector_xmnc2 $&cascode_vds $&cascode_vdsat" >> core_op.dat
 .endc
 .end

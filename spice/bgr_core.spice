@@ -314,18 +314,18 @@ XMTN0 g0 trim0 vss vss sg13_hv_nmos w=1u l=0.5u ng=1        $ same
 * ------------------------------------------------------------------------------
 * Amplifier loads and collector cascodes
 * ------------------------------------------------------------------------------
-XMPL2  s2  pl  ls2 vdd sg13_hv_pmos w=8u l=16u ng=1         $ long for 1/f noise; larger loads slow the mirror and the core chatters at start
-XMPL1  s1  pl  ls1 vdd sg13_hv_pmos w=8u l=16u ng=1         $ matched to MPL2
-XRL2_1 vdd    rl2_1  vss rppd w=1u l=100u b=0              $ degeneration, 52 kOhm; 104 kOhm cost 37 deg of core_pm at fast_hot
+XMPL2  s2  pl  ls2 vdd sg13_hv_pmos w=64u l=16u ng=8       $ long for 1/f noise; eight 8u fingers at I, so VSG and VDSAT stay as at I/8
+XMPL1  s1  pl  ls1 vdd sg13_hv_pmos w=64u l=16u ng=8       $ matched to MPL2
+XRL2_1 vdd    rl2_1  vss rppd w=1u l=100u b=0              $ degeneration, 52 kOhm
 XRL2_2 rl2_1  ls2    vss rppd w=1u l=100u b=0
 XRL1_1 vdd    rl1_1  vss rppd w=1u l=100u b=0              $ matched to RL2
 XRL1_2 rl1_1  ls1    vss rppd w=1u l=100u b=0
-XMPC2  pl  vcp s2  vdd sg13_hv_pmos w=4u l=1u ng=1          $ cascode, rout above 9000 VT/I
-XMPC1  d1  vcp s1  vdd sg13_hv_pmos w=4u l=1u ng=1          $ matched to MPC2
-XMNC2  pl  vcn c2  vss sg13_hv_nmos w=4u l=1u ng=1          $ holds Q2 collector near VBG
-XMNC1  d1  vcn c1  vss sg13_hv_nmos w=4u l=1u ng=1          $ holds Q1 collector near VBG
+XMPC2  pl  vcl s2  vdd sg13_hv_pmos w=32u l=1u ng=4         $ cascode, rout above 9000 VT/I
+XMPC1  d1  vcl s1  vdd sg13_hv_pmos w=32u l=1u ng=4         $ matched to MPC2
+XMNC2  pl  vcn c2  vss sg13_hv_nmos w=32u l=1u ng=4         $ holds Q2 collector near VBG
+XMNC1  d1  vcn c1  vss sg13_hv_nmos w=32u l=1u ng=4         $ holds Q1 collector near VBG
 
-XMNT   tail nb vss vss sg13_hv_nmos w=1u l=8u ng=1          $ tail, I/4, long for matching; 0.24 V across it at slow_cold
+XMNT   tail nb vss vss sg13_hv_nmos w=8u l=8u ng=2          $ tail, 2 I (four MN7 units), long for matching
 
 * ------------------------------------------------------------------------------
 * Shunt
@@ -333,7 +333,7 @@ XMNT   tail nb vss vss sg13_hv_nmos w=1u l=8u ng=1          $ tail, I/4, long fo
 XMNF   vdd d1  amp vss sg13_hv_nmos w=4u l=2u ng=1          $ level shift, puts d1 mid-window between the two cascodes
 XMNFS  amp nb   vss vss sg13_hv_nmos w=2u l=8u ng=1          $ follower sink, 2 uA
 XMX    vbg gate vss vss sg13_hv_nmos w=10u l=1u ng=2         $ shunt, 5 uA to 20 uA
-XCC    d1  vbg cap_cmim w=26u l=26u                         $ Miller compensation, 1 pF
+XCC    d1  vbg cap_cmim w=73u l=73u                         $ Miller compensation, 8 pF, scaled with the pair's gm; 4 pF rang near 330 kHz after start
 
 * ------------------------------------------------------------------------------
 * Current amplifier
@@ -360,8 +360,16 @@ XMPT   kt  pk  vdd vdd sg13_hv_pmos w=4u l=4u ng=1          $ one unit, I/2
 XMPTC  nb  vcp kt  vdd sg13_hv_pmos w=4u l=1u ng=1          $ cascode
 XMN7   nb  nb  vss vss sg13_hv_nmos w=2u l=8u ng=1          $ NMOS mirror unit
 
-XMNV   vcp nb  vss vss sg13_hv_nmos w=2u l=8u ng=1          $ one unit for the PMOS cascode bias
+XMNV   vcl nb  vss vss sg13_hv_nmos w=2u l=8u ng=1          $ one unit for the PMOS cascode bias
 XMPV   vcp vcp vh  vdd sg13_hv_pmos w=4u l=1u ng=1          $ density and well of MPTC, so the cascode sources sit at vh
+
+* The loads' cascodes take their gate I RS lower than vcp, because the
+* degeneration lowers the loads' sources by that much. I/2 through four RL
+* units drops I times two RL units, on the same rppd as RL.
+XRVL1  vcp    rvl1   vss rppd w=1u l=100u b=0
+XRVL2  rvl1   rvl2   vss rppd w=1u l=100u b=0
+XRVL3  rvl2   rvl3   vss rppd w=1u l=100u b=0
+XRVL4  rvl3   vcl    vss rppd w=1u l=100u b=0
 XRV1   vdd    rv1    vss rppd w=1u l=100u b=0              $ I/2 through six units puts vh 0.25 V, 0.33 V, 0.44 V below VDD
 XRV2   rv1    rv2    vss rppd w=1u l=100u b=0              $ (slow_cold, tt, fast_hot): PTAT, as the top devices' VDSAT
 XRV3   rv2    rv3    vss rppd w=1u l=100u b=0

@@ -143,11 +143,15 @@ def test_core_start_bias_figures(tmp_path):
     assert live["injection_pct"] == pytest.approx(0.5)
     assert live["shunt_ua"] == pytest.approx(13.5)
     assert live["cascode_margin_mv"] == pytest.approx(130.0)   # xmpbc
+    assert live["mnc2_margin_mv"] == pytest.approx(340.0)
 
     path = folder / "core_op.dat"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(line for line in lines if not line.startswith("cascode_xmpic")) + "\n")
     with pytest.raises(BenchError, match="cascodes"):
+        post.core_start(folder)
+    path.write_text("\n".join(line for line in lines if not line.startswith("collector_xmnc2")) + "\n")
+    with pytest.raises(BenchError, match="collector_xmnc2"):
         post.core_start(folder)
     path.write_text("\n".join(lines).replace("core_current 4.2e-06", "core_current 0") + "\n")
     with pytest.raises(BenchError, match="not positive"):
