@@ -145,64 +145,69 @@ XQ3_8    c3  vq   vss  vss npn13G2 Nx=1 selft=0
 * Resistor string
 * ------------------------------------------------------------------------------
 * RA, R1 and R0 share one 2.6 kOhm unit so that their ratio holds over
-* process and mismatch. RB only sets the lift, so it uses a narrower unit.
-* The lift (RA 15 units over RB 10 units of 26 kOhm) and R0 (12 units) were
-* set from typical transients at -40 C, 27 C and 125 C at code 32: VBG
-* 1.1976 V, 1.1974 V and 1.1958 V, with 3.5 uA in RB at 27 C.
+* process and mismatch. The unit is 4u by 40u because R1's flicker noise
+* gave 12 % of the output noise at 2u by 20u. RB only sets the lift, so it uses a narrower unit.
+* The pair's base current grows fast towards 125 C (about 40 nA from vn at
+* 4 uA a side), which bent VBG down by 4.0 mV from 27 C to 125 C. RB's
+* units were lengthened from 100u to 103.3u to tilt VBG up after the trim,
+* and two more fixed RT units bring code 32 back. Typical transients at
+* code 32 (core schematic with the ladder): VBG 1.1966 V, 1.1976 V and
+* 1.1952 V at -40 C, 27 C and 125 C, with 3.3 uA in RB at 27 C.
 
-XRA1   vbg    ra1    vss rppd w=2u l=20u b=0
-XRA2   ra1    ra2    vss rppd w=2u l=20u b=0
-XRA3   ra2    ra3    vss rppd w=2u l=20u b=0
-XRA4   ra3    ra4    vss rppd w=2u l=20u b=0
-XRA5   ra4    ra5    vss rppd w=2u l=20u b=0
-XRA6   ra5    ra6    vss rppd w=2u l=20u b=0
-XRA7   ra6    ra7    vss rppd w=2u l=20u b=0
-XRA8   ra7    ra8    vss rppd w=2u l=20u b=0
-XRA9   ra8    ra9    vss rppd w=2u l=20u b=0
-XRA10  ra9    ra10   vss rppd w=2u l=20u b=0
-XRA11  ra10   ra11   vss rppd w=2u l=20u b=0
-XRA12  ra11   ra12   vss rppd w=2u l=20u b=0
-XRA13  ra12   ra13   vss rppd w=2u l=20u b=0
-XRA14  ra13   ra14   vss rppd w=2u l=20u b=0
-XRA15  ra14   vx     vss rppd w=2u l=20u b=0
+XRA1   vbg    ra1    vss rppd w=4u l=40u b=0
+XRA2   ra1    ra2    vss rppd w=4u l=40u b=0
+XRA3   ra2    ra3    vss rppd w=4u l=40u b=0
+XRA4   ra3    ra4    vss rppd w=4u l=40u b=0
+XRA5   ra4    ra5    vss rppd w=4u l=40u b=0
+XRA6   ra5    ra6    vss rppd w=4u l=40u b=0
+XRA7   ra6    ra7    vss rppd w=4u l=40u b=0
+XRA8   ra7    ra8    vss rppd w=4u l=40u b=0
+XRA9   ra8    ra9    vss rppd w=4u l=40u b=0
+XRA10  ra9    ra10   vss rppd w=4u l=40u b=0
+XRA11  ra10   ra11   vss rppd w=4u l=40u b=0
+XRA12  ra11   ra12   vss rppd w=4u l=40u b=0
+XRA13  ra12   ra13   vss rppd w=4u l=40u b=0
+XRA14  ra13   ra14   vss rppd w=4u l=40u b=0
+XRA15  ra14   vx     vss rppd w=4u l=40u b=0
 
-XRB1   vx     rb1    vss rppd w=1u l=100u b=0
-XRB2   rb1    rb2    vss rppd w=1u l=100u b=0
-XRB3   rb2    rb3    vss rppd w=1u l=100u b=0
-XRB4   rb3    rb4    vss rppd w=1u l=100u b=0
-XRB5   rb4    rb5    vss rppd w=1u l=100u b=0
-XRB6   rb5    rb6    vss rppd w=1u l=100u b=0
-XRB7   rb6    rb7    vss rppd w=1u l=100u b=0
-XRB8   rb7    rb8    vss rppd w=1u l=100u b=0
-XRB9   rb8    rb9    vss rppd w=1u l=100u b=0
-XRB10  rb9    vss    vss rppd w=1u l=100u b=0
+XRB1   vx     rb1    vss rppd w=1u l=103.3u b=0
+XRB2   rb1    rb2    vss rppd w=1u l=103.3u b=0
+XRB3   rb2    rb3    vss rppd w=1u l=103.3u b=0
+XRB4   rb3    rb4    vss rppd w=1u l=103.3u b=0
+XRB5   rb4    rb5    vss rppd w=1u l=103.3u b=0
+XRB6   rb5    rb6    vss rppd w=1u l=103.3u b=0
+XRB7   rb6    rb7    vss rppd w=1u l=103.3u b=0
+XRB8   rb7    rb8    vss rppd w=1u l=103.3u b=0
+XRB9   rb8    rb9    vss rppd w=1u l=103.3u b=0
+XRB10  rb9    vss    vss rppd w=1u l=103.3u b=0
 
-XR1_1   vx     r11    vss rppd w=2u l=20u b=0
-XR1_2   r11    r12    vss rppd w=2u l=20u b=0
-XR1_3   r12    r13    vss rppd w=2u l=20u b=0
-XR1_4   r13    r14    vss rppd w=2u l=20u b=0
-XR1_5   r14    vn     vss rppd w=2u l=20u b=0
+XR1_1   vx     r11    vss rppd w=4u l=40u b=0
+XR1_2   r11    r12    vss rppd w=4u l=40u b=0
+XR1_3   r12    r13    vss rppd w=4u l=40u b=0
+XR1_4   r13    r14    vss rppd w=4u l=40u b=0
+XR1_5   r14    vn     vss rppd w=4u l=40u b=0
 
-XR0_1  vn     r01    vss rppd w=2u l=20u b=0
-XR0_2  r01    r02    vss rppd w=2u l=20u b=0
-XR0_3  r02    r03    vss rppd w=2u l=20u b=0
-XR0_4  r03    r04    vss rppd w=2u l=20u b=0
-XR0_5  r04    r05    vss rppd w=2u l=20u b=0
-XR0_6  r05    r06    vss rppd w=2u l=20u b=0
-XR0_7  r06    r07    vss rppd w=2u l=20u b=0
-XR0_8  r07    r08    vss rppd w=2u l=20u b=0
-XR0_9  r08    r09    vss rppd w=2u l=20u b=0
-XR0_10 r09    r010   vss rppd w=2u l=20u b=0
-XR0_11 r010   r011   vss rppd w=2u l=20u b=0
-XR0_12 r011   vr     vss rppd w=2u l=20u b=0
+XR0_1  vn     r01    vss rppd w=4u l=40u b=0
+XR0_2  r01    r02    vss rppd w=4u l=40u b=0
+XR0_3  r02    r03    vss rppd w=4u l=40u b=0
+XR0_4  r03    r04    vss rppd w=4u l=40u b=0
+XR0_5  r04    r05    vss rppd w=4u l=40u b=0
+XR0_6  r05    r06    vss rppd w=4u l=40u b=0
+XR0_7  r06    r07    vss rppd w=4u l=40u b=0
+XR0_8  r07    r08    vss rppd w=4u l=40u b=0
+XR0_9  r08    r09    vss rppd w=4u l=40u b=0
+XR0_10 r09    r010   vss rppd w=4u l=40u b=0
+XR0_11 r010   r011   vss rppd w=4u l=40u b=0
+XR0_12 r011   vr     vss rppd w=4u l=40u b=0
 
 * RT, binary segments of one 2u by 2.93u unit: code 0 to 63 spans 126.0 mV
 * at tt and 27 C with the switches' on-resistance, 2.00 mV a step (3.2u gave
-* 2.17 mV). Three fixed units on top keep RT at code 32, and so VBG and its
-* TC there, as 32 units of 3.2u had them.
+* 2.17 mV). Five fixed units on top set VBG at code 32 with the lift above.
 XRTF_1   vr     rf1    vss rppd w=2u l=2.93u b=0
 XRTF_2   rf1    rf2    vss rppd w=2u l=2.93u b=0
-XRTF_3   rf2    vs     vss rppd w=2u l=2.93u b=0
+XRTF_3   rf2    rf3    vss rppd w=2u l=2.93u b=0
+XRTF_4   rf3    rf4    vss rppd w=2u l=2.93u b=0
+XRTF_5   rf4    vs     vss rppd w=2u l=2.93u b=0
 
 * segment 5
 XRT5_1   vs     s5_1   vss rppd w=2u l=2.93u b=0
