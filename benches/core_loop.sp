@@ -16,24 +16,39 @@ xcore vdd 0 vbg trim0 trim1 trim2 trim3 trim4 trim5 ibias amp gate bgr_core_open
 xladder vbg 0 t5 t6 t7 t8 t9 t10 t11 ladder
 xbias ibias ibias 0 0 sg13_hv_nmos w=4u l=4u ng=2      $ the buffer's bias diode
 
-* operating point as in benches/lib/op.spice, for this hierarchy
+* operating point as in benches/lib/op.spice, for this hierarchy, with the
+* same temperature slopes on the amplifier's nodes
+.param optemp=27
 .nodeset v(vbg)=1.2
 + v(xcore.pk)={vdd-1.04}         v(xcore.pkf)={vdd-1.04}
-+ v(xcore.pl)={vdd-1.23}         v(xcore.vcp)={vdd-1.28}
-+ v(xcore.vh)={vdd-0.33}         v(xcore.s1)={vdd-0.56}
-+ v(xcore.s2)={vdd-0.56}         v(xcore.ls1)={vdd-0.21}
-+ v(xcore.ls2)={vdd-0.21}        v(xcore.k2)={vdd-0.33}
-+ v(xcore.k3)={vdd-0.33}         v(xcore.kt)={vdd-0.33}
-+ v(xcore.kb)={vdd-0.33}         v(xcore.ki)={vdd-0.33}
-+ v(xcore.vt)={vdd}              v(xcore.vcn)=2.09
-+ v(xcore.nb)=1.02               v(xcore.d1)=1.68
-+ v(xcore.vq)=0.65               v(xcore.vx)=0.9
-+ v(xcore.vn)=0.84               v(xcore.tail)=0.26
++ v(xcore.pl)={vdd-1.23-0.30e-3*(optemp-27)}
++ v(xcore.vcp)={vdd-1.28-0.64e-3*(optemp-27)}
++ v(xcore.vh)={vdd-0.33-1.15e-3*(optemp-27)}
++ v(xcore.s1)={vdd-0.56-1.95e-3*(optemp-27)}
++ v(xcore.s2)={vdd-0.56-1.95e-3*(optemp-27)}
++ v(xcore.ls1)={vdd-0.21-0.73e-3*(optemp-27)}
++ v(xcore.ls2)={vdd-0.21-0.73e-3*(optemp-27)}
++ v(xcore.k2)={vdd-0.33-1.15e-3*(optemp-27)}
++ v(xcore.k3)={vdd-0.33-1.15e-3*(optemp-27)}
++ v(xcore.kt)={vdd-0.33-1.15e-3*(optemp-27)}
++ v(xcore.kb)={vdd-0.33-1.15e-3*(optemp-27)}
++ v(xcore.ki)={vdd-0.33-1.15e-3*(optemp-27)}
++ v(xcore.vt)={vdd}              v(xcore.vcn)={2.09-1.26e-3*(optemp-27)}
++ v(xcore.nb)=1.02               v(xcore.d1)={1.69-1.41e-3*(optemp-27)}
++ v(xcore.vq)={0.65-1.44e-3*(optemp-27)}
++ v(xcore.vx)={0.9-0.52e-3*(optemp-27)}
++ v(xcore.vn)=0.84               v(xcore.tail)={0.255+0.89e-3*(optemp-27)}
 + v(xcore.c1)=1.17               v(xcore.c2)=1.17
-+ v(xcore.c3)=1.14               v(xcore.xstart.sn)={vdd-1.02}
-+ v(xcore.xstart.st)=0           v(xcore.xstart.rl)=0.88
-+ v(xcore.xstart.c5)=1.08        v(gate)=0.76
-+ v(xcore.vcl)={vdd-1.50}
++ v(xcore.c3)=1.14               v(xcore.xstart.sn)={vdd-1.02-1.05e-3*(optemp-27)}
++ v(xcore.xstart.st)=0           v(xcore.xstart.rl)={0.88+0.72e-3*(optemp-27)}
++ v(xcore.xstart.c5)={1.08-0.50e-3*(optemp-27)}
++ v(gate)={0.76-0.51e-3*(optemp-27)}
++ v(xcore.vcl)={vdd-1.50-1.40e-3*(optemp-27)}
++ v(xcore.rl1_1)={vdd-0.105-0.37e-3*(optemp-27)}
++ v(xcore.rl2_1)={vdd-0.105-0.37e-3*(optemp-27)}
++ v(xcore.rvl1)={vdd-1.335-0.35e-3*(optemp-27)}
++ v(xcore.rvl2)={vdd-1.39-0.70e-3*(optemp-27)}
++ v(xcore.rvl3)={vdd-1.445-1.05e-3*(optemp-27)}
 
 * injection
 vsense amp forward dc 0
@@ -43,6 +58,12 @@ vinj   gate forward dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
+
+* nodesets at the corner's temperature; reset drops the options
+set corner_temp = "$temp"
+alterparam optemp=$corner_temp
+reset
+option method=gear reltol=1e-4
 option rshunt=1e12
 optran 1 1 1 100n 100u 0
 op

@@ -147,12 +147,13 @@ XQ3_8    c3  vq   vss  vss npn13G2 Nx=1 selft=0
 * RA, R1 and R0 share one 2.6 kOhm unit so that their ratio holds over
 * process and mismatch. The unit is 4u by 40u because R1's flicker noise
 * gave 12 % of the output noise at 2u by 20u. RB only sets the lift, so it uses a narrower unit.
-* The pair's base current grows fast towards 125 C (about 40 nA from vn at
-* 4 uA a side), which bent VBG down by 4.0 mV from 27 C to 125 C. RB's
-* units were lengthened from 100u to 103.3u to tilt VBG up after the trim,
-* and two more fixed RT units bring code 32 back. Typical transients at
-* code 32 (core schematic with the ladder): VBG 1.1966 V, 1.1976 V and
-* 1.1952 V at -40 C, 27 C and 125 C, with 3.3 uA in RB at 27 C.
+* The pair's base current, drawn from vx and vn, grows towards 125 C, and
+* at 4 uA a side it bent VBG down by 4.0 mV from 27 C to 125 C. RB's units
+* are therefore 103.3u rather than 100u, which tilts VBG up once the trim
+* has restored 27 C, and two more fixed RT units bring code 32 back.
+* Typical transients at code 32 (core schematic with the ladder): VBG
+* 1.1963 V, 1.1975 V and 1.1952 V at -40 C, 27 C and 125 C, with about
+* 3.4 uA in RB at 27 C.
 
 XRA1   vbg    ra1    vss rppd w=4u l=40u b=0
 XRA2   ra1    ra2    vss rppd w=4u l=40u b=0
@@ -321,10 +322,16 @@ XMTN0 g0 trim0 vss vss sg13_hv_nmos w=1u l=0.5u ng=1        $ same
 * ------------------------------------------------------------------------------
 XMPL2  s2  pl  ls2 vdd sg13_hv_pmos w=64u l=16u ng=8       $ long for 1/f noise; eight 8u fingers at I, so VSG and VDSAT stay as at I/8
 XMPL1  s1  pl  ls1 vdd sg13_hv_pmos w=64u l=16u ng=8       $ matched to MPL2
-XRL2_1 vdd    rl2_1  vss rppd w=1u l=100u b=0              $ degeneration, 52 kOhm
+* The degeneration slows the loads' mirror (pl) by 1 + gm RS. Without CL1
+* and CL2 the tail, which follows I, outran the mirror at start, d1 fell,
+* VBG overshot and the start-up re-engaged in a limit cycle at fast_hot and
+* -40 C. The capacitors act far above 10 Hz, so the noise gain stays.
+XRL2_1 vdd    rl2_1  vss rppd w=1u l=100u b=0              $ degeneration, 52 kOhm, gm RS 1.4 at tt
 XRL2_2 rl2_1  ls2    vss rppd w=1u l=100u b=0
 XRL1_1 vdd    rl1_1  vss rppd w=1u l=100u b=0              $ matched to RL2
 XRL1_2 rl1_1  ls1    vss rppd w=1u l=100u b=0
+XCL2   ls2 vdd cap_cmim w=100u l=100u                       $ 15 pF, bypasses RL2 above about 200 kHz
+XCL1   ls1 vdd cap_cmim w=100u l=100u                       $ matched to CL2
 XMPC2  pl  vcl s2  vdd sg13_hv_pmos w=32u l=1u ng=4         $ cascode, rout above 9000 VT/I
 XMPC1  d1  vcl s1  vdd sg13_hv_pmos w=32u l=1u ng=4         $ matched to MPC2
 XMNC2  pl  vcn c2  vss sg13_hv_nmos w=32u l=1u ng=4         $ holds Q2 collector near VBG
@@ -338,7 +345,7 @@ XMNT   tail nb vss vss sg13_hv_nmos w=8u l=8u ng=2          $ tail, 2 I (four MN
 XMNF   vdd d1  amp vss sg13_hv_nmos w=4u l=2u ng=1          $ level shift, puts d1 mid-window between the two cascodes
 XMNFS  amp nb   vss vss sg13_hv_nmos w=2u l=8u ng=1          $ follower sink, 2 uA
 XMX    vbg gate vss vss sg13_hv_nmos w=10u l=1u ng=2         $ shunt, 5 uA to 20 uA
-XCC    d1  vbg cap_cmim w=73u l=73u                         $ Miller compensation, 8 pF, scaled with the pair's gm; 4 pF rang near 330 kHz after start
+XCC    d1  vbg cap_cmim w=73u l=73u                         $ Miller compensation, 8 pF, eight times the pair's gm; 4 pF rang near 330 kHz after start
 
 * ------------------------------------------------------------------------------
 * Current amplifier
@@ -375,6 +382,7 @@ XRVL1  vcp    rvl1   vss rppd w=1u l=100u b=0
 XRVL2  rvl1   rvl2   vss rppd w=1u l=100u b=0
 XRVL3  rvl2   rvl3   vss rppd w=1u l=100u b=0
 XRVL4  rvl3   vcl    vss rppd w=1u l=100u b=0
+
 XRV1   vdd    rv1    vss rppd w=1u l=100u b=0              $ I/2 through six units puts vh 0.25 V, 0.33 V, 0.44 V below VDD
 XRV2   rv1    rv2    vss rppd w=1u l=100u b=0              $ (slow_cold, tt, fast_hot): PTAT, as the top devices' VDSAT
 XRV3   rv2    rv3    vss rppd w=1u l=100u b=0

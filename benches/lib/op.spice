@@ -26,9 +26,9 @@
 .nodeset v(vbg)=1.2
 + v(xdut.xip.xcore.xopen_pk)={vdd-1.04}
 + v(xdut.xip.xcore.xopen_pkf)={vdd-1.04}
-+ v(xdut.xip.xcore.xopen_pl)={vdd-1.23-0.90e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_pl)={vdd-1.23-0.30e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_vcp)={vdd-1.28-0.64e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_vcl)={vdd-1.50-1.95e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_vcl)={vdd-1.50-1.40e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_vh)={vdd-0.33-1.15e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_s1)={vdd-0.56-1.95e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_s2)={vdd-0.56-1.95e-3*(optemp-27)}
@@ -42,7 +42,7 @@
 + v(xdut.xip.xcore.xopen_vt)={vdd}
 + v(xdut.xip.xcore.xopen_vcn)={2.09-1.26e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_nb)=1.02
-+ v(xdut.xip.xcore.xopen_d1)={1.68-0.29e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_d1)={1.69-1.41e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_vq)={0.65-1.44e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_vx)={0.9-0.52e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_vn)={0.84-0.71e-3*(optemp-27)}
