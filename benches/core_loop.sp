@@ -24,8 +24,8 @@ xbias ibias ibias 0 0 sg13_hv_nmos w=4u l=4u ng=2      $ the buffer's bias diode
 + v(xcore.pl)={vdd-1.23-0.30e-3*(optemp-27)}
 + v(xcore.vcp)={vdd-1.28-0.64e-3*(optemp-27)}
 + v(xcore.vh)={vdd-0.33-1.15e-3*(optemp-27)}
-+ v(xcore.s1)={vdd-0.56-1.95e-3*(optemp-27)}
-+ v(xcore.s2)={vdd-0.56-1.95e-3*(optemp-27)}
++ v(xcore.s1)={vdd-0.41-1.46e-3*(optemp-27)}
++ v(xcore.s2)={vdd-0.41-1.46e-3*(optemp-27)}
 + v(xcore.ls1)={vdd-0.21-0.73e-3*(optemp-27)}
 + v(xcore.ls2)={vdd-0.21-0.73e-3*(optemp-27)}
 + v(xcore.k2)={vdd-0.33-1.15e-3*(optemp-27)}
@@ -43,12 +43,8 @@ xbias ibias ibias 0 0 sg13_hv_nmos w=4u l=4u ng=2      $ the buffer's bias diode
 + v(xcore.xstart.st)=0           v(xcore.xstart.rl)={0.88+0.72e-3*(optemp-27)}
 + v(xcore.xstart.c5)={1.08-0.50e-3*(optemp-27)}
 + v(gate)={0.76-0.51e-3*(optemp-27)}
-+ v(xcore.vcl)={vdd-1.50-1.40e-3*(optemp-27)}
 + v(xcore.rl1_1)={vdd-0.105-0.37e-3*(optemp-27)}
 + v(xcore.rl2_1)={vdd-0.105-0.37e-3*(optemp-27)}
-+ v(xcore.rvl1)={vdd-1.335-0.35e-3*(optemp-27)}
-+ v(xcore.rvl2)={vdd-1.39-0.70e-3*(optemp-27)}
-+ v(xcore.rvl3)={vdd-1.445-1.05e-3*(optemp-27)}
 
 * injection
 vsense amp forward dc 0

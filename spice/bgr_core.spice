@@ -332,8 +332,12 @@ XRL1_1 vdd    rl1_1  vss rppd w=1u l=100u b=0              $ matched to RL2
 XRL1_2 rl1_1  ls1    vss rppd w=1u l=100u b=0
 XCL2   ls2 vdd cap_cmim w=100u l=100u                       $ 15 pF, bypasses RL2 above about 200 kHz
 XCL1   ls1 vdd cap_cmim w=100u l=100u                       $ matched to CL2
-XMPC2  pl  vcl s2  vdd sg13_hv_pmos w=32u l=1u ng=4         $ cascode, rout above 9000 VT/I
-XMPC1  d1  vcl s1  vdd sg13_hv_pmos w=32u l=1u ng=4         $ matched to MPC2
+* vcp is shared with the other cascodes, so the loads' VDS falls by I RS
+* to about their VDSAT (0.20 V against 0.22 V at tt). A gate of their own,
+* I RS below vcp through four RL units, gave 0.36 V but stopped Newton at
+* 125 C in every bench, so no operating point there.
+XMPC2  pl  vcp s2  vdd sg13_hv_pmos w=32u l=1u ng=4         $ cascode, rout above 9000 VT/I
+XMPC1  d1  vcp s1  vdd sg13_hv_pmos w=32u l=1u ng=4         $ matched to MPC2
 XMNC2  pl  vcn c2  vss sg13_hv_nmos w=32u l=1u ng=4         $ holds Q2 collector near VBG
 XMNC1  d1  vcn c1  vss sg13_hv_nmos w=32u l=1u ng=4         $ holds Q1 collector near VBG
 
@@ -372,16 +376,8 @@ XMPT   kt  pk  vdd vdd sg13_hv_pmos w=4u l=4u ng=1          $ one unit, I/2
 XMPTC  nb  vcp kt  vdd sg13_hv_pmos w=4u l=1u ng=1          $ cascode
 XMN7   nb  nb  vss vss sg13_hv_nmos w=2u l=8u ng=1          $ NMOS mirror unit
 
-XMNV   vcl nb  vss vss sg13_hv_nmos w=2u l=8u ng=1          $ one unit for the PMOS cascode bias
+XMNV   vcp nb  vss vss sg13_hv_nmos w=2u l=8u ng=1          $ one unit for the PMOS cascode bias
 XMPV   vcp vcp vh  vdd sg13_hv_pmos w=4u l=1u ng=1          $ density and well of MPTC, so the cascode sources sit at vh
-
-* The loads' cascodes take their gate I RS lower than vcp, because the
-* degeneration lowers the loads' sources by that much. I/2 through four RL
-* units drops I times two RL units, on the same rppd as RL.
-XRVL1  vcp    rvl1   vss rppd w=1u l=100u b=0
-XRVL2  rvl1   rvl2   vss rppd w=1u l=100u b=0
-XRVL3  rvl2   rvl3   vss rppd w=1u l=100u b=0
-XRVL4  rvl3   vcl    vss rppd w=1u l=100u b=0
 
 XRV1   vdd    rv1    vss rppd w=1u l=100u b=0              $ I/2 through six units puts vh 0.25 V, 0.33 V, 0.44 V below VDD
 XRV2   rv1    rv2    vss rppd w=1u l=100u b=0              $ (slow_cold, tt, fast_hot): PTAT, as the top devices' VDSAT

@@ -28,10 +28,9 @@
 + v(xdut.xip.xcore.xopen_pkf)={vdd-1.04}
 + v(xdut.xip.xcore.xopen_pl)={vdd-1.23-0.30e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_vcp)={vdd-1.28-0.64e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_vcl)={vdd-1.50-1.40e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_vh)={vdd-0.33-1.15e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_s1)={vdd-0.56-1.95e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_s2)={vdd-0.56-1.95e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_s1)={vdd-0.41-1.46e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_s2)={vdd-0.41-1.46e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_ls1)={vdd-0.21-0.73e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_ls2)={vdd-0.21-0.73e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_k2)={vdd-0.33-1.15e-3*(optemp-27)}
