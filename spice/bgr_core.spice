@@ -145,64 +145,70 @@ XQ3_8    c3  vq   vss  vss npn13G2 Nx=1 selft=0
 * Resistor string
 * ------------------------------------------------------------------------------
 * RA, R1 and R0 share one 2.6 kOhm unit so that their ratio holds over
-* process and mismatch. RB only sets the lift, so it uses a narrower unit.
-* The lift (RA 15 units over RB 10 units of 26 kOhm) and R0 (12 units) were
-* set from typical transients at -40 C, 27 C and 125 C at code 32: VBG
-* 1.1976 V, 1.1974 V and 1.1958 V, with 3.5 uA in RB at 27 C.
+* process and mismatch. The unit is 4u by 40u because R1's flicker noise
+* gave 12 % of the output noise at 2u by 20u. RB only sets the lift, so it uses a narrower unit.
+* The pair's base current, drawn from vx and vn, grows towards 125 C, and
+* at 4 uA a side it bent VBG down by 4.0 mV from 27 C to 125 C. RB's units
+* are therefore 103.3u rather than 100u, which tilts VBG up once the trim
+* has restored 27 C, and two more fixed RT units bring code 32 back.
+* Typical transients at code 32 (core schematic with the ladder): VBG
+* 1.1963 V, 1.1975 V and 1.1952 V at -40 C, 27 C and 125 C, with about
+* 3.4 uA in RB at 27 C.
 
-XRA1   vbg    ra1    vss rppd w=2u l=20u b=0
-XRA2   ra1    ra2    vss rppd w=2u l=20u b=0
-XRA3   ra2    ra3    vss rppd w=2u l=20u b=0
-XRA4   ra3    ra4    vss rppd w=2u l=20u b=0
-XRA5   ra4    ra5    vss rppd w=2u l=20u b=0
-XRA6   ra5    ra6    vss rppd w=2u l=20u b=0
-XRA7   ra6    ra7    vss rppd w=2u l=20u b=0
-XRA8   ra7    ra8    vss rppd w=2u l=20u b=0
-XRA9   ra8    ra9    vss rppd w=2u l=20u b=0
-XRA10  ra9    ra10   vss rppd w=2u l=20u b=0
-XRA11  ra10   ra11   vss rppd w=2u l=20u b=0
-XRA12  ra11   ra12   vss rppd w=2u l=20u b=0
-XRA13  ra12   ra13   vss rppd w=2u l=20u b=0
-XRA14  ra13   ra14   vss rppd w=2u l=20u b=0
-XRA15  ra14   vx     vss rppd w=2u l=20u b=0
+XRA1   vbg    ra1    vss rppd w=4u l=40u b=0
+XRA2   ra1    ra2    vss rppd w=4u l=40u b=0
+XRA3   ra2    ra3    vss rppd w=4u l=40u b=0
+XRA4   ra3    ra4    vss rppd w=4u l=40u b=0
+XRA5   ra4    ra5    vss rppd w=4u l=40u b=0
+XRA6   ra5    ra6    vss rppd w=4u l=40u b=0
+XRA7   ra6    ra7    vss rppd w=4u l=40u b=0
+XRA8   ra7    ra8    vss rppd w=4u l=40u b=0
+XRA9   ra8    ra9    vss rppd w=4u l=40u b=0
+XRA10  ra9    ra10   vss rppd w=4u l=40u b=0
+XRA11  ra10   ra11   vss rppd w=4u l=40u b=0
+XRA12  ra11   ra12   vss rppd w=4u l=40u b=0
+XRA13  ra12   ra13   vss rppd w=4u l=40u b=0
+XRA14  ra13   ra14   vss rppd w=4u l=40u b=0
+XRA15  ra14   vx     vss rppd w=4u l=40u b=0
 
-XRB1   vx     rb1    vss rppd w=1u l=100u b=0
-XRB2   rb1    rb2    vss rppd w=1u l=100u b=0
-XRB3   rb2    rb3    vss rppd w=1u l=100u b=0
-XRB4   rb3    rb4    vss rppd w=1u l=100u b=0
-XRB5   rb4    rb5    vss rppd w=1u l=100u b=0
-XRB6   rb5    rb6    vss rppd w=1u l=100u b=0
-XRB7   rb6    rb7    vss rppd w=1u l=100u b=0
-XRB8   rb7    rb8    vss rppd w=1u l=100u b=0
-XRB9   rb8    rb9    vss rppd w=1u l=100u b=0
-XRB10  rb9    vss    vss rppd w=1u l=100u b=0
+XRB1   vx     rb1    vss rppd w=1u l=103.3u b=0
+XRB2   rb1    rb2    vss rppd w=1u l=103.3u b=0
+XRB3   rb2    rb3    vss rppd w=1u l=103.3u b=0
+XRB4   rb3    rb4    vss rppd w=1u l=103.3u b=0
+XRB5   rb4    rb5    vss rppd w=1u l=103.3u b=0
+XRB6   rb5    rb6    vss rppd w=1u l=103.3u b=0
+XRB7   rb6    rb7    vss rppd w=1u l=103.3u b=0
+XRB8   rb7    rb8    vss rppd w=1u l=103.3u b=0
+XRB9   rb8    rb9    vss rppd w=1u l=103.3u b=0
+XRB10  rb9    vss    vss rppd w=1u l=103.3u b=0
 
-XR1_1   vx     r11    vss rppd w=2u l=20u b=0
-XR1_2   r11    r12    vss rppd w=2u l=20u b=0
-XR1_3   r12    r13    vss rppd w=2u l=20u b=0
-XR1_4   r13    r14    vss rppd w=2u l=20u b=0
-XR1_5   r14    vn     vss rppd w=2u l=20u b=0
+XR1_1   vx     r11    vss rppd w=4u l=40u b=0
+XR1_2   r11    r12    vss rppd w=4u l=40u b=0
+XR1_3   r12    r13    vss rppd w=4u l=40u b=0
+XR1_4   r13    r14    vss rppd w=4u l=40u b=0
+XR1_5   r14    vn     vss rppd w=4u l=40u b=0
 
-XR0_1  vn     r01    vss rppd w=2u l=20u b=0
-XR0_2  r01    r02    vss rppd w=2u l=20u b=0
-XR0_3  r02    r03    vss rppd w=2u l=20u b=0
-XR0_4  r03    r04    vss rppd w=2u l=20u b=0
-XR0_5  r04    r05    vss rppd w=2u l=20u b=0
-XR0_6  r05    r06    vss rppd w=2u l=20u b=0
-XR0_7  r06    r07    vss rppd w=2u l=20u b=0
-XR0_8  r07    r08    vss rppd w=2u l=20u b=0
-XR0_9  r08    r09    vss rppd w=2u l=20u b=0
-XR0_10 r09    r010   vss rppd w=2u l=20u b=0
-XR0_11 r010   r011   vss rppd w=2u l=20u b=0
-XR0_12 r011   vr     vss rppd w=2u l=20u b=0
+XR0_1  vn     r01    vss rppd w=4u l=40u b=0
+XR0_2  r01    r02    vss rppd w=4u l=40u b=0
+XR0_3  r02    r03    vss rppd w=4u l=40u b=0
+XR0_4  r03    r04    vss rppd w=4u l=40u b=0
+XR0_5  r04    r05    vss rppd w=4u l=40u b=0
+XR0_6  r05    r06    vss rppd w=4u l=40u b=0
+XR0_7  r06    r07    vss rppd w=4u l=40u b=0
+XR0_8  r07    r08    vss rppd w=4u l=40u b=0
+XR0_9  r08    r09    vss rppd w=4u l=40u b=0
+XR0_10 r09    r010   vss rppd w=4u l=40u b=0
+XR0_11 r010   r011   vss rppd w=4u l=40u b=0
+XR0_12 r011   vr     vss rppd w=4u l=40u b=0
 
 * RT, binary segments of one 2u by 2.93u unit: code 0 to 63 spans 126.0 mV
 * at tt and 27 C with the switches' on-resistance, 2.00 mV a step (3.2u gave
-* 2.17 mV). Three fixed units on top keep RT at code 32, and so VBG and its
-* TC there, as 32 units of 3.2u had them.
+* 2.17 mV). Five fixed units on top set VBG at code 32 with the lift above.
 XRTF_1   vr     rf1    vss rppd w=2u l=2.93u b=0
 XRTF_2   rf1    rf2    vss rppd w=2u l=2.93u b=0
-XRTF_3   rf2    vs     vss rppd w=2u l=2.93u b=0
+XRTF_3   rf2    rf3    vss rppd w=2u l=2.93u b=0
+XRTF_4   rf3    rf4    vss rppd w=2u l=2.93u b=0
+XRTF_5   rf4    vs     vss rppd w=2u l=2.93u b=0
 
 * segment 5
 XRT5_1   vs     s5_1   vss rppd w=2u l=2.93u b=0
@@ -314,18 +320,28 @@ XMTN0 g0 trim0 vss vss sg13_hv_nmos w=1u l=0.5u ng=1        $ same
 * ------------------------------------------------------------------------------
 * Amplifier loads and collector cascodes
 * ------------------------------------------------------------------------------
-XMPL2  s2  pl  ls2 vdd sg13_hv_pmos w=8u l=16u ng=1         $ long for 1/f noise; larger loads slow the mirror and the core chatters at start
-XMPL1  s1  pl  ls1 vdd sg13_hv_pmos w=8u l=16u ng=1         $ matched to MPL2
-XRL2_1 vdd    rl2_1  vss rppd w=1u l=100u b=0              $ degeneration, 52 kOhm; 104 kOhm cost 37 deg of core_pm at fast_hot
+XMPL2  s2  pl  ls2 vdd sg13_hv_pmos w=64u l=16u ng=8       $ long for 1/f noise; eight 8u fingers at I, so VSG and VDSAT stay as at I/8
+XMPL1  s1  pl  ls1 vdd sg13_hv_pmos w=64u l=16u ng=8       $ matched to MPL2
+* The degeneration slows the loads' mirror (pl) by 1 + gm RS. Without CL1
+* and CL2 the tail, which follows I, outran the mirror at start, d1 fell,
+* VBG overshot and the start-up re-engaged in a limit cycle at fast_hot and
+* -40 C. The capacitors act far above 10 Hz, so the noise gain stays.
+XRL2_1 vdd    rl2_1  vss rppd w=1u l=100u b=0              $ degeneration, 52 kOhm, gm RS 1.4 at tt
 XRL2_2 rl2_1  ls2    vss rppd w=1u l=100u b=0
 XRL1_1 vdd    rl1_1  vss rppd w=1u l=100u b=0              $ matched to RL2
 XRL1_2 rl1_1  ls1    vss rppd w=1u l=100u b=0
-XMPC2  pl  vcp s2  vdd sg13_hv_pmos w=4u l=1u ng=1          $ cascode, rout above 9000 VT/I
-XMPC1  d1  vcp s1  vdd sg13_hv_pmos w=4u l=1u ng=1          $ matched to MPC2
-XMNC2  pl  vcn c2  vss sg13_hv_nmos w=4u l=1u ng=1          $ holds Q2 collector near VBG
-XMNC1  d1  vcn c1  vss sg13_hv_nmos w=4u l=1u ng=1          $ holds Q1 collector near VBG
+XCL2   ls2 vdd cap_cmim w=100u l=100u                       $ 15 pF, bypasses RL2 above about 200 kHz
+XCL1   ls1 vdd cap_cmim w=100u l=100u                       $ matched to CL2
+* vcp is shared with the other cascodes, so the loads' VDS falls by I RS
+* to about their VDSAT (0.20 V against 0.22 V at tt). A gate of their own,
+* I RS below vcp through four RL units, gave 0.36 V but stopped Newton at
+* 125 C in every bench, so no operating point there.
+XMPC2  pl  vcp s2  vdd sg13_hv_pmos w=32u l=1u ng=4         $ cascode, rout above 9000 VT/I
+XMPC1  d1  vcp s1  vdd sg13_hv_pmos w=32u l=1u ng=4         $ matched to MPC2
+XMNC2  pl  vcn c2  vss sg13_hv_nmos w=32u l=1u ng=4         $ holds Q2 collector near VBG
+XMNC1  d1  vcn c1  vss sg13_hv_nmos w=32u l=1u ng=4         $ holds Q1 collector near VBG
 
-XMNT   tail nb vss vss sg13_hv_nmos w=1u l=8u ng=1          $ tail, I/4, long for matching; 0.24 V across it at slow_cold
+XMNT   tail nb vss vss sg13_hv_nmos w=8u l=8u ng=2          $ tail, 2 I (four MN7 units), long for matching
 
 * ------------------------------------------------------------------------------
 * Shunt
@@ -333,7 +349,7 @@ XMNT   tail nb vss vss sg13_hv_nmos w=1u l=8u ng=1          $ tail, I/4, long fo
 XMNF   vdd d1  amp vss sg13_hv_nmos w=4u l=2u ng=1          $ level shift, puts d1 mid-window between the two cascodes
 XMNFS  amp nb   vss vss sg13_hv_nmos w=2u l=8u ng=1          $ follower sink, 2 uA
 XMX    vbg gate vss vss sg13_hv_nmos w=10u l=1u ng=2         $ shunt, 5 uA to 20 uA
-XCC    d1  vbg cap_cmim w=26u l=26u                         $ Miller compensation, 1 pF
+XCC    d1  vbg cap_cmim w=73u l=73u                         $ Miller compensation, 8 pF, eight times the pair's gm; 4 pF rang near 330 kHz after start
 
 * ------------------------------------------------------------------------------
 * Current amplifier
@@ -362,6 +378,7 @@ XMN7   nb  nb  vss vss sg13_hv_nmos w=2u l=8u ng=1          $ NMOS mirror unit
 
 XMNV   vcp nb  vss vss sg13_hv_nmos w=2u l=8u ng=1          $ one unit for the PMOS cascode bias
 XMPV   vcp vcp vh  vdd sg13_hv_pmos w=4u l=1u ng=1          $ density and well of MPTC, so the cascode sources sit at vh
+
 XRV1   vdd    rv1    vss rppd w=1u l=100u b=0              $ I/2 through six units puts vh 0.25 V, 0.33 V, 0.44 V below VDD
 XRV2   rv1    rv2    vss rppd w=1u l=100u b=0              $ (slow_cold, tt, fast_hot): PTAT, as the top devices' VDSAT
 XRV3   rv2    rv3    vss rppd w=1u l=100u b=0
