@@ -330,8 +330,10 @@ XRL2_1 vdd    rl2_1  vss rppd w=1u l=100u b=0              $ degeneration, 52 kO
 XRL2_2 rl2_1  ls2    vss rppd w=1u l=100u b=0
 XRL1_1 vdd    rl1_1  vss rppd w=1u l=100u b=0              $ matched to RL2
 XRL1_2 rl1_1  ls1    vss rppd w=1u l=100u b=0
-XCL2   ls2 vdd cap_cmim w=100u l=100u                       $ 15 pF, bypasses RL2 above about 200 kHz
-XCL1   ls1 vdd cap_cmim w=100u l=100u                       $ matched to CL2
+XCL2_1 ls2 vdd cap_cmim w=70.7u l=70.7u                     $ 15 pF in two halves, bypasses RL2 above about 200 kHz; MIM.g allows 5625 um2 a device
+XCL2_2 ls2 vdd cap_cmim w=70.7u l=70.7u
+XCL1_1 ls1 vdd cap_cmim w=70.7u l=70.7u                     $ matched to CL2
+XCL1_2 ls1 vdd cap_cmim w=70.7u l=70.7u
 * vcp is shared with the other cascodes, so the loads' VDS falls by I RS
 * to about their VDSAT (0.20 V against 0.22 V at tt). A gate of their own,
 * I RS below vcp through four RL units, gave 0.36 V but stopped Newton at
