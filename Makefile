@@ -66,8 +66,9 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # DR-3: VBG forced from 0 V to 1.13 V, the core must deliver more than its
-# load at every point, at each corner of the specification
-OPEN_LOOP_CORNERS := tt slow_cold fast_hot
+# load at every point, at the specification's corners and the five crossings
+OPEN_LOOP_CORNERS := tt slow_cold fast_hot ff_bcs_125c_2v7 ss_wcs_125c_3v6 \
+                     ss_bcs_m40c_2v7 ff_wcs_125c_2v7 ff_bcs_m40c_3v6
 open-loop:
 	@for corner in $(OPEN_LOOP_CORNERS); do \
 	  sh scripts/run_deck.sh benches/open_loop.sp $$corner || exit 1; \

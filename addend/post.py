@@ -22,6 +22,7 @@ RIPPLE_MAX = 1e-3             # V peak to peak over that window
 # pole in the right half-plane and the shunt loop must turn once round -1,
 # counter-clockwise, to hold VBG.
 CORE_UNSTABLE_POLES = 1
+R1_NOMINAL = 13e3    # Ohm, five 2.6 kOhm units
 CASCODES   = ("xmpc1", "xmpc2", "xmp2c", "xmp3c", "xmptc", "xmpbc", "xmpic")
 
 
@@ -243,6 +244,34 @@ def open_loop(folder):
     return {"min_surplus_ua": worst_a * 1e6, "min_surplus_at_v": worst_v}
 
 
+def supply_dip(folder):
+    """VOUT at the 2.4 V code after a supply dip, against its value before
+    the dip, which must be live: VBG in the untrimmed window and VOUT
+    within 1 % of twice VBG (code 7 is the ladder's top tap)."""
+    path = folder / "dip.dat"
+    start, bottom, end = record(read_records(path), "dip", 3, path)
+    if not 0 < start < bottom < end:
+        raise BenchError(f"{path}: dip at {start}, {bottom}, {end} s is out of order")
+    times, vouts, vbgs, idds, drops = read_columns(
+        folder / "supply_dip.dat", ["time", "v(vout)", "v(vbg)", "idd", "r1_drop"])
+    before = [k for k, t in enumerate(times) if start - 20e-6 <= t <= start]
+    if len(before) < 2 or times[-1] < end:
+        raise BenchError(f"{folder / 'supply_dip.dat'}: does not cover the dip")
+    vout_before = measure.final_value([times[k] for k in before], [vouts[k] for k in before],
+                                      20e-6, 0.001)
+    vbg_before = sum(vbgs[k] for k in before) / len(before)
+    checks.alive(vbg_before)
+    if abs(vout_before - 2 * vbg_before) > checks.VOUT_TOL * 2 * vbg_before:
+        raise BenchError(f"VOUT {vout_before:.4f} V before the dip is more than 1 % from "
+                         f"twice VBG ({2 * vbg_before:.4f} V)")
+    return {"vout_before_v": vout_before,
+            "vbg_before_v": vbg_before,
+            "dip_idd_ua": measure.value_at(times, idds, bottom) * 1e6,
+            "dip_core_ua": measure.value_at(times, drops, bottom) / R1_NOMINAL * 1e6,
+            "vout_end_v": vouts[-1],
+            "recover_us": measure.settle_time(times, vouts, vout_before, 0.005, end) * 1e6}
+
+
 def supply(folder):
     trimmed_core(folder)
     path = folder / "supply.dat"
@@ -296,7 +325,8 @@ def noise(folder):
 
 BENCHES = {"function": function, "drift": drift, "psrr": psrr, "stability": stability,
            "core_loop": core_loop, "startup": startup, "core_start": core_start,
-           "supply": supply, "noise": noise, "open_loop": open_loop}
+           "supply": supply, "noise": noise, "open_loop": open_loop,
+           "supply_dip": supply_dip}
 
 
 def main(argv=None):

@@ -255,3 +255,39 @@ def test_operating_point_from_the_transient_fallback_gives_no_figure(tmp_path):
     log.unlink()
     with pytest.raises(BenchError, match="run.log"):
         post.psrr(folder)
+
+
+# ------------------------------------------------------------------------------
+# Supply dip
+# ------------------------------------------------------------------------------
+def write_supply_dip(folder, vbg=1.2, vout=2.4, dip=(120e-6, 131e-6, 132e-6)):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "dip.dat").write_text("dip " + " ".join(f"{t:.6e}" for t in dip) + "\n")
+    lines = [" time            v(vout)         v(vbg)          idd             r1_drop        "]
+    for step in range(351):
+        low = 121 <= step < 150
+        idd, drop = (1e-6, 0.013) if step == 131 else (1e-4, 0.054)
+        lines.append(f" {step * 1e-6:.8e}  {vout - 0.1 * low:.8e}  {vbg:.8e}  {idd:.8e}  {drop:.8e} ")
+    (folder / "supply_dip.dat").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_supply_dip_recovery(tmp_path):
+    figures = post.supply_dip(write_supply_dip(tmp_path / "live"))
+    assert figures["recover_us"] == pytest.approx(17.0)
+    assert figures["vout_before_v"] == pytest.approx(2.4)
+    assert figures["dip_idd_ua"] == pytest.approx(1.0)
+    assert figures["dip_core_ua"] == pytest.approx(1.0)
+
+
+def test_supply_dip_needs_a_live_state_before_the_dip(tmp_path):
+    with pytest.raises(BenchError, match="outside"):
+        post.supply_dip(write_supply_dip(tmp_path / "dead", vbg=0.8, vout=1.6))
+    with pytest.raises(BenchError, match="twice VBG"):
+        post.supply_dip(write_supply_dip(tmp_path / "low", vout=2.3))
+    with pytest.raises(BenchError, match="out of order"):
+        post.supply_dip(write_supply_dip(tmp_path / "order", dip=(132e-6, 131e-6, 120e-6)))
+    folder = write_supply_dip(tmp_path / "garbled")
+    (folder / "dip.dat").write_text("dip 1.2e-4 1.31e-4\n")
+    with pytest.raises(BenchError, match="holds 2 numbers"):
+        post.supply_dip(folder)
