@@ -455,3 +455,169 @@ Fix
    written in uV from their nominal values. The model then met the
    transistors within 8.8 uV at tt, 9.7 uV at slow_cold and 8.4 uV at
    fast_hot (one run each, 2026-12-25).
+
+20. Output ringing at the 2.4 V code at fast_hot
+================================================
+
+Seen
+   Once the function bench also measured VOUT's peak-to-peak over its
+   averaging window (70 us to 80 us), ``signoff run signoff/core.toml``
+   gave no function figure at fast_hot: VOUT at code 7 moved 1.18 mV peak
+   to peak, while its mean (2.39499 V) was right. A rerun of code 7 with a
+   20 ns step showed VBG itself ringing at 508 kHz with a damping ratio near
+   0.03 (1.49 mV peak to peak on VBG, 2.14 mV on VOUT). At code 6 VBG rang
+   nine times less. This was the core of the first version, whose core_pm
+   read 104.7 degrees at fast_hot.
+
+Cause
+   At code 7 the multiplexer ties VBG straight to the buffer's input pair,
+   whose gate capacitance core_loop does not load VBG with. The ringing is
+   a lightly damped mode of the core with that load. The mechanism was not
+   pinned down further.
+
+Fix
+   The quieter amplifier of entries 21 to 24 (8 pF Miller capacitor, pair
+   at 2 I). On it the same bench read 0.0007 mV peak to peak at fast_hot
+   and a worst output error of 0.073 % (``signoff sim signoff/core.toml
+   function --corner fast_hot``, 2026-12-26).
+
+21. Slow start with a 4 pF Miller capacitor
+===========================================
+
+Seen
+   With the pair at 2 I and the loads eight times wider, a Miller capacitor
+   of 4 pF (half the pair's gm increase) gave core_start 36.8 us at tt on
+   the schematic, against 15 us before, and the loop gain at slow_cold
+   crossed 180 degrees near 330 kHz with only 10.6 dB to spare (26 dB
+   before).
+
+Cause
+   XCC had been scaled by half the rise of the pair's transconductance, so
+   the dominant pole sat too high against the loads' mirror pole.
+
+Fix
+   XCC is 8 pF (73 um by 73 um), scaled with the pair's gm. core_start at tt
+   came back to 19 us.
+
+22. Limit cycle at start with degenerated loads
+===============================================
+
+Seen
+   drift at fast_hot's models read 1438 ppm/C on the amplifier at 2 I:
+   VBG stood at 0.853 V at -40 C, and a transient showed a 1.5 us cycle in
+   which the start-up took hold again every cycle.
+
+Cause
+   The degeneration slows the loads' mirror by 1 + gm RS. At start the
+   tail, which follows I, outruns the mirror, d1 falls, VBG overshoots to
+   about 1.85 V and the shunt then empties it.
+
+Fix
+   A 15 pF capacitor across each degeneration resistor (XCL1, XCL2), which
+   bypasses it above about 200 kHz and leaves it in place at 0.1 Hz to
+   10 Hz. drift at fast_hot then read 9.59 ppm/C and core_start at
+   slow_cold 20.7 us. Each capacitor is two halves, because MIM.g allows
+   5625 um2 a device.
+
+23. Loads at the edge of saturation
+===================================
+
+Seen
+   At tt the loads had 0.20 V of VDS against a VDSAT of 0.22 V.
+
+Cause
+   The drop across the degeneration comes out of the loads' VDS, because
+   their cascodes share vcp with the other PMOS cascodes.
+
+Fix
+   A separate cascode gate I RS below vcp gave 0.36 V of VDS, but with it
+   every 125 C corner took its operating point from the transient fallback,
+   so psrr, noise and core_loop gave no figure at fast_hot. It was taken
+   out again. The loads stay on vcp, and every row still holds.
+
+24. VBG bent down at 125 C by the pair's base current
+=====================================================
+
+Seen
+   With the pair at 2 I, VBG fell 4.0 mV from 27 C to 125 C and drift at tt
+   rose from 10.8 ppm/C to 17.6 ppm/C.
+
+Cause
+   The pair's base current is drawn from VX and VN and grows towards
+   125 C, so it enters the lift.
+
+Fix
+   RB's units are 103.3 um long (about 3.4 uA in RB at 27 C) and RT has
+   five fixed units instead of three. Transients at code 32 then gave
+   1.1963 V, 1.1975 V and 1.1952 V at -40 C, 27 C and 125 C, and drift at
+   tt read 8.44 ppm/C.
+
+25. Noise of the second amplifier
+=================================
+
+Seen
+   The noise stretch row aims at 40 uVpp at every corner, budgeted as
+   32.5 uVpp at tt because fast_hot carries about 1.23 times the noise of
+   tt. Three attempts were made on the amplifier at 2 I, each with
+   ``signoff sim signoff/core.toml noise`` on the extracted core
+   (2026-12-26).
+
+   1. Pair at 2 I, loads 64 um by 16 um, 52 kOhm of degeneration, 8 pF of
+      Miller capacitance: 36.04 uVpp at tt.
+   2. Degeneration raised to 78 kOhm: no figure, because Newton and then
+      the transient operating point failed.
+   3. String units of 4 um by 40 um for R1's flicker noise: 34.10 uVpp at
+      tt. The netlist as merged reads 34.35 uVpp at tt, 29.51 at slow_cold
+      and 41.55 at fast_hot.
+
+Cause
+   The buffer's input pair alone gives about 22.5 uVpp (xmp2 and xmp3, 21.4
+   % of the power each at tt), and the loads 16.5 % each. Reaching 32.5 uVpp
+   needs the loads at or below about 15 uVpp, which more degeneration would
+   give but the headroom at 2.7 V and -40 C does not allow (attempt 2).
+
+Fix
+   None within this amplifier. The row is met at tt and slow_cold and
+   missed by 1.6 uVpp at fast_hot; it stays listed with its best figure.
+   The next step is the buffer's input pair, which is now the largest
+   contributor.
+
+26. A start-up threshold that follows I, not landed
+===================================================
+
+Seen
+   A start-up with hysteresis, a threshold that follows I and a ramped
+   release of the shunt was built and run on the extracted core with the
+   quieter amplifier (``signoff sim signoff/crossings.toml core_start``
+   and ``signoff sim signoff/core.toml core_start``, 2026-12-26). Its
+   threshold was a Widlar copy of I from the string diode (six npn13G2
+   over 144 kOhm), of which three units held the start-up and two took hold
+   again, switched by st. The shunt's hold let go on a current ramp, and a
+   replica of the shunt path held d1 near its working level while VBG
+   climbed. It printed a release margin of 2.03 to 2.32, a hysteresis of
+   2.1 to 2.5 and no false state with Q5 above the re-engage threshold. It
+   started at ff MOS, bcs passives, 125 C and 2.7 V with mismatch (21.4 us
+   to 22.7 us, three samples) and at ss MOS, bcs passives, -40 C and 2.7 V
+   (17.7 us to 18.6 us, four samples). Two faults remained. VBG peaked at
+   1.34 V at tt and 1.41 V to 1.61 V at ff MOS, bcs passives, -40 C and
+   3.6 V, against an aim of 1.30 V. With it, core_loop at fast_hot took its
+   operating point from the transient fallback, where the same bench on
+   the first start-up read 95.1 degrees, so the locked core_pm row had no
+   figure at fast_hot.
+
+Cause
+   Newton at 125 C. Taking parts out one at a time showed that the ramped
+   hold (the node sg with its pull-up, current sink and 0.3 pF) stopped
+   Newton in core_loop at fast_hot, and driving MNG straight from st let it
+   converge. A resistor in place of the current sink failed again, and the
+   direct drive failed as soon as two nodesets were dropped, so the
+   convergence at 125 C is fragile rather than broken by one device. Direct
+   Newton on the core at ff MOS, bcs passives and 2.7 V converged at 85 C
+   and 110 C and failed at 100 C, 115 C, 120 C and 125 C. With the first
+   start-up, the first version had the same failure only at that crossing
+   (entry 17).
+
+Fix
+   Not landed. The core keeps the first start-up, which starts and
+   recovers at every corner and crossing that was run. The thresholds of
+   section 7.1 of the architecture stay open, listed in signoff/pending.

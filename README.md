@@ -65,22 +65,8 @@ no layout. Its rows took 18 min (1104 s) on 8 cores. doc/datasheet.rst
 carries the same table and the main curves, drawn from that run by `make
 datasheet`.
 
-| Row | Limit | tt | Worst | Where | Source | Status |
-|---|---|---|---|---|---|---|
-| core_trim, core error after trim (mV) | -3 to 3 | -0.96 to 0.92 | 1.00 | fast_hot, sample 2 | extracted core | met |
-| trim_spread, error before trim, 3 sigma (mV) | stretch, no limit | -19.9 to 23.7 | 29.3 | slow_cold, 10 samples | extracted core | measured |
-| drift, box method (ppm/C) | at most 60 | 10.8 | 13.7 | fast_hot | extracted core | met |
-| drift_3sigma (ppm/C) | stretch, at most 100 | 16.6 | 16.6 | tt, 10 samples | extracted core | met |
-| function_typ, worst output error (%) | at most 0.25 | 0.0056 | 0.0056 | tt | extracted core | met |
-| function_corners, worst output error (%) | at most 1 | 0.0056 | 0.208 | fast_hot | extracted core | met |
-| psrr at 1 kHz (dB) | at least 46 | 59.6 | 58.1 | slow_cold | extracted core | met |
-| noise, 0.1 Hz to 10 Hz (uVpp) | stretch, at most 40 | 145 | 178 | fast_hot | extracted core | missed |
-| buffer_pm (deg) | at least 50 | 75.1 to 85.3 | 65.4 | fast_hot, 10 pF, code 7 | extracted core | met |
-| core_pm (deg) | at least 45 | 106.1 | 104.7 | fast_hot | schematic core | met |
-| startup, 2.4 V code with 200 pF (us) | at most 100 | 34.0 | 42.3 | slow_cold | extracted core | met |
-| core_start, core with the ladder (us) | at most 50 | 15.0 | 23.2 | fast_hot, 10 us ramp | extracted core | met |
-| supply_current (uA) | at most 160 | 102.2 | 102.2 | tt | extracted core | met |
-| model_match, model against transistors (mV) | at most 1 | 0.0088 | 0.0097 | slow_cold | extracted core | met |
+<!-- results: begin, written by make datasheet -->
+<!-- results: end -->
 
 "extracted core" means the extracted bgr_core with the other blocks on
 schematic; "schematic core" means every device from the schematics. The
