@@ -63,7 +63,11 @@ The core starts by itself from a supply ramp. A start-up branch injects
 current into the current amplifier until a copy of the core current passes
 70 % of its final value, and then stays on with a negligible residue. With
 a 10 us supply ramp and 200 pF on the pad, VOUT at the 2.4 V code settles
-within 0.5 % in the time given in section 4.
+within 0.5 % in the time given in section 4. After a 10 us dip of the
+supply to 1.2 V, which takes the core's current away, the output returns
+within 0.5 % of its value before the dip in 15.6 us to 20.2 us at the five
+crossings of process, passives, temperature and supply
+(``signoff run signoff/crossings.toml``, 2026-12-26).
 
 4 Electrical characteristics
 ============================
@@ -153,7 +157,7 @@ model composes from the blocks' runs at the corner's temperature.
 bgr_core is drawn by layout/bgr_core.py from the kit's npn13G2 cell and its
 KLayout PCells, with the nine npn units in a 3 x 3 common-centroid array.
 It is clean in the kit's DRC, matches its schematic in LVS, and measures
-0.216 mm2 (the area that ``signoff run signoff/bgr_core.toml`` reported in the CI run of section 4). The ladder, multiplexer, buffer and pad are not drawn.
+0.44 mm2 (the area that ``signoff run signoff/bgr_core.toml`` reported in the CI run of section 4). The ladder, multiplexer, buffer and pad are not drawn.
 
 .. figure:: bgr_core_layout.png
 
@@ -168,11 +172,12 @@ current density would need fewer instances per unit and break the trim
 window under mismatch, so the caveat stands, and silicon may show a
 curvature and trim spread that differ from the figures here.
 
-The output noise from 0.1 Hz to 10 Hz at the 2.4 V code misses its aim of
-40 uVpp (section 4). It is set by the flicker noise of the core amplifier's
-PMOS loads.
+The output noise from 0.1 Hz to 10 Hz at the 2.4 V code meets its aim of
+40 uVpp at tt and slow_cold and misses it at fast_hot (section 4). The
+buffer's input pair and the core amplifier's PMOS loads give most of it.
 
-At fast_hot's models with 3.6 V, one mismatch sample of ten runs a limit
-cycle at -40 C (``make corners``, 2026-12-25), and at the crossing of ss MOS, bcs passives, -40 C and 2.7 V the core
-chatters after start-up (``make crossings``, 2026-12-25). Both come from the start-up's release, which
-switches on a fixed current. The list of open items is signoff/pending.
+The start-up still releases on a fixed current. At ss MOS, bcs passives,
+-40 C and 2.7 V one mismatch sample of ten rests at VBG 0.639 V after
+start-up, and at the two 2.7 V crossings with ff MOS at 125 C the core has
+a second DC state near VBG 2.53 V (``signoff run signoff/crossings.toml``,
+2026-12-26). The list of open items is signoff/pending.

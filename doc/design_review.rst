@@ -10,7 +10,9 @@ The plan was reviewed before design work, and a second reading of it added
 one more case (R2-1). The first landing was reviewed again before bgr_core
 was drawn (L-1 to L-9), the work on the drawn core found six more cases
 (P-1 to P-6), and the output model and the planted faults found four
-(M-1 to M-4). The table below keeps each finding, with its severity,
+(M-1 to M-4). The plan of the second version was reviewed once (V-1 to V-7),
+the model and datasheet landing once more (R-1 to R-9), and the work on the
+second amplifier found two more cases (S-1 and S-2). The table below keeps each finding, with its severity,
 the fix or the reason for none, and the test or run that covers it in this
 project. A cover marked open is not built yet and has a row in
 signoff/pending. Figures named "the sign-off run" come from ``signoff run
@@ -297,3 +299,113 @@ blocks on schematic.
        shape as a term of its own. Which junction leaks was not looked
        into.
      - drift, and the model's fit residual core_fit_uv (8.4 uV at tt)
+   * - V-1
+     - A re-engage threshold at a third of the release threshold leaves a
+       false state permanent after a supply dip (VBG 0.577 V at ff MOS,
+       bcs passives, 125 C and 2.7 V in the first version).
+     - serious
+     - open. A start-up with a threshold that follows I and a hysteresis
+       near 2 was built and run, but it broke Newton at 125 C and was not
+       landed (doc/failures.rst, entry 26). The start-up still releases on
+       a fixed current, and mismatch sample 7 at ss MOS, bcs passives,
+       -40 C and 2.7 V rests at VBG 0.639 V.
+     - row supply_dip of signoff/crossings.toml (met at all five crossings,
+       15.6 us to 20.2 us, ``signoff run signoff/crossings.toml``,
+       2026-12-26); row
+       core_start_cold; listed in signoff/pending (startup-thresholds,
+       crossings:spec:core_start_cold)
+   * - V-2
+     - The load's degeneration comes out of MNC2's VDS, so 4 uA a side at
+       today's load width puts MNC2 into triode at slow_cold.
+     - serious
+     - The pair runs at 2 I, the loads are eight times wider at 16 um,
+       the Miller capacitor is 8 pF. core_start prints MNC2's margin above
+       VDSAT (224 mV at slow_cold, ``signoff sim signoff/core.toml
+       core_start``, 2026-12-26).
+     - core_start's mnc2_margin_mv, core_pm (95.7, 97.5 and 95.1 degrees
+       at tt, slow_cold and fast_hot, one ``signoff sim`` run each), noise
+   * - V-5
+     - fast_hot carries 1.23 times the noise of tt, so a budget set at tt
+       misses 40 uVpp at fast_hot.
+     - moderate
+     - Budget of 32.5 uVpp at tt. Three attempts reach 34.3 uVpp at tt and
+       41.5 uVpp at fast_hot (doc/failures.rst, entry 25).
+     - the noise stretch row at every corner; listed in signoff/pending
+   * - V-7
+     - The CI budget counted only the crossing rows, not the processor
+       time a 2-core machine needs.
+     - moderate
+     - The stability runs check the live window before trim instead of
+       searching it (880.9 s to 107.4 s of processor time for 12 runs at
+       tt), the trim search is a secant search (2 or 3 transients against
+       10, same codes on 16 samples), and the supply bench walks the eight
+       codes in one transient (118.6 s to 35.4 s). .ci/run prints its own
+       wall and processor time.
+     - the CI time in the README
+   * - R-1
+     - core_start with ten seeds at ss MOS, bcs passives, -40 C and 2.7 V:
+       five of ten samples settle later than 50 us.
+     - serious
+     - Partly. With the second amplifier 19 of the 20 cold samples settle
+       within 5.3 us to 30.9 us, and sample 7 at that crossing rests at
+       0.639 V.
+     - row core_start_cold of signoff/crossings.toml; listed in
+       signoff/pending
+   * - R-2
+     - A 10 us supply dip to 1.2 V at that crossing left VOUT 1.6 % low
+       180 us later.
+     - serious
+     - The supply-dip bench (benches/supply_dip.sp) prints the core's
+       current at the dip's bottom and the recovery time. With the second
+       amplifier VOUT is back within 0.5 % in 16.1 us there.
+     - row supply_dip of signoff/crossings.toml
+   * - R-3
+     - The layout script placed every device its row patterns missed in a
+       row titled "other", and RL1 and RL2 were not a matched pair.
+     - moderate
+     - Every device has a named group, and the script stops on a device
+       with none. The degeneration resistors are interleaved with a
+       dummy at each end, the bias string sits in the row beside its
+       mirror, and the start-up has a row of its own.
+     - layout/bgr_core.py and doc/bgr_core_layout.png; DRC and LVS in
+       signoff/bgr_core.toml
+   * - R-4
+     - The README's results table was typed by hand and differed from the
+       datasheet's.
+     - moderate
+     - ``make datasheet`` writes the README's results block between two
+       marker lines from the same run as doc/datasheet/results.rst, and
+       refuses a README whose markers are missing or out of order.
+     - tests/test_datasheet.py
+   * - R-7
+     - An output that oscillates about its code passes the function rows.
+     - moderate
+     - The function bench prints VOUT's peak-to-peak over its averaging
+       window (vout_pp_mv) and gives no figure above 1 mV. The check found
+       a real case at once (S-1).
+     - tests/test_benches.py, on a record that rings about its code
+   * - R-9
+     - The buffer's inputs see unequal source resistances, worst at the
+       2.4 V code.
+     - moderate
+     - The psrr bench also prints the rejection at 1 kHz at the 2.4 V code
+       (psrr_code7_1k_db, no row).
+     - the psrr bench's printout
+   * - S-1
+     - With the first amplifier, VBG rang at 508 kHz with a damping ratio
+       near 0.03 at fast_hot when the multiplexer tied it to the buffer's
+       input at the 2.4 V code, and core_pm read 104.7 degrees because
+       core_loop does not load VBG with that input.
+     - serious
+     - The second amplifier (doc/failures.rst, entry 20): 0.0007 mV peak to
+       peak at fast_hot. core_loop still loads VBG with the ladder and the
+       bias diode only.
+     - function's window check at every corner
+   * - S-2
+     - At ff MOS, 2.7 V and 125 C the core has a second DC state with VBG
+       near 2.53 V, the shunt off and the pair saturated, on which Newton
+       lands in psrr and core_loop. A transient from a supply ramp settles
+       at 1.191 V.
+     - serious
+     - open. The open-loop bench sweeps VBG only up to 1.13 V.
+     - listed in signoff/pending (core-upper-state, crossings:spec:psrr)

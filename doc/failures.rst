@@ -374,8 +374,13 @@ Cause
    opens a false state at the hot crossing (entry 14).
 
 Fix
-   None yet: a release with hysteresis, or a threshold that follows the
-   core's current over corners, is the next step. The case stands in
+   Partly. With the second amplifier (entries 21 to 24) ``signoff run
+   signoff/crossings.toml`` (2026-12-26) settled 19 of the 20 samples at
+   the two cold crossings within 5.3 us to 30.9 us, the startup bench
+   settled in 41.4 us and a supply dip recovered in 16.1 us at this
+   crossing. Sample 7 here ends at VBG 0.639 V with the start-up let go,
+   a false state of the kind that a re-engage threshold must catch. The
+   start-up of entry 26 did not land, so the case stands in
    signoff/pending.
 
 17. Operating point at the hot, fast crossing
@@ -391,7 +396,15 @@ Cause
    nodesets equal to that end state on every core node let it converge.
 
 Fix
-   None yet; the case stands in signoff/pending.
+   None yet. On the second amplifier Newton lands at both 2.7 V hot
+   crossings on a second DC state with VBG near 2.53 V, the shunt off and
+   the pair saturated (design review S-2), and at ss MOS, wcs passives,
+   125 C, 3.6 V and ff MOS, bcs passives, -40 C, 3.6 V psrr takes its
+   operating point from the transient fallback. Direct Newton on the
+   core's loop break at ff MOS, bcs passives and 2.7 V converged at 85 C
+   and 110 C and failed at 100 C and 115 C to 125 C, and none of a larger
+   itl1, looser tolerances, gmin, gshunt or pivtol changed that. The case
+   stands in signoff/pending.
 
 18. Limit cycle at -40 C on fast models
 =======================================
@@ -427,7 +440,13 @@ Fix
    over corners (or hysteresis), and a shunt that is let go gradually, so
    that VBG never overshoots to where the amplifier saturates. The case
    stands in signoff/pending; the drift row of signoff/core.toml judges
-   its mismatch samples at tt only, where all ten settle.
+   its mismatch samples at tt only, where all ten settle. On the second
+   amplifier a limit cycle of the same shape appeared on fast_hot's
+   nominal models at -40 C, and the bypass of the loads' degeneration
+   removed it (entry 22). At ff MOS, bcs passives, -40 C and 3.6 V the ten
+   samples of core_start settle within 5.3 us to 7.7 us and a supply dip
+   recovers in 16.9 us (``signoff run signoff/crossings.toml``,
+   2026-12-26). Sample 5 of the drift bench at fast_hot was not run again.
 
 19. Model off the transistors by 0.72 mV
 ========================================

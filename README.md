@@ -189,15 +189,20 @@ without mismatch.
 reads spice/bgr_core.spice, places the kit's npn13G2 cells from
 sg13g2_pr.gds and the kit's KLayout PCells (rppd, HV MOS, cap_cmim, made one
 at a time through $PYTHON_EXE by layout/pcell.py) in rows, and routes them
-in channels (layout/draw.py). The nine npn units of ten instances each stand
-in a 3 x 3 common-centroid array with Q2 in the centre and a ring of dummies,
-with Q3, Q4 and Q5 beside it; RA, R1 and R0 are interleaved with dummies at
-the ends; the amplifier's loads and the current amplifier's mirrors are
-interleaved finger by finger. `make extract` runs signoff's Magic
-extraction and layout/extracted.py, which gives every npn13G2 selft=0 as in
-the schematic, merges the fingers of each MOS as LVS does, and ties
-couplings under 0.5 fF to VSS at both ends (doc/failures.rst, entry 11).
-`make layout` runs DRC, LVS and extraction through signoff, and
+in channels (layout/draw.py). Every device belongs to a named group with a
+row of its own, and the script stops on a device that matches no group.
+The nine npn units of ten instances each stand in a 3 x 3 common-centroid
+array with Q2 in the centre and a ring of dummies, with Q3, Q4 and Q5
+beside it. RA, R1 and R0 are interleaved with dummies at the ends, and so
+are the two loads' degeneration resistors. The loads and the current
+amplifier's mirrors are interleaved finger by finger, the bias string's row
+lies beside the mirror's, and the start-up has its own row. The core
+measures 0.44 mm2, most of it the row of MIM capacitors (the 8 pF Miller
+capacitor and the loads' 15 pF bypasses). `make extract` runs signoff's
+Magic extraction and layout/extracted.py, which gives every npn13G2
+selft=0 as in the schematic, merges the fingers of each MOS as LVS does,
+and ties couplings under 0.5 fF to VSS at both ends (doc/failures.rst,
+entry 11). `make layout` runs DRC, LVS and extraction through signoff, and
 `make layout-png` draws doc/bgr_core_layout.png with layout/plot.py.
 
 ![bgr_core layout](doc/bgr_core_layout.png)
@@ -207,28 +212,29 @@ couplings under 0.5 fF to VSS at both ends (doc/failures.rst, entry 11).
 The main job draws and extracts bgr_core, then simulates the whole IP on
 transistors (the extracted core, the other blocks from their schematics) at
 27 C and 3.3 V, trimmed, at every code, and prints each code's output and
-error:
+error. On a fresh machine the first line installs the Python packages that
+the scripts import:
 
+    python3 -m pip install numpy scipy matplotlib pytest klayout gdstk
     make sim-typ
 
 The tests run the unit tests of the measurement and layout-rule code, the
-open-loop core bench, `signoff run` on every configuration in signoff/
-(core.toml and bgr_core.toml), and then print signoff/pending:
+open-loop core bench at the three corners and the five crossings, `signoff
+run` on every configuration in signoff/ (bgr_core.toml, core.toml and
+crossings.toml), and then print signoff/pending:
 
     make test
 
 `make trim` searches the trim code of the extracted core at tt and prints
-it (the function bench of the run above chose code 33). `make model` runs
-the output model's bench at the three corners and prints its error budget
-(section 3.1). `make datasheet` draws doc/datasheet's plots and writes its
-tables from the last `signoff run signoff/core.toml` in build/signoff/core.
-The commands need ngspice 45, Magic, KLayout and its Python module, the
-ihp-sg13g2 kit under $PDK_ROOT, Python 3 with numpy, scipy, matplotlib,
-pytest and gdstk, and signoff. .ci/run
-installs the Python packages and runs `make test`. Its run of 2026-12-25 in a
-clean clone of commit 06a1f80 with an empty HOME took 28 min (1682 s) on 8
-cores and passed: 142 unit tests, SIGNOFF PASS for bgr_core and SIGNOFF
-PASS for core, with all four circuit faults and the layout fault caught.
+it. `make model` runs the output model's bench at the three corners and
+prints its error budget (section 3.4). `make datasheet` draws
+doc/datasheet's plots and writes its tables and the README's results block
+from the last `signoff run signoff/core.toml` in build/signoff/core. The
+commands need ngspice 45, Magic, KLayout and its Python module, the
+ihp-sg13g2 kit under $PDK_ROOT, Python 3 with the packages above, and
+signoff. .ci/run installs the Python packages (and make and rsync where
+they are missing), runs `make test` and prints its own wall and processor
+time.
 
 ## 6 Changes from the source design
 
@@ -250,16 +256,25 @@ filtered near 53 kHz at tt so that the self-bias loop stays slower than the
 shunt loop, the trim switches' gates run from a filtered copy of VDD, and
 the start-up is released on a copy of the core current (doc/failures.rst).
 
+The second version of the amplifier runs its pair at twice the core
+current, about 4 uA a side at tt, against I/8 before. Its loads are eight
+times wider at the same 16 um length, so their gate voltage and saturation
+voltage stay as they were, and each is degenerated by 52 kOhm (gm RS of
+1.3 at tt) with a 15 pF bypass that takes the degeneration out above about
+200 kHz, where it slowed the start (doc/failures.rst, entry 22). The
+Miller capacitor grew with the pair's transconductance from 1 pF to 8 pF,
+and the string's units are 4 um by 40 um for R1's flicker noise. The
+output noise fell from 145 uVpp to 34 uVpp at tt.
+
 ## 7 Sign-off
 
-signoff is the sign-off tool the project needs, and it judges every row of
-the specification from signoff/core.toml, and the drawn core from
-signoff/bgr_core.toml. Its last line is the verdict, and only SIGNOFF PASS
-is signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending with its reason. Both configurations reach SIGNOFF PASS.
-signoff/pending still lists the project's own open items, which no
-configuration judges: the noise stretch row, the kit deck's gap on two
-layout rules, two crossings and one mismatch sample at fast_hot's models
-at -40 C. The design review's findings and their cover are in
+signoff is the sign-off tool the project needs. It judges every row of the
+specification from signoff/core.toml, the drawn core from
+signoff/bgr_core.toml, and the project's own rows at five crossings of
+process, passives, temperature and supply from signoff/crossings.toml. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in signoff/pending with its
+reason. signoff/pending also lists the project's own open items, which no
+configuration judges. The design review's findings and their cover are in
 doc/design_review.rst, the failures met on the way in doc/failures.rst, and
 the datasheet in doc/datasheet.rst.
