@@ -3,6 +3,7 @@
 # ==============================================================================
 import argparse
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -327,8 +328,11 @@ def figures(model, temps, vout_transistors):
 # Block runs
 # ------------------------------------------------------------------------------
 def nodesets(core_path):
-    """op.spice's nodesets for the core placed at core_path."""
-    return OP_SET.read_text().replace("xdut.xip.xcore.", f"{core_path}.")
+    """op.spice's nodesets for the core placed at core_path, without the
+    card of the buffer's nodes, which the core's own deck does not hold."""
+    text = re.sub(r"\* buffer, at the 1\.2 V code[^\n]*\n\.nodeset[^\n]*\n(?:\+[^\n]*\n)*", "",
+                  OP_SET.read_text())
+    return text.replace("xdut.xip.xcore.", f"{core_path}.")
 
 
 def small_signal(template, values, folder, name):

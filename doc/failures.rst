@@ -640,3 +640,28 @@ Fix
    Not landed. The core keeps the first start-up, which starts and
    recovers at every corner and crossing that was run. The thresholds of
    section 7.1 of the architecture stay open, listed in signoff/pending.
+
+27. Untrimmed stability runs without a Newton operating point
+=============================================================
+
+Seen
+   In the first clean-clone CI run of the second amplifier (2026-12-26),
+   all twelve stability runs at slow_cold took their operating point from
+   the transient fallback, so buffer_pm had no figure there, and the
+   Miller-capacitor fault's command failed on the clean copy. Before, each
+   stability run started its operating point after a trim search, and on
+   the first amplifier the untrimmed runs had converged.
+
+Cause
+   op.spice gave nodesets to the core's nodes only. With the buffer's
+   nodes left to Newton, the whole IP at slow_cold did not converge. The
+   same was seen at tt on a hand-made psrr deck of the merged start-up
+   work (entry 26): from a settled transient on every node Newton
+   converged at once, and from the core's nodes alone it failed.
+
+Fix
+   Nodesets on the buffer's nodes, VOUT and VSEL at the 1.2 V code. All 36
+   stability runs then gave a figure (71.4 degrees worst, fast_hot, 10 pF,
+   code 0), and psrr and noise read as before at the three corners
+   (``signoff sim signoff/core.toml stability``, ``psrr`` and ``noise``,
+   2026-12-26).

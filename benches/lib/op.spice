@@ -54,8 +54,9 @@
 + v(xdut.xip.xcore.xopen_xstart_rl)={0.88+0.72e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_xstart_c5)={1.08-0.50e-3*(optemp-27)}
 + v(xdut.xip.xcore.vg)={0.76-0.51e-3*(optemp-27)}
-* buffer, at the 1.2 V code
-+ v(vout)=1.2                    v(xdut.xip.bout)=1.2
+
+* buffer, at the 1.2 V code; the model's core deck drops this card
+.nodeset v(vout)=1.2             v(xdut.xip.bout)=1.2
 + v(xdut.xip.vsel)=0.6
 + v(xdut.xip.ibias)=0.79         v(xdut.xip.xbuffer.pbias)={vdd-0.83}
 + v(xdut.xip.xbuffer.tail)=1.83  v(xdut.xip.xbuffer.d1)=1.25
