@@ -157,7 +157,7 @@ model composes from the blocks' runs at the corner's temperature.
 bgr_core is drawn by layout/bgr_core.py from the kit's npn13G2 cell and its
 KLayout PCells, with the nine npn units in a 3 x 3 common-centroid array.
 It is clean in the kit's DRC, matches its schematic in LVS, and measures
-0.44 mm2 (the area that ``signoff run signoff/bgr_core.toml`` reported in the CI run of section 4). The ladder, multiplexer, buffer and pad are not drawn.
+0.39 mm2 (the area that ``signoff run signoff/bgr_core.toml`` reported in the CI run of section 4). The ladder, multiplexer, buffer and pad are not drawn.
 
 .. figure:: bgr_core_layout.png
 

@@ -399,8 +399,10 @@ Fix
    None yet. On the second amplifier Newton lands at both 2.7 V hot
    crossings on a second DC state with VBG near 2.53 V, the shunt off and
    the pair saturated (design review S-2), and at ss MOS, wcs passives,
-   125 C, 3.6 V and ff MOS, bcs passives, -40 C, 3.6 V psrr takes its
-   operating point from the transient fallback. Direct Newton on the
+   125 C and 3.6 V psrr takes its operating point from the transient
+   fallback (clean-clone CI run of d7c6a54, 2026-12-26). The buffer's
+   nodesets of entry 27 brought ff MOS, bcs passives, -40 C, 3.6 V to
+   63.7 dB. Direct Newton on the
    core's loop break at ff MOS, bcs passives and 2.7 V converged at 85 C
    and 110 C and failed at 100 C and 115 C to 125 C, and none of a larger
    itl1, looser tolerances, gmin, gshunt or pivtol changed that. The case
