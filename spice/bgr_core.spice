@@ -326,7 +326,7 @@ XMPL1  s1  pl  ls1 vdd sg13_hv_pmos w=64u l=16u ng=8       $ matched to MPL2
 * and CL2 the tail, which follows I, outran the mirror at start, d1 fell,
 * VBG overshot and the start-up re-engaged in a limit cycle at fast_hot and
 * -40 C. The capacitors act far above 10 Hz, so the noise gain stays.
-XRL2_1 vdd    rl2_1  vss rppd w=1u l=100u b=0              $ degeneration, 52 kOhm, gm RS 1.4 at tt
+XRL2_1 vdd    rl2_1  vss rppd w=1u l=100u b=0              $ degeneration, 52 kOhm, gm RS 1.3 at tt
 XRL2_2 rl2_1  ls2    vss rppd w=1u l=100u b=0
 XRL1_1 vdd    rl1_1  vss rppd w=1u l=100u b=0              $ matched to RL2
 XRL1_2 rl1_1  ls1    vss rppd w=1u l=100u b=0
