@@ -9,7 +9,11 @@ FUNC_DIR = build/signoff/core.sim.function/spec/function/tt
 TRIM_DIR = build/signoff/core.sim.trim/spec/trim/tt
 MODEL_DIR = build/signoff/core.sim.model/spec/model
 
-.PHONY: sim-typ trim model datasheet corners crossings test unit open-loop load-noise signoff gmid blocks layout gds extract layout-png clean
+.PHONY: deps sim-typ trim model datasheet corners crossings test unit open-loop load-noise signoff gmid blocks layout gds extract layout-png clean
+
+# Python packages that the scripts import, the install line of .ci/run
+deps:
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check numpy scipy matplotlib pytest klayout gdstk
 
 # whole IP on transistors at 27 C and 3.3 V, trimmed, every code
 sim-typ: extract
@@ -29,11 +33,12 @@ model: extract
 
 # doc/datasheet plots and tables, and the README's results block, from the
 # last signoff run of core.toml
-datasheet:
+datasheet: deps
 	$(PYTHON) -m addend.datasheet --run build/signoff/core --out doc/datasheet --readme README.md
 
-# every row's bench at slow_cold and fast_hot, the function record at tt, and
-# core_start and drift with ten seeds at the corners and crossings
+# every row's bench at slow_cold and fast_hot, the function record at tt,
+# core_start and drift with ten seeds at the corners and crossings, and the
+# VBG pulls beyond the rows' own at tt, the corners and crossings
 corners: extract
 	$(PYTHON) -m addend.corners
 
@@ -45,7 +50,7 @@ crossings: extract
 layout: extract
 	signoff run signoff/bgr_core.toml --only drc,lvs,pex
 
-gds:
+gds: deps
 	$(PYTHON) layout/bgr_core.py
 
 # Magic's netlist of the drawn core, made ready for simulation (layout/extracted.py)
@@ -57,16 +62,16 @@ extract: gds
 layout-png: gds
 	$${PYTHON_EXE:?PYTHON_EXE must name the KLayout Python} layout/plot.py build/gds/bgr_core.gds doc/bgr_core_layout.png
 
-# unit tests, the open-loop bench, every configuration, then what is open
-test: unit extract open-loop
+# unit tests, every configuration, then what is open
+test: unit extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-unit:
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
-# DR-3: VBG forced from 0 V to 1.13 V, the core must deliver more than its
-# load at every point, at the specification's corners and the five crossings
+# the open-loop bench at the specification's corners and the five crossings
+# on the core's schematic; signoff/core.toml and crossings.toml judge it
 OPEN_LOOP_CORNERS := tt slow_cold fast_hot ff_bcs_125c_2v7 ss_wcs_125c_3v6 \
                      ss_bcs_m40c_2v7 ff_wcs_125c_2v7 ff_bcs_m40c_3v6
 open-loop:

@@ -22,15 +22,21 @@ RECORD_BENCH   = "function"
 RECORD_CORNER  = "tt"
 RECORD_SAMPLES = 10
 SEED_CONFIG    = ROOT / "sim" / "seeds.toml"
+CROSSING_TOML  = ROOT / "signoff" / "crossings.toml"
 SEEDS          = 10
 CROSSINGS      = ("ff_bcs_125c_2v7", "ss_wcs_125c_3v6", "ss_bcs_m40c_2v7",
                   "ff_wcs_125c_2v7", "ff_bcs_m40c_3v6")
 # core.toml already runs drift with its ten seeds at slow_cold and fast_hot
 SEEDED         = (("core_start", CORNERS + CROSSINGS),
                   ("drift",      CROSSINGS))
+# VBG pulls beyond the rows' own: label, pulls, target_high
+PULLS          = (("high", "5u,1m", "1"),
+                  ("low",  "100u",  "0"))
+PULL_CORNERS   = ("tt",) + CORNERS
 JOBS           = os.cpu_count() or 2
 FIGURE_LINE    = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 CODE_ERROR     = "err_code{}_mv"
+PLAIN_NUMBER   = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 @dataclass
@@ -45,6 +51,7 @@ class Job:
     status:  int = None
     seconds: float = 0.0
     config:  Path = None               # None runs the main configuration
+    at:      dict = None               # --at NAME=VALUES beyond the rows' own
 
     def __post_init__(self):
         if self.out is None:
@@ -54,6 +61,8 @@ class Job:
         words = ["signoff", "sim", relative(self.config or config_path), self.bench,
                  "--corner", self.corner,
                  "-j", "1", "--out", relative(self.out)]
+        for name, values in (self.at or {}).items():
+            words += ["--at", f"{name}={values}"]
         if self.samples:
             words += ["--samples", str(self.samples)]
         return words
@@ -74,20 +83,28 @@ def relative(path):
 # Plan
 # ------------------------------------------------------------------------------
 def run_name(corner, conditions, sample):
-    """The folder that signoff sim gives one run (tt_ramp_10u, tt_temp_27_vdd_3.3_sample_2)."""
+    """The folder that signoff sim gives one run (tt_ramp_10u, tt_temp_27_vdd_3.3_sample_2),
+    with the conditions in the order of their names, as signoff sim takes them."""
     parts = [corner]
-    for key, value in conditions.items():
+    for key, value in sorted(conditions.items()):
         parts += [key, str(value)]
     if sample is not None:
         parts += ["sample", str(sample)]
     return "_".join(parts)
 
 
-def expected_runs(rows, samples):
-    """A nominal run where a row has no samples, and samples 1 to N where asked."""
+def sim_value(word):
+    """A value of --at as signoff sim reads it: a plain number becomes a float."""
+    return float(word) if PLAIN_NUMBER.fullmatch(word) else word
+
+
+def expected_runs(rows, samples, at=None):
+    """A nominal run where a row has no samples, and samples 1 to N where asked.
+    at holds --at's NAME=VALUES, which replace the rows' own values of NAME."""
+    given = {name: [sim_value(word) for word in values.split(",")] for name, values in (at or {}).items()}
     combos = []
     for row in rows:
-        for combo in configuration.combinations(row.get("at")):
+        for combo in configuration.combinations({**row.get("at", {}), **given}):
             if combo not in combos:
                 combos.append(combo)
     runs = []
@@ -98,7 +115,7 @@ def expected_runs(rows, samples):
     return runs
 
 
-def make_job(config, bench_name, corner, samples=None, out=None):
+def make_job(config, bench_name, corner, samples=None, out=None, at=None):
     """samples None takes the rows' own count, as --samples N where a row has samples."""
     entry = configuration.bench(config, bench_name)
     rows = configuration.rows(config, bench_name)
@@ -107,8 +124,8 @@ def make_job(config, bench_name, corner, samples=None, out=None):
     if samples is None:
         samples = max((row.get("samples", 0) for row in rows), default=0)
     log = "command.log" if "command" in entry else "post.log"
-    return Job(bench_name, corner, samples, expected_runs(rows, samples),
-               configuration.figure_names(rows), log, out)
+    return Job(bench_name, corner, samples, expected_runs(rows, samples, at),
+               configuration.figure_names(rows), log, out, at=at)
 
 
 def seeded_plan(config, seeded=SEEDED, samples=SEEDS, path=SEED_CONFIG):
@@ -121,6 +138,22 @@ def seeded_plan(config, seeded=SEEDED, samples=SEEDS, path=SEED_CONFIG):
                            out=OUT / "runs" / f"{bench_name}.{name}.seeds")
             job.config = Path(path)
             jobs.append(job)
+    return jobs
+
+
+def pull_plan(config, crossing, crossing_path=CROSSING_TOML, pulls=PULLS):
+    """The VBG pulls beyond the rows' own at the three corners and every crossing."""
+    jobs = []
+    for source, path, corner_names in ((config, None, PULL_CORNERS),
+                                       (crossing, crossing_path, CROSSINGS)):
+        for name in corner_names:
+            configuration.corner(source, name)
+            for label, pull, target_high in pulls:
+                job = make_job(source, "vbg_pull", name, 0, out=OUT / "runs" / f"vbg_pull.{name}.{label}",
+                               at={"pull": pull, "target_high": target_high})
+                if path:
+                    job.config = Path(path)
+                jobs.append(job)
     return jobs
 
 
@@ -258,7 +291,7 @@ def execute(job, config_path):
     logs = OUT / "logs"
     logs.mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
-    with open(logs / f"{job.bench}.{job.corner}.log", "w") as log:
+    with open(logs / f"{job.out.name}.log", "w") as log:
         done = subprocess.run(job.command(config_path), cwd=ROOT, stdout=log,
                               stderr=subprocess.STDOUT)
     job.status = done.returncode
@@ -268,7 +301,7 @@ def execute(job, config_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Every row's bench at slow_cold and fast_hot, "
-                                                 "and the seeded start and drift runs.")
+                                                 "the seeded start and drift runs, and the VBG pulls.")
     parser.add_argument("--config", default=str(configuration.CONFIG))
     parser.add_argument("--seeds", default=str(SEED_CONFIG))
     parser.add_argument("--jobs", type=int, default=JOBS)
@@ -278,6 +311,7 @@ def main(argv=None):
         config = configuration.load(args.config)
         jobs, orphans = plan(config)
         jobs += seeded_plan(configuration.load(args.seeds), path=args.seeds)
+        jobs += pull_plan(config, configuration.load(CROSSING_TOML))
         record = make_job(config, RECORD_BENCH, RECORD_CORNER, RECORD_SAMPLES)
     except BenchError as error:
         print(f"corners: {error}", file=sys.stderr)

@@ -24,6 +24,12 @@ RIPPLE_MAX = 1e-3             # V peak to peak over that window
 CORE_UNSTABLE_POLES = 1
 R1_NOMINAL = 13e3    # Ohm, five 2.6 kOhm units
 CASCODES   = ("xmpc1", "xmpc2", "xmp2c", "xmp3c", "xmptc", "xmpbc", "xmpic")
+# Recovery after a disturbance. A record must run on past its end by more
+# than every recovery row's 100 us, so that an output that never comes back
+# reads longer than the limit.
+RECOVERY_BAND   = 0.005    # share of VOUT's value before the disturbance
+RECOVERY_BEFORE = 20e-6    # s of record before it that sets that value
+RECOVERY_AFTER  = 120e-6   # s of record after it, at least
 
 
 def trim_result(folder):
@@ -207,7 +213,8 @@ def core_start(folder):
     final = measure.final_value(times, vbgs, 20e-6, 0.001)
     checks.alive(final)
     figures = {"vbg_final_v": final, "started": 1,
-               "settle_us": measure.settle_time(times, vbgs, final, 0.005, ramp) * 1e6}
+               "settle_us": measure.settle_time(times, vbgs, final, 0.005, ramp) * 1e6,
+               "vbg_peak_v": max(vbgs)}
     figures.update(core_bias(folder))
     return figures
 
@@ -239,37 +246,95 @@ def core_bias(folder):
 
 
 def open_loop(folder):
-    volts, surplus = read_columns(folder / "open_loop.dat", ["v-sweep", "surplus"])
-    worst_v, worst_a = checks.delivers(volts, surplus)
-    return {"min_surplus_ua": worst_a * 1e6, "min_surplus_at_v": worst_v}
+    """Both start-up branches of the opened core, from 0 V to VDD: the least
+    surplus below the live point and the least deficit above it, over the
+    points where each branch agrees with the comparator. margin_ua is the
+    least of them."""
+    path = folder / "sweep.dat"
+    top, = record(read_records(path), "top", 1, path)
+    columns = ["v-sweep", "surplus", "excess", "pullup", "q5"]
+    figures = checks.one_live_state(read_columns(folder / "holding.dat", columns),
+                                    read_columns(folder / "released.dat", columns), top)
+    printed = {name: figures.pop(name) for name in ("live_v", "release_margin", "release_at_v")}
+    for name, value in figures.items():
+        if value is not None:
+            printed[f"{name}_ua"] = value[0] * 1e6
+            printed[f"{name}_at_v"] = value[1]
+    printed["margin_ua"] = min(value[0] for value in figures.values() if value is not None) * 1e6
+    return printed
 
 
-def supply_dip(folder):
-    """VOUT at the 2.4 V code after a supply dip, against its value before
-    the dip, which must be live: VBG in the untrimmed window and VOUT
-    within 1 % of twice VBG (code 7 is the ladder's top tap)."""
-    path = folder / "dip.dat"
-    start, bottom, end = record(read_records(path), "dip", 3, path)
-    if not 0 < start < bottom < end:
-        raise BenchError(f"{path}: dip at {start}, {bottom}, {end} s is out of order")
-    times, vouts, vbgs, idds, drops = read_columns(
-        folder / "supply_dip.dat", ["time", "v(vout)", "v(vbg)", "idd", "r1_drop"])
-    before = [k for k, t in enumerate(times) if start - 20e-6 <= t <= start]
-    if len(before) < 2 or times[-1] < end:
-        raise BenchError(f"{folder / 'supply_dip.dat'}: does not cover the dip")
+def disturbance(path, key):
+    """Start, turn and end of a disturbance from its record, in order."""
+    start, turn, end = record(read_records(path), key, 3, path)
+    if not 0 < start < turn < end:
+        raise BenchError(f"{path}: {key} at {start}, {turn}, {end} s is out of order")
+    return start, turn, end
+
+
+def recovery(path, times, vouts, vbgs, start, end):
+    """VOUT at the 2.4 V code after a disturbance from start to end, against
+    its value before, which must be live: VBG in the untrimmed window and
+    VOUT within 1 % of twice VBG (code 7 is the ladder's top tap). An output
+    outside the band when the record ends has not come back, and its
+    recovery time is then the whole record after the end."""
+    measure_start = start - RECOVERY_BEFORE
+    before = [k for k, t in enumerate(times) if measure_start <= t <= start]
+    if len(before) < 2 or times[0] > measure_start or times[-1] < end + RECOVERY_AFTER:
+        raise BenchError(f"{path}: {times[0]:.4g} s to {times[-1]:.4g} s does not cover "
+                         f"{RECOVERY_BEFORE * 1e6:.0f} us before the disturbance and "
+                         f"{RECOVERY_AFTER * 1e6:.0f} us after it")
     vout_before = measure.final_value([times[k] for k in before], [vouts[k] for k in before],
-                                      20e-6, 0.001)
+                                      RECOVERY_BEFORE, 0.001)
     vbg_before = sum(vbgs[k] for k in before) / len(before)
     checks.alive(vbg_before)
     if abs(vout_before - 2 * vbg_before) > checks.VOUT_TOL * 2 * vbg_before:
-        raise BenchError(f"VOUT {vout_before:.4f} V before the dip is more than 1 % from "
+        raise BenchError(f"VOUT {vout_before:.4f} V before the disturbance is more than 1 % from "
                          f"twice VBG ({2 * vbg_before:.4f} V)")
-    return {"vout_before_v": vout_before,
-            "vbg_before_v": vbg_before,
-            "dip_idd_ua": measure.value_at(times, idds, bottom) * 1e6,
-            "dip_core_ua": measure.value_at(times, drops, bottom) / R1_NOMINAL * 1e6,
-            "vout_end_v": vouts[-1],
-            "recover_us": measure.settle_time(times, vouts, vout_before, 0.005, end) * 1e6}
+    figures = {"vout_before_v": vout_before,
+               "vbg_before_v": vbg_before,
+               "vout_end_v": vouts[-1],
+               "vbg_end_v": vbgs[-1]}
+    if abs(vouts[-1] - vout_before) > RECOVERY_BAND * vout_before:
+        figures.update(recovered=0, recover_us=(times[-1] - end) * 1e6)
+        return figures
+    settle = measure.settle_time(times, vouts, vout_before, RECOVERY_BAND, end)
+    figures.update(recovered=1, recover_us=settle * 1e6)
+    return figures
+
+
+def supply_dip(folder):
+    """The IP's supply current and the core's current at the dip's bottom."""
+    start, bottom, end = disturbance(folder / "dip.dat", "dip")
+    path = folder / "supply_dip.dat"
+    times, vouts, vbgs, idds, drops = read_columns(path, ["time", "v(vout)", "v(vbg)", "idd", "r1_drop"])
+    figures = recovery(path, times, vouts, vbgs, start, end)
+    figures["dip_idd_ua"] = measure.value_at(times, idds, bottom) * 1e6
+    figures["dip_core_ua"] = measure.value_at(times, drops, bottom) / R1_NOMINAL * 1e6
+    return figures
+
+
+def disturbed(folder, key, name):
+    """Recovery from the disturbance of record key, with VBG, VOUT and the
+    IP's supply current at its turn."""
+    start, turn, end = disturbance(folder / f"{key}.dat", key)
+    path = folder / f"{name}.dat"
+    times, vouts, vbgs, idds = read_columns(path, ["time", "v(vout)", "v(vbg)", "idd"])
+    figures = recovery(path, times, vouts, vbgs, start, end)
+    figures[f"{key}_vbg_v"] = measure.value_at(times, vbgs, turn)
+    figures[f"{key}_vout_v"] = measure.value_at(times, vouts, turn)
+    figures[f"{key}_idd_ua"] = measure.value_at(times, idds, turn) * 1e6
+    return figures
+
+
+def vbg_pull(folder):
+    """The turn is the end of the pull's hold, before the probe lets go."""
+    return disturbed(folder, "pull", "vbg_pull")
+
+
+def brownout(folder):
+    """The turn is the end of the hold at the low level, before VDD rises."""
+    return disturbed(folder, "low", "brownout")
 
 
 def supply(folder):
@@ -326,7 +391,7 @@ def noise(folder):
 BENCHES = {"function": function, "drift": drift, "psrr": psrr, "stability": stability,
            "core_loop": core_loop, "startup": startup, "core_start": core_start,
            "supply": supply, "noise": noise, "open_loop": open_loop,
-           "supply_dip": supply_dip}
+           "supply_dip": supply_dip, "vbg_pull": vbg_pull, "brownout": brownout}
 
 
 def main(argv=None):

@@ -15,7 +15,7 @@
 .include $ROOT/benches/lib/pins.spice
 
 vsup vdd 0 dc {vdd}
-xcore vdd 0 vbg trim0 trim1 trim2 trim3 trim4 trim5 ibias amp gate bgr_core_open
+xcore vdd 0 vbg trim0 trim1 trim2 trim3 trim4 trim5 ibias amp gate st bgr_core_open
 xladder vbg 0 t5 t6 t7 t8 t9 t10 t11 ladder
 xbias ibias ibias 0 0 sg13_hv_nmos w=4u l=4u ng=2      $ the buffer's bias diode
 
@@ -43,7 +43,7 @@ xbias ibias ibias 0 0 sg13_hv_nmos w=4u l=4u ng=2      $ the buffer's bias diode
 + v(xcore.vn)=0.84               v(xcore.tail)={0.255+0.89e-3*(optemp-27)}
 + v(xcore.c1)=1.17               v(xcore.c2)=1.17
 + v(xcore.c3)=1.14               v(xcore.xstart.sn)={vdd-1.02-1.05e-3*(optemp-27)}
-+ v(xcore.xstart.st)=0           v(xcore.xstart.rl)={0.88+0.72e-3*(optemp-27)}
++ v(st)=0                     v(xcore.xstart.rl)={0.88+0.72e-3*(optemp-27)}
 + v(xcore.xstart.c5)={1.08-0.50e-3*(optemp-27)}
 + v(gate)={0.76-0.51e-3*(optemp-27)}
 + v(xcore.rl1_1)={vdd-0.105-0.37e-3*(optemp-27)}

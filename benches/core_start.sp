@@ -17,7 +17,7 @@ xdut vdd 0 code0 code1 code2 trim0 trim1 trim2 trim3 trim4 trim5 vout vbg addend
 vramp ramp_value 0 dc {ramp}
 
 * schematic copy for the bias figures
-xcopy vdd 0 vbg_copy trim0 trim1 trim2 trim3 trim4 trim5 ibias_copy gate_copy gate_copy
+xcopy vdd 0 vbg_copy trim0 trim1 trim2 trim3 trim4 trim5 ibias_copy gate_copy gate_copy st_copy
 +     bgr_core_open
 xcopy_ladder vbg_copy 0 copy5 copy6 copy7 copy8 copy9 copy10 copy11 ladder
 xcopy_bias ibias_copy ibias_copy 0 0 sg13_hv_nmos w=4u l=4u ng=2

@@ -667,3 +667,108 @@ Fix
    code 0), and psrr and noise read as before at the three corners
    (``signoff sim signoff/core.toml stability``, ``psrr`` and ``noise``,
    2026-12-26).
+
+28. Upper state above 2 V
+=========================
+
+Seen
+   The open-loop bench, swept from 0 V to VDD with the start-up's output
+   held released, on the core's schematic at ff MOS, bcs passives, 125 C
+   and 2.7 V (2026-12-26): a deficit from the live point up to 1.9 V, then
+   a surplus of up to 49 uA from 2.0 V to 2.5 V, and a second zero near
+   2.53 V. A brown-out of VDD to 1.8 V (50 us down, 50 us held, 50 us up)
+   left VBG at 2.526 V and VOUT at 2.694 V there, and VBG at 2.565 V at ss
+   MOS, bcs passives, -40 C and 2.7 V.
+
+Cause
+   At about four times I the loads' 52 kOhm degeneration and the cascode
+   bias (vh, I/2 through the RV string) run out of room. pl, c1 and c2 fall
+   to about 0.74 V, both transistors of the pair saturate, d1 falls with
+   them, the shunt lets go and the positive self-bias loop holds VBG near
+   2.5 V. The start-up can't help, because the core's current is large.
+
+Fix
+   A guard follower, XMXG, with its gate on VBG and its source on MX's
+   gate. Three sizes were swept at both 2.7 V crossings with the bench
+   above.
+
+   1. On d1, 2 um by 1 um: d1 was held only at VBG less 0.9 V, MX's gate
+      reached 0.36 V to 0.56 V, and the surplus at 2.1 V to 2.5 V stayed.
+   2. On MX's gate, 2 um by 2 um: a deficit everywhere above the live
+      point at ff MOS, bcs passives, 125 C (least 16.7 uA), but a surplus
+      of 4.2 uA at 2.2 V at ss MOS, bcs passives, -40 C, so a state near
+      2.25 V remained there.
+   3. On MX's gate, 8 um by 1 um: the least deficit above the live point
+      is 30 uA at ss MOS, bcs passives, -40 C, and at least 69 uA at the
+      other six corners run. In the live state the guard carries at most
+      54 nA (ff MOS, wcs passives, 125 C, 2.7 V), from VDD, none from VBG.
+
+   Removing the state also gave Newton its operating point at both 2.7 V
+   hot crossings, where psrr had no figure before (entry 17).
+
+29. Start-up cycle after a pull on VBG at -40 C and 3.6 V
+=========================================================
+
+Seen
+   With the guard in place, pulling the VBG pin to VSS for 20 us, or
+   towards VDD for 5 us, at ff MOS, bcs passives, -40 C and 3.6 V left the
+   core in a cycle of about 28 us: st between 0.7 V and 3.2 V, VBG between
+   0.03 V and 1.37 V, d1 at 3.5 V (whole IP, core schematic, 2026-12-26).
+
+Cause
+   The release came late there (MPS 1.21 uA against Q5's 1.81 uA, a margin
+   of 1.5) while d1 stood at the rail. When st fell, MNF lifted MX's gate
+   to 1.3 V, the shunt emptied VBG within a microsecond, the core's current
+   died and st rose again.
+
+Fix
+   Four attempts, each run with every pull and the brown-out at the three
+   corners and five crossings (whole IP, core schematic):
+
+   1. 1 pF on st: no cycle on the schematic, but on the extracted core the
+      brown-out at ss MOS, bcs passives, -40 C, 2.7 V recovered only after
+      104 us, in four restarts. With 0.3 pF it took 20 us and with 3 pF
+      46 us, and 0.3 pF and 0.5 pF let the cycle at ff MOS, -40 C, 3.6 V
+      back, so no value served both.
+   2. MNG's gate filtered by a 0.5 um by 100 um NMOS and 2 pF or 5 pF, st
+      left fast: the cycle came back and VBG peaked at up to 2.0 V.
+   3. d1 pulled down through one diode while starting, in place of MNG:
+      none of the three -40 C corners recovered from a pull.
+   4. The release threshold of entry 30, and d1 held at two VGS (copies of
+      MNF and MX) while starting, with MNG kept and no capacitor on st:
+      every pull and the brown-out recovered within 37.4 us at every
+      corner and crossing run.
+
+30. A release threshold that follows I
+======================================
+
+Seen
+   With MPS's fixed current the release came at 0.19 of the live current
+   at 125 C, where the open-loop bench kept only 0.52 uA of surplus (ff
+   MOS, bcs passives, 2.7 V) and 0.86 uA (ff MOS, wcs passives, 2.7 V), and
+   at 0.54 of it at -40 C, a release margin of 1.86 at ss MOS, bcs
+   passives, 2.7 V and of 1.5 at ff MOS, bcs passives, 3.6 V.
+
+Cause
+   MPS's current falls with temperature while I rises, and its 2.6-fold
+   spread over the corners has nothing to do with R1.
+
+Fix
+   A Widlar copy of I from the string diode (QW, eight units, over RW)
+   sets the threshold, and MNS grew to 32 times MND so that MPSU's pull-up
+   (0.7 uA at -40 C and 3.6 V) moves the release by 0.02 uA rather than
+   0.18 uA. With eight RW units the release margin was 1.92 to 2.34 over
+   the eight corners, but the open-loop surplus fell to 1.05 uA at
+   slow_cold. Seven units give a margin of 1.75 to 2.13 and a surplus of
+   1.69 uA to 9.5 uA (open-loop bench, schematic, nominal).
+
+   Hysteresis was tried and is not in the design. MPS was split into two
+   halves, one switched off by st through an inverter, so that the
+   start-up took hold again at half the release threshold. The open-loop
+   bench then counted released points in deficit: -1.70 uA at 0.91 V at
+   ss MOS, bcs passives, -40 C, 2.7 V, and -1.00 uA at 0.54 V at ff MOS,
+   bcs passives, 125 C, 2.7 V. At -40 C the released core delivers a
+   surplus only above about 0.37 of its live current (1.5 uA at 0.50), so
+   a take-hold threshold at half of a release threshold that itself lies
+   at most at half the live current falls inside that deficit. Hysteresis
+   needs the core's surplus at low VBG raised at -40 C first.

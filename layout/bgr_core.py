@@ -30,24 +30,25 @@ TAP_EVERY = 3          # a substrate tie after every third npn, for LU.b
 # Named groups, one row each, bottom to top
 # ------------------------------------------------------------------------------
 # Every device must match one group: an unplaced device stops the script.
-# Q5 sits with Q4 and Q3 because its current is a copy of Q4's; the rest of
-# the start-up shares one row. The bias string sits beside the mirror that
-# it biases.
+# Q5 and QW sit with Q4 and Q3 because their currents are copies of Q4's,
+# and RW is interleaved with the string because its ratio to R1 sets the
+# release threshold; the rest of the start-up shares one row. The bias
+# string sits beside the mirror that it biases.
 ROWS = [
-    ("side npn",     [r"XQ4_\d+", r"XQ3_\d+", r"XQ5_\d+"]),
-    ("string",       [r"XRA\d+", r"XR1_\d+", r"XR0_\d+"]),
+    ("side npn",     [r"XQ4_\d+", r"XQ3_\d+", r"XQ5_\d+", r"XQW_\d+"]),
+    ("string",       [r"XRA\d+", r"XR1_\d+", r"XR0_\d+", r"XRW_\d+"]),
     ("rb",           [r"XRB\d+"]),
     ("trim",         [r"XRTF_\d+", r"XRT\d_\d+"]),
     ("switches a",   [r"XMS[012]$"]),
     ("switches b",   [r"XMS[345]$"]),
     ("trim drivers", [r"XMTN\d", r"XMTP\d", r"XMRT"]),
-    ("amplifier",    [r"XMNC[12]$", r"XMNT\w*", r"XMNF", r"XMNFS", r"XMX"]),
+    ("amplifier",    [r"XMNC[12]$", r"XMNT\w*", r"XMNF", r"XMNFS", r"XMX", r"XMXG"]),
     ("degeneration", [r"XRL[12]_\d+"]),
     ("loads",        [r"XMPL\d", r"XMPC[12]$"]),
     ("mirror",       [r"XMP2$", r"XMP3$", r"XMPT$", r"XMPB$", r"XMPI$",
                       r"XMP2C", r"XMP3C", r"XMPTC", r"XMPBC", r"XMPIC", r"XMRF"]),
     ("bias",         [r"XRV\d+", r"XRVL\d+", r"XMPV", r"XMN7", r"XMNV", r"XMNB", r"XMNC3"]),
-    ("start-up",     [r"XMPS\w*", r"XMNC5", r"XMPK\w*", r"XMPR\w*", r"XMND\w*", r"XMNS\w*",
+    ("start-up",     [r"XMPS\w*", r"XMPW", r"XMNCW", r"XMNC5", r"XMPK\w*", r"XMPR\w*", r"XMND\w*", r"XMNS\w*",
                       r"XMPSU\w*", r"XMNI\w*", r"XMNG\w*", r"XMST\w*", r"XMNH\w*", r"XMPH\w*",
                       r"XRST\w*", r"XCST\w*"]),
     ("caps",         [r"XC\w+"]),
@@ -56,7 +57,7 @@ ROWS = [
 # Resistor rows drawn as interleaved units, each group spread evenly and
 # mirrored about the row's centre, with a dummy at each end
 INTERDIGITATED = {
-    "string":       (r"XRA\d+", r"XR1_\d+", r"XR0_\d+"),
+    "string":       (r"XRA\d+", r"XR1_\d+", r"XR0_\d+", r"XRW_\d+"),
     "degeneration": (r"XRL1_\d+", r"XRL2_\d+"),
 }
 DUMMY_ENDS = ("string", "rb", "trim", "degeneration")

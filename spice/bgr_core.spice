@@ -4,7 +4,9 @@
 
 * The shunt loop is opened between the follower (amp) and the gate of MX
 * (gate) only in the core_loop bench. bgr_core at the end joins the two.
-.subckt bgr_core_open vdd vss vbg trim0 trim1 trim2 trim3 trim4 trim5 ibias amp gate
+* st, the start-up's output, is a port so that the open-loop bench can hold
+* it at either state; bgr_core leaves it as an internal net.
+.subckt bgr_core_open vdd vss vbg trim0 trim1 trim2 trim3 trim4 trim5 ibias amp gate st
 
 * ------------------------------------------------------------------------------
 * Input pair, N = 8
@@ -351,6 +353,14 @@ XMNT   tail nb vss vss sg13_hv_nmos w=8u l=8u ng=2          $ tail, 2 I (four MN
 XMNF   vdd d1  amp vss sg13_hv_nmos w=4u l=2u ng=1          $ level shift, puts d1 mid-window between the two cascodes
 XMNFS  amp nb   vss vss sg13_hv_nmos w=2u l=8u ng=1          $ follower sink, 2 uA
 XMX    vbg gate vss vss sg13_hv_nmos w=10u l=1u ng=2         $ shunt, 5 uA to 20 uA
+
+* Above about 2 V at 2.7 V the amplifier runs out of headroom (the loads'
+* degeneration and the cascode bias collapse at four times I), d1 falls, the
+* shunt lets go and the positive self-bias loop holds VBG near 2.5 V. The
+* guard, a follower from VBG, holds MX's gate at VBG less its threshold, so
+* the shunt always wins above that point. In the live state its VGS is
+* about 0.3 V below threshold (under 0.1 uA from VDD, none from VBG).
+XMXG   vdd vbg  gate vss sg13_hv_nmos w=8u l=1u ng=1         $ guard; 2u by 2u left a state at 2.2 V at ss, bcs, -40 C, 2.7 V
 XCC    d1  vbg cap_cmim w=73u l=73u                         $ Miller compensation, 8 pF, eight times the pair's gm; 4 pF rang near 330 kHz after start
 
 * ------------------------------------------------------------------------------
@@ -398,12 +408,12 @@ XMPIC  ibias vcp ki vdd sg13_hv_pmos w=4u l=1u ng=1         $ cascode
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
-Xstart vdd vss pk vcp gate vq vcn startup
+Xstart vdd vss pk vcp gate vq vcn st d1 startup
 
 .ends bgr_core_open
 
 .subckt bgr_core vdd vss vbg trim0 trim1 trim2 trim3 trim4 trim5 ibias
-Xopen vdd vss vbg trim0 trim1 trim2 trim3 trim4 trim5 ibias vg vg bgr_core_open
+Xopen vdd vss vbg trim0 trim1 trim2 trim3 trim4 trim5 ibias vg vg st bgr_core_open
 .ends bgr_core
 
 * ------------------------------------------------------------------------------
@@ -412,30 +422,92 @@ Xopen vdd vss vbg trim0 trim1 trim2 trim3 trim4 trim5 ibias vg vg bgr_core_open
 * The injection is released on a copy of I taken from Q5 beside the string
 * diode, and never on the level of VBG, because the loaded core can rest
 * near 0.8 V. Q5 sees no injected current, so the release can't hold itself.
-* The diode MPK takes what Q5 draws beyond MPS, so sn stays one VSG below
-* VDD and Q5 stays forward. A current comparator turns that excess into st,
+* The threshold is a Widlar copy of I from the same diode: QW's current grows
+* only with the log of I, so Q5 passes it at a fixed share of the live
+* current, set by RW over R1 at every corner and temperature. The diode MPK
+* takes what Q5 draws beyond the threshold, so sn stays one VSG below VDD
+* and Q5 stays forward. A current comparator turns that excess into st,
 * which swings rail to rail and drives every injector.
 
-.subckt startup vdd vss pk vcp vg vq vcn
+.subckt startup vdd vss pk vcp vg vq vcn st d1
 
-* release sense
-XMPS   sn  vss vdd vdd sg13_hv_pmos w=0.5u l=40u ng=1       $ about 1 uA; 32u chattered at -40 C (mismatch), 48u left a false state at ff, bcs, 125 C, 2.7 V
-XMNC5  sn  vcn c5  vss sg13_hv_nmos w=2u l=1u ng=1          $ cascode, narrow so c5 (Q5 VCE) rests near 1.05 V, below 1.2 V
-XQ5_1  c5  vq  vss vss npn13G2 Nx=1 selft=0                         $ as Q4's four units: I/2, so the
-XQ5_2  c5  vq  vss vss npn13G2 Nx=1 selft=0                         $ release comes once I/2 passes MPS
+* ------------------------------------------------------------------------------
+* Release threshold
+* ------------------------------------------------------------------------------
+* Q5 (I) passes QW at I = VT ln(16/8) / RW, which is (ln 2 / ln 8) (R1 / RW)
+* = 0.56 of the live I. A fixed PMOS current here released at 0.19 of the
+* live I at 125 C and at 0.54 at -40 C. Half as many units in Q5 and QW
+* spread the release too far over mismatch at -40 C.
+XQW_1  cw  vq  ew  vss npn13G2 Nx=1 selft=0                 $ sixteen units, twice Q4
+XQW_2  cw  vq  ew  vss npn13G2 Nx=1 selft=0
+XQW_3  cw  vq  ew  vss npn13G2 Nx=1 selft=0
+XQW_4  cw  vq  ew  vss npn13G2 Nx=1 selft=0
+XQW_5  cw  vq  ew  vss npn13G2 Nx=1 selft=0
+XQW_6  cw  vq  ew  vss npn13G2 Nx=1 selft=0
+XQW_7  cw  vq  ew  vss npn13G2 Nx=1 selft=0
+XQW_8  cw  vq  ew  vss npn13G2 Nx=1 selft=0
+XQW_9  cw  vq  ew  vss npn13G2 Nx=1 selft=0
+XQW_10 cw  vq  ew  vss npn13G2 Nx=1 selft=0
+XQW_11 cw  vq  ew  vss npn13G2 Nx=1 selft=0
+XQW_12 cw  vq  ew  vss npn13G2 Nx=1 selft=0
+XQW_13 cw  vq  ew  vss npn13G2 Nx=1 selft=0
+XQW_14 cw  vq  ew  vss npn13G2 Nx=1 selft=0
+XQW_15 cw  vq  ew  vss npn13G2 Nx=1 selft=0
+XQW_16 cw  vq  ew  vss npn13G2 Nx=1 selft=0
+
+* RW, 7.8 kOhm: two strings of six of R1's units. Seven units (0.48 of the
+* live I) left 0.47 uA of open-loop surplus for one seed at ss MOS, bcs
+* passives, -40 C, 2.7 V.
+XRW_1  ew     rw1    vss rppd w=4u l=40u b=0
+XRW_2  rw1    rw2    vss rppd w=4u l=40u b=0
+XRW_3  rw2    rw3    vss rppd w=4u l=40u b=0
+XRW_4  rw3    rw4    vss rppd w=4u l=40u b=0
+XRW_5  rw4    rw5    vss rppd w=4u l=40u b=0
+XRW_6  rw5    vss    vss rppd w=4u l=40u b=0
+XRW_7  ew     rw7    vss rppd w=4u l=40u b=0
+XRW_8  rw7    rw8    vss rppd w=4u l=40u b=0
+XRW_9  rw8    rw9    vss rppd w=4u l=40u b=0
+XRW_10 rw9    rw10   vss rppd w=4u l=40u b=0
+XRW_11 rw10   rw11   vss rppd w=4u l=40u b=0
+XRW_12 rw11   vss    vss rppd w=4u l=40u b=0
+
+XMNCW  pw  vcn cw  vss sg13_hv_nmos w=4u l=1u ng=1          $ cascode, density of MNC5, keeps QW's VCE below 1.2 V
+XMPW   pw  pw  vdd vdd sg13_hv_pmos w=4u l=8u ng=1          $ mirror input, long for matching
+XMPS   sn  pw  vdd vdd sg13_hv_pmos w=4u l=8u ng=1          $ threshold into sn, matched to MPW
+
+* ------------------------------------------------------------------------------
+* Release sense and comparator
+* ------------------------------------------------------------------------------
+XMNC5  sn  vcn c5  vss sg13_hv_nmos w=4u l=1u ng=1          $ cascode, narrow so c5 (Q5 VCE) rests near 1.05 V, below 1.2 V
+XQ5_1  c5  vq  vss vss npn13G2 Nx=1 selft=0                 $ eight units, as Q4: I
+XQ5_2  c5  vq  vss vss npn13G2 Nx=1 selft=0
 XQ5_3  c5  vq  vss vss npn13G2 Nx=1 selft=0
 XQ5_4  c5  vq  vss vss npn13G2 Nx=1 selft=0
-XMPK   sn  sn  vdd vdd sg13_hv_pmos w=2u l=4u ng=1          $ clamp, carries I/2 less MPS once released
+XQ5_5  c5  vq  vss vss npn13G2 Nx=1 selft=0
+XQ5_6  c5  vq  vss vss npn13G2 Nx=1 selft=0
+XQ5_7  c5  vq  vss vss npn13G2 Nx=1 selft=0
+XQ5_8  c5  vq  vss vss npn13G2 Nx=1 selft=0
+XMPK   sn  sn  vdd vdd sg13_hv_pmos w=2u l=4u ng=1          $ clamp, carries Q5's excess once released
 
-* release comparator
 XMPR   rl  sn  vdd vdd sg13_hv_pmos w=1u l=4u ng=1          $ half of MPK's excess
 XMND   rl  rl  vss vss sg13_hv_nmos w=0.5u l=4u ng=1        $ mirror input
-XMNS   st  rl  vss vss sg13_hv_nmos w=4u l=4u ng=1          $ eight times MND, so 4x the excess pulls st down
+XMNS   st  rl  vss vss sg13_hv_nmos w=16u l=4u ng=4         $ 32 times MND; at 8 times MPSU's pull-up moved the release by 0.18 uA
 XMPSU  st  vss vdd vdd sg13_hv_pmos w=0.5u l=64u ng=1       $ about 0.7 uA; with 128u the injection came late in the ramp and the VBIC pair stalled
 
-* injection
+* ------------------------------------------------------------------------------
+* Injection and hold
+* ------------------------------------------------------------------------------
 XMNI   pk  st  vss vss sg13_hv_nmos w=0.5u l=40u ng=1       $ a few uA out of the current-amplifier diode
 XMNIC  vcp st  vss vss sg13_hv_nmos w=0.5u l=40u ng=1       $ turns the PMOS cascodes on
 XMNG   vg  st  vss vss sg13_hv_nmos w=8u l=1u ng=2          $ holds the shunt off while starting, stronger than MNF with d1 at VDD
+
+* d1 is held near its working level while starting. Without the hold the
+* amplifier's output stood at the rail when st fell, the shunt emptied VBG
+* and the start-up took hold again, two or three times at ff MOS, bcs
+* passives, -40 C and 3.6 V. The two diodes copy MNF's and MX's VGS, so the
+* shunt takes over near its working current.
+XMNH   d1  st  h1  vss sg13_hv_nmos w=4u l=1u ng=1          $ switch
+XMNH1  h1  h1  h2  vss sg13_hv_nmos w=4u l=2u ng=1          $ as MNF
+XMNH2  h2  h2  vss vss sg13_hv_nmos w=20u l=1u ng=2         $ as MX
 
 .ends startup

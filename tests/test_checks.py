@@ -97,18 +97,6 @@ def test_post_exit_codes(capsys):
     assert post.main(["function", "--dir", str(CASES / "nowhere")]) == 1
 
 
-def test_open_loop_surplus():
-    figures = post.open_loop(CASES / "open_loop" / "live")
-    assert figures["min_surplus_ua"] == pytest.approx(4.0)
-    assert figures["min_surplus_at_v"] == pytest.approx(1.2)
-    with pytest.raises(BenchError, match="false state"):
-        post.open_loop(CASES / "open_loop" / "dead")
-    with pytest.raises(BenchError):
-        post.open_loop(CASES / "open_loop" / "garbled")
-    with pytest.raises(BenchError, match="not 0"):
-        checks.delivers([0.5, 1.2], [1e-6, 1e-6])
-
-
 # core_start's VBG record, made here: 0 us to 210 us in 1 us steps. A live
 # core ramps at 40 mV/us to 1.2 V and stays there; a dead one sits near
 # 2.4 uV with a 7 us ripple, as a core that never started.
@@ -144,6 +132,13 @@ def test_core_start_bias_figures(tmp_path):
     assert live["shunt_ua"] == pytest.approx(13.5)
     assert live["cascode_margin_mv"] == pytest.approx(130.0)   # xmpbc
     assert live["mnc2_margin_mv"] == pytest.approx(340.0)
+    assert live["vbg_peak_v"] == pytest.approx(1.2)
+    record = folder / "core_start.dat"
+    rows = record.read_text().splitlines()
+    rows[26] = f" {25e-6:.8e}  {1.31:.8e} "
+    record.write_text("\n".join(rows) + "\n")
+    assert post.core_start(folder)["vbg_peak_v"] == pytest.approx(1.31)
+    write_core_start(folder, True)
 
     path = folder / "core_op.dat"
     lines = path.read_text().splitlines()

@@ -64,6 +64,10 @@ def test_run_names_follow_signoff_sim():
     assert corners.run_name("slow_cold", {}, None) == "slow_cold"
     assert corners.run_name("fast_hot", {"cload": "2.2p", "code": 7}, None) == \
         "fast_hot_cload_2.2p_code_7"
+    assert corners.run_name("tt", {"target_high": 1, "pull": "100u"}, None) == \
+        "tt_pull_100u_target_high_1"
+    assert corners.run_name("tt", {"pull": "5u", "target_high": corners.sim_value("1")}, None) == \
+        "tt_pull_5u_target_high_1.0"
 
 
 def test_expected_runs_nominal_and_samples():
@@ -211,3 +215,61 @@ def test_seeded_plan_runs_every_seed_from_its_own_configuration():
     assert [sample for _, sample in seeded][:3] == [1, 2, 3] and len(seeded) == 20
     with pytest.raises(BenchError, match="corners named"):
         corners.seeded_plan(loaded, (("core_start", ("nokit_corner",)),), path=seeds)
+
+
+# ------------------------------------------------------------------------------
+# VBG pulls
+# ------------------------------------------------------------------------------
+def pull_jobs():
+    return corners.pull_plan(config.load(), config.load(corners.CROSSING_TOML))
+
+
+def test_pull_plan_covers_the_corners_and_crossings():
+    jobs = pull_jobs()
+    assert len(jobs) == 16
+    assert {one.corner for one in jobs} == set(corners.PULL_CORNERS + corners.CROSSINGS)
+    assert len({one.out for one in jobs}) == 16
+    high = jobs[0]
+    assert (high.corner, high.out.name, high.config) == ("tt", "vbg_pull.tt.high", None)
+    assert [corners.run_name(high.corner, *run) for run in high.runs] == \
+        ["tt_pull_5u_target_high_1.0", "tt_pull_1m_target_high_1.0"]
+    assert high.figures == ["recover_us"]
+    low = jobs[-1]
+    assert (low.corner, low.out.name) == ("ff_bcs_m40c_3v6", "vbg_pull.ff_bcs_m40c_3v6.low")
+    assert [corners.run_name(low.corner, *run) for run in low.runs] == \
+        ["ff_bcs_m40c_3v6_pull_100u_target_high_0.0"]
+
+
+def test_pull_commands_name_their_configuration_and_pulls():
+    jobs = pull_jobs()
+    words = jobs[0].command(config.CONFIG)
+    assert words[2] == "signoff/core.toml"
+    assert words[words.index("-j") + 1] == "1"
+    assert words[-4:] == ["--at", "pull=5u,1m", "--at", "target_high=1"]
+    assert "--samples" not in words
+    words = jobs[-1].command(config.CONFIG)
+    assert words[2] == "signoff/crossings.toml"
+    assert words[-4:] == ["--at", "pull=100u", "--at", "target_high=0"]
+    crossing = config.load(corners.CROSSING_TOML)
+    with pytest.raises(BenchError, match="benches named 'vbg_pull'"):
+        corners.pull_plan(small_config(), crossing)
+    with pytest.raises(BenchError, match="corners named 'tt'"):
+        corners.pull_plan(crossing, crossing)
+
+
+def test_pull_figures_land_in_the_summary(tmp_path):
+    high = pull_jobs()[0]
+    high.out = tmp_path / high.out.name
+    high.status = 0
+    folder = high.folder(*high.runs[0])
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("recovered = 1\nrecover_us = 12.5\n")
+    folder = high.folder(*high.runs[1])
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("vbg_pull: no figure: VBG 2.5259 V outside 1.136 V to 1.262 V\n")
+    lines, failed = corners.summary_lines([high])
+    assert failed
+    assert lines[0] == ("vbg_pull", "tt", "pull=5u target_high=1.0", "nominal", "recover_us", "12.5")
+    assert lines[1][:5] == ("vbg_pull", "tt", "pull=1m target_high=1.0", "nominal", "recover_us")
+    assert lines[1][5].startswith("failed: post.log:1: vbg_pull: no figure")
+    assert len(lines) == 2

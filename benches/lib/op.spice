@@ -50,7 +50,7 @@
 + v(xdut.xip.xcore.xopen_c2)=1.17
 + v(xdut.xip.xcore.xopen_c3)=1.14
 + v(xdut.xip.xcore.xopen_xstart_sn)={vdd-1.02-1.05e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_xstart_st)=0
++ v(xdut.xip.xcore.st)=0
 + v(xdut.xip.xcore.xopen_xstart_rl)={0.88+0.72e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_xstart_c5)={1.08-0.50e-3*(optemp-27)}
 + v(xdut.xip.xcore.vg)={0.76-0.51e-3*(optemp-27)}

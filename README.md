@@ -156,8 +156,10 @@ run above).
 
 `make corners` runs every row's bench at slow_cold and fast_hot with the
 rows' fixed-seed samples, the output error at every code for ten seeds at
-tt, and core_start and drift with ten seeds at slow_cold, fast_hot and the
-five crossings (sim/seeds.toml), one job per core. It was last run on
+tt, core_start and drift with ten seeds at slow_cold, fast_hot and the
+five crossings (sim/seeds.toml), and the VBG pull for 5 us and 1 ms towards
+VDD - 0.1 V and for 100 us to VSS at tt, slow_cold, fast_hot and the five
+crossings, one job per core. It was last run on
 2026-12-25 on the first amplifier, where it found the limit cycle of
 mismatch sample 5 at -40 C on fast_hot's models (doc/failures.rst, entry
 18). It has not been run on the second amplifier, and signoff/pending says
