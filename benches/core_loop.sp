@@ -42,9 +42,13 @@ xbias ibias ibias 0 0 sg13_hv_nmos w=4u l=4u ng=2      $ the buffer's bias diode
 + v(xcore.vx)={0.9-0.52e-3*(optemp-27)}
 + v(xcore.vn)=0.84               v(xcore.tail)={0.255+0.89e-3*(optemp-27)}
 + v(xcore.c1)=1.17               v(xcore.c2)=1.17
-+ v(xcore.c3)=1.14               v(xcore.xstart.sn)={vdd-1.02-1.05e-3*(optemp-27)}
-+ v(st)=0                     v(xcore.xstart.rl)={0.88+0.72e-3*(optemp-27)}
++ v(xcore.c3)=1.14               v(xcore.xstart.sn)={vdd-1.022+0.27e-3*(optemp-27)}
++ v(st)=0                     v(xcore.xstart.rl)={0.878-0.40e-3*(optemp-27)}
 + v(xcore.xstart.c5)={1.08-0.50e-3*(optemp-27)}
++ v(xcore.xstart.cw)={1.084-0.40e-3*(optemp-27)}
++ v(xcore.xstart.pw)={vdd-1.35-1.0e-3*(optemp-27)}
++ v(xcore.xstart.ew)={0.0253+0.09e-3*(optemp-27)}
++ v(xcore.xstart.h1)=0           v(xcore.xstart.h2)=0
 + v(gate)={0.76-0.51e-3*(optemp-27)}
 + v(xcore.rl1_1)={vdd-0.105-0.37e-3*(optemp-27)}
 + v(xcore.rl2_1)={vdd-0.105-0.37e-3*(optemp-27)}

@@ -12,7 +12,9 @@ was drawn (L-1 to L-9), the work on the drawn core found six more cases
 (P-1 to P-6), and the output model and the planted faults found four
 (M-1 to M-4). The plan of the second version was reviewed once (V-1 to V-7),
 the model and datasheet landing once more (R-1 to R-9), and the work on the
-second amplifier found two more cases (S-1 and S-2). The table below keeps each finding, with its severity,
+second amplifier found two more cases (S-1 and S-2). The plan of one live
+state and the landing of the quieter amplifier were reviewed once each
+(W-1 to W-5, T-1 to T-3). The tables below keep each finding, with its severity,
 the fix or the reason for none, and the test or run that covers it in this
 project. A cover marked open is not built yet and has a row in
 signoff/pending. Figures named "the sign-off run" come from ``signoff run
@@ -407,5 +409,66 @@ blocks on schematic.
        lands in psrr and core_loop. A transient from a supply ramp settles
        at 1.191 V.
      - serious
-     - open. The open-loop bench sweeps VBG only up to 1.13 V.
-     - listed in signoff/pending (core-upper-state, crossings:spec:psrr)
+     - A guard follower (XMXG) from VBG onto MX's gate turns the shunt on
+       wherever the amplifier has lost its headroom (doc/failures.rst,
+       entry 28). The open-loop bench now sweeps VBG to VDD and finds a
+       deficit everywhere above the live point, and psrr gets a Newton
+       operating point at all five crossings.
+     - rows open_loop and open_loop_seeds of both configurations; row psrr
+       of signoff/crossings.toml
+
+The plan's review of the one-live-state work (W-1 to W-5) and the review of
+the quieter-amplifier landing (T-1 to T-3) found the cases below. W-1, W-2
+and W-5 belong to the headroom and stability work, and T-3 to the packing
+of the core, and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W-3
+     - A cascode bias that no longer follows VBG is not enough alone: at
+       3.6 V the upper state could then hold VBG at 3.0 V to 3.4 V, where
+       Q2's base-collector junction is 0.3 V to 0.5 V forward.
+     - serious
+     - The guard acts on the shunt, not on the cascodes, and holds at
+       every VBG up to VDD. The sweep to VDD at fast_hot and at ff MOS, bcs
+       passives, -40 C, 3.6 V shows a deficit of at least 400 uA and
+       1300 uA above the live point.
+     - rows open_loop and open_loop_seeds (fast_hot with ten seeds)
+   * - W-4
+     - The proof of one state ignored mismatch, swept only one start-up
+       branch, could not see a relaxation cycle, and pulled VBG for 5 us
+       only.
+     - serious
+     - The open-loop bench holds st at VDD and at VSS, sweeps each branch
+       from 0 V to VDD, and judges each only where the comparator's own
+       currents agree with it, with ten seeds at ss MOS, bcs passives,
+       -40 C, 2.7 V and at fast_hot. Transient benches pull the VBG pin to
+       VDD - 0.1 V for 100 us (rows) and for 5 us and 1 ms (make corners),
+       to VSS for 20 us (row) and 100 us (make corners), and lower VDD to
+       1.8 V and back.
+     - rows open_loop, open_loop_seeds, vbg_pull_high, vbg_pull_low and
+       brownout
+   * - T-1
+     - signoff/pending said that sample 7 at ss MOS, bcs passives, -40 C
+       and 2.7 V rested at 0.639 V; its record was a relaxation cycle.
+     - moderate
+     - The start-up of doc/failures.rst, entries 29 and 30. All twenty
+       seeds at the two cold crossings settle.
+     - row core_start_cold of signoff/crossings.toml
+   * - T-2
+     - A slow brown-out, a 0.6 V dip of 50 us or a pull on the VBG pin left
+       the core in the upper state at three of seven corners, and at ff
+       MOS, bcs passives, -40 C, 3.6 V in a sustained cycle.
+     - serious
+     - The guard removes the upper state; the Widlar release threshold and
+       the hold of d1 while starting remove the cycle (doc/failures.rst,
+       entries 28 to 30).
+     - rows vbg_pull_high, vbg_pull_low and brownout of both
+       configurations, and the pulls of make corners

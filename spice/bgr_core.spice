@@ -510,4 +510,6 @@ XMNH   d1  st  h1  vss sg13_hv_nmos w=4u l=1u ng=1          $ switch
 XMNH1  h1  h1  h2  vss sg13_hv_nmos w=4u l=2u ng=1          $ as MNF
 XMNH2  h2  h2  vss vss sg13_hv_nmos w=20u l=1u ng=2         $ as MX
 
+XMNHL  h1  vdd vss vss sg13_hv_nmos w=0.5u l=200u ng=1      $ DC path for h1 and h2 once released, about 1 MOhm; without it Newton failed at tt and slow_cold
+
 .ends startup

@@ -49,10 +49,15 @@
 + v(xdut.xip.xcore.xopen_c1)=1.17
 + v(xdut.xip.xcore.xopen_c2)=1.17
 + v(xdut.xip.xcore.xopen_c3)=1.14
-+ v(xdut.xip.xcore.xopen_xstart_sn)={vdd-1.02-1.05e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_xstart_sn)={vdd-1.022+0.27e-3*(optemp-27)}
 + v(xdut.xip.xcore.st)=0
-+ v(xdut.xip.xcore.xopen_xstart_rl)={0.88+0.72e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_xstart_rl)={0.878-0.40e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_xstart_c5)={1.08-0.50e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_xstart_cw)={1.084-0.40e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_xstart_pw)={vdd-1.35-1.0e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_xstart_ew)={0.0253+0.09e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_xstart_h1)=0
++ v(xdut.xip.xcore.xopen_xstart_h2)=0
 + v(xdut.xip.xcore.vg)={0.76-0.51e-3*(optemp-27)}
 
 * buffer, at the 1.2 V code; the model's core deck drops this card

@@ -26,8 +26,8 @@ The blocks are listed below with their files.
 
 | Block | File | Function |
 |---|---|---|
-| bgr_core | spice/bgr_core.spice | bandgap with N = 8 npn pair, current amplifier, shunt MX, string and 6-bit trim, drawn |
-| startup | spice/bgr_core.spice | always-on start-up, released on a copy of the core current, drawn inside bgr_core |
+| bgr_core | spice/bgr_core.spice | bandgap with N = 8 npn pair, current amplifier, shunt MX with its guard, string and 6-bit trim, drawn |
+| startup | spice/bgr_core.spice | always-on start-up, released when a copy of the core current passes a Widlar copy of it, drawn inside bgr_core |
 | ladder | spice/ladder.spice | 12 equal rppd units on VBG |
 | dec3to8 | spice/dec3to8.spice | CODE to one-hot selects and complements |
 | mux8 | spice/mux8.spice | 1-of-8 transmission gates to VSEL |
@@ -207,18 +207,19 @@ entry 11). `make layout` runs DRC, LVS and extraction through signoff, and
 The main job draws and extracts bgr_core, then simulates the whole IP on
 transistors (the extracted core, the other blocks from their schematics) at
 27 C and 3.3 V, trimmed, at every code, and prints each code's output and
-error. On a fresh machine the first line installs the Python packages that
-the scripts import:
+error:
 
-    python3 -m pip install numpy scipy matplotlib pytest klayout gdstk
     make sim-typ
 
-The tests run the unit tests of the measurement and layout-rule code, the
-open-loop core bench at the three corners and the five crossings, `signoff
-run` on every configuration in signoff/ (bgr_core.toml, core.toml and
-crossings.toml), and then print signoff/pending:
+The tests run the unit tests of the measurement and layout-rule code,
+`signoff run` on every configuration in signoff/ (bgr_core.toml, core.toml
+and crossings.toml), and then print signoff/pending:
 
     make test
+
+Both first run `make deps`, which installs the Python packages that the
+scripts import (numpy, scipy, matplotlib, pytest, klayout and gdstk) with
+the same pip line as .ci/run, so they also work on a fresh machine.
 
 `make trim` searches the trim code of the extracted core at tt and prints
 it. `make model` runs the output model's bench at the three corners and
@@ -226,10 +227,9 @@ prints its error budget (section 3.4). `make datasheet` draws
 doc/datasheet's plots and writes its tables and the README's results block
 from the last `signoff run signoff/core.toml` in build/signoff/core. The
 commands need ngspice 45, Magic, KLayout and its Python module, the
-ihp-sg13g2 kit under $PDK_ROOT, Python 3 with the packages above, and
-signoff. .ci/run installs the Python packages (and make and rsync where
-they are missing), runs `make test` and prints its own wall and processor
-time.
+ihp-sg13g2 kit under $PDK_ROOT, Python 3 with pip, and signoff. .ci/run
+installs make and rsync where they are missing, runs `make deps` and `make
+test`, and prints its own wall and processor time.
 
 ## 6 Changes from the source design
 
