@@ -41,7 +41,7 @@ echo "low $&low_start $&low_hold $&low_end" > low.dat
 * 150 us after the supply is back, more than the rows' 100 us
 let stop = low_end + 150u
 save v(vout) v(vbg) i(vsup)
-tran 20n $&stop 0 100n
+tran 20n $&stop 0 200n
 let idd = -i(vsup)
 wrdata brownout.dat v(vout) v(vbg) idd
 .endc

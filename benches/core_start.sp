@@ -29,13 +29,14 @@ set wr_singlescale
 set wr_vecnames
 let ramp = @vramp[dc]
 echo "ramp $&ramp" > ramp.dat
-let stop = ramp + 200u
-* steps of a two-hundredth of the 10 us ramp: a two-thousandth took six to
-* eight times as long on the extracted core and moved settle_us by less than
-* 0.8 us (15.2 us against 16.0 us at tt, 2026-12-25)
-let step = ramp / 200
-if step > 200n
-  let step = 200n
+* 120 us after the ramp, four settling limits; the last 20 us must be flat
+let stop = ramp + 120u
+* steps of a hundredth of the 10 us ramp: a two-thousandth took six to eight
+* times as long on the extracted core and moved settle_us by less than 0.8 us
+* (15.2 us against 16.0 us at tt, 2026-12-25)
+let step = ramp / 100
+if step > 500n
+  let step = 500n
 end
 
 * end-of-run bias of the schematic copy

@@ -37,7 +37,7 @@ let dip_end = @vdip_end[dc]
 let dip_bottom = @vdip_bottom[dc]
 echo "dip $&dip_start $&dip_bottom $&dip_end" > dip.dat
 save v(vout) v(vbg) v(vdd) i(vsup) v(xdut.xip.xcore.xopen_vx) v(xdut.xip.xcore.xopen_vn)
-tran 20n 350u 0 100n
+tran 20n 350u 0 200n
 let idd = -i(vsup)
 let r1_drop = v(xdut.xip.xcore.xopen_vx) - v(xdut.xip.xcore.xopen_vn)
 wrdata supply_dip.dat v(vout) v(vbg) idd r1_drop

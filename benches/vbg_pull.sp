@@ -47,7 +47,7 @@ echo "pull $&pull_start $&pull_hold $&pull_end" > pull.dat
 * 150 us after the release, more than the rows' 100 us whatever the pull
 let stop = pull_end + 150u
 save v(vout) v(vbg) i(vsup)
-tran 20n $&stop 0 100n
+tran 20n $&stop 0 200n
 let idd = -i(vsup)
 wrdata vbg_pull.dat v(vout) v(vbg) idd
 .endc

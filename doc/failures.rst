@@ -736,8 +736,9 @@ Fix
       none of the three -40 C corners recovered from a pull.
    4. The release threshold of entry 30, and d1 held at two VGS (copies of
       MNF and MX) while starting, with MNG kept and no capacitor on st:
-      every pull and the brown-out recovered within 37.4 us at every
-      corner and crossing run.
+      every pull (5 us, 100 us and 1 ms towards VDD, 20 us and 100 us to
+      VSS) and the brown-out recovered within 34.7 us at every corner and
+      crossing run (the netlist as landed, with entry 31's DC path).
 
 30. A release threshold that follows I
 ======================================
@@ -772,3 +773,28 @@ Fix
    a take-hold threshold at half of a release threshold that itself lies
    at most at half the live current falls inside that deficit. Hysteresis
    needs the core's surplus at low VBG raised at -40 C first.
+
+31. Newton on the start-up's hold
+=================================
+
+Seen
+   The first clean-clone CI run of the start-up of entries 29 and 30
+   (2026-12-26): stability, psrr and noise at tt and slow_cold took their
+   operating point from the transient fallback, so buffer_pm, psrr and
+   noise had no figure there.
+
+Cause
+   Once released, the hold's nodes h1 and h2 hang between an off switch and
+   two diodes, set only by leakage (h1 read 0.22 V at tt and 0.93 V at
+   slow_cold at the end of a transient), and the new nodes had no
+   nodesets.
+
+Fix
+   Nodesets for cw, pw, ew, h1 and h2 (benches/lib/op.spice and
+   core_loop.sp), and a DC path on h1: MNHL, 0.5 um by 200 um with its gate
+   on VDD, about 1 MOhm. Newton then converged at tt and slow_cold in
+   psrr, noise and stability. Two other paths were tried. A 0.5 um by
+   100 um device took enough of the hold's current that the 5 us pull at
+   ss MOS, bcs passives, -40 C, 2.7 V took 90.9 us to recover. A 1 um by
+   1 um pull-down driven by an inverter on st made the transient stall in
+   Q2's VBIC model (timestep too small) in four of the pull runs.
