@@ -63,8 +63,17 @@ layout-png: gds
 	$${PYTHON_EXE:?PYTHON_EXE must name the KLayout Python} layout/plot.py build/gds/bgr_core.gds doc/bgr_core_layout.png
 
 # unit tests, every configuration, then what is open
+# core.toml ends on its planted faults, which run nearly one at a time, so
+# the other configurations run beside it at the lowest priority and take
+# only the cores that it leaves idle. Each log is printed in turn.
 test: unit extract
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/logs; status=0; \
+	signoff run signoff/core.toml > build/logs/core.log 2>&1 & core=$$!; \
+	for config in $(filter-out signoff/core.toml,$(CONFIGS)); do \
+	  nice -n 19 signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; \
+	done; \
+	wait $$core || status=1; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 unit: deps

@@ -56,18 +56,25 @@ VOUT is 2 x VBG x (CODE + 5)/12. A change of CODE needs no reset, and the
 output settles as after start-up. The buffer is stable from no load to
 200 pF on the pad at both ends of the output range.
 
-3.3 Start-up
-------------
+3.3 Start-up and recovery
+-------------------------
 
 The core starts by itself from a supply ramp. A start-up branch injects
-current into the current amplifier until a copy of the core current passes
-70 % of its final value, and then stays on with a negligible residue. With
-a 10 us supply ramp and 200 pF on the pad, VOUT at the 2.4 V code settles
-within 0.5 % in the time given in section 4. After a 10 us dip of the
-supply to 1.2 V, which takes the core's current away, the output returns
-within 0.5 % of its value before the dip in 15.6 us to 20.2 us at the five
-crossings of process, passives, temperature and supply
-(``signoff run signoff/crossings.toml``, 2026-12-26).
+current into the current amplifier, holds the shunt off and holds the
+amplifier's output at its working level until a copy of the core current
+passes a Widlar copy of it, near half of the final current at every corner,
+and then stays on with a negligible residue. With a 10 us supply ramp and
+200 pF on the pad, VOUT at the 2.4 V code settles within 0.5 % in the time
+given in section 4.
+
+The core has one state with current. A guard holds the shunt on wherever
+VBG rises beyond the amplifier's reach, so no event leaves VBG high. After
+each of these events VOUT at the 2.4 V code returns within 0.5 % of its
+value before it, at the three corners and the five crossings of process,
+passives, temperature and supply: a 10 us dip of the supply to 1.2 V, a
+slow brown-out to 1.8 V (50 us down, 50 us held, 50 us up), the VBG pin
+pulled towards VDD - 0.1 V through 2 kOhm for 100 us, and (at ff MOS, bcs
+passives, -40 C, 3.6 V) the pin pulled to VSS for 20 us. RECOVERY_SENTENCE
 
 4 Electrical characteristics
 ============================
@@ -176,8 +183,6 @@ The output noise from 0.1 Hz to 10 Hz at the 2.4 V code meets its aim of
 40 uVpp at tt and slow_cold and misses it at fast_hot (section 4). The
 buffer's input pair and the core amplifier's PMOS loads give most of it.
 
-The start-up still releases on a fixed current. At ss MOS, bcs passives,
--40 C and 2.7 V one mismatch sample of ten rests at VBG 0.639 V after
-start-up, and at the two 2.7 V crossings with ff MOS at 125 C the core has
-a second DC state near VBG 2.53 V (``signoff run signoff/crossings.toml``,
-2026-12-26). The list of open items is signoff/pending.
+VBG overshoots during a start, to PEAK_RANGE, before the shunt takes over,
+and the start-up has no hysteresis. The list of open items is
+signoff/pending.

@@ -261,6 +261,19 @@ Miller capacitor grew with the pair's transconductance from 1 pF to 8 pF,
 and the string's units are 4 um by 40 um for R1's flicker noise. The
 output noise fell from 145 uVpp to 34 uVpp at tt (the CI run of section 3).
 
+The core of the second version has one state with current. Above about
+2 V at 2.7 V the amplifier runs out of headroom, and the first cores held
+VBG near 2.5 V there after a brown-out or a pull on the VBG pin. A guard
+follower (XMXG) from VBG onto the shunt's gate turns the shunt on wherever
+that happens and sits well below its threshold in the live state. The
+start-up now releases when Q5's copy of the core current passes a Widlar
+copy of it (QW over RW), a fixed share of the live current set by RW over
+R1, where a fixed PMOS current had released at 0.19 of it at 125 C and at
+0.54 at -40 C. While it holds, the start-up also holds the amplifier's
+output d1 at two VGS, copies of the follower's and the shunt's, so that the
+shunt takes over near its working current and no longer empties VBG when
+st falls (doc/failures.rst, entries 28 to 31).
+
 ## 7 Sign-off
 
 signoff is the sign-off tool the project needs. It judges every row of the
