@@ -74,7 +74,10 @@ value before it, at the three corners and the five crossings of process,
 passives, temperature and supply: a 10 us dip of the supply to 1.2 V, a
 slow brown-out to 1.8 V (50 us down, 50 us held, 50 us up), the VBG pin
 pulled towards VDD - 0.1 V through 2 kOhm for 100 us, and (at ff MOS, bcs
-passives, -40 C, 3.6 V) the pin pulled to VSS for 20 us. RECOVERY_SENTENCE
+passives, -40 C, 3.6 V) the pin pulled to VSS for 20 us. The slowest return
+in the CI run of section 4 took 29.0 us, after the 100 us pull towards VDD
+at slow_cold (``signoff run signoff/core.toml`` and
+``signoff/crossings.toml``).
 
 4 Electrical characteristics
 ============================
@@ -164,7 +167,7 @@ model composes from the blocks' runs at the corner's temperature.
 bgr_core is drawn by layout/bgr_core.py from the kit's npn13G2 cell and its
 KLayout PCells, with the nine npn units in a 3 x 3 common-centroid array.
 It is clean in the kit's DRC, matches its schematic in LVS, and measures
-0.39 mm2 (the area that ``signoff run signoff/bgr_core.toml`` reported in the CI run of section 4). The ladder, multiplexer, buffer and pad are not drawn.
+0.42 mm2 (the area that ``signoff run signoff/bgr_core.toml`` reported in the CI run of section 4). The ladder, multiplexer, buffer and pad are not drawn.
 
 .. figure:: bgr_core_layout.png
 
@@ -183,6 +186,6 @@ The output noise from 0.1 Hz to 10 Hz at the 2.4 V code meets its aim of
 40 uVpp at tt and slow_cold and misses it at fast_hot (section 4). The
 buffer's input pair and the core amplifier's PMOS loads give most of it.
 
-VBG overshoots during a start, to PEAK_RANGE, before the shunt takes over,
+VBG overshoots during a start, to 1.37 V to 1.80 V over the corners and crossings, before the shunt takes over,
 and the start-up has no hysteresis. The list of open items is
 signoff/pending.

@@ -380,8 +380,9 @@ Fix
    settled in 41.4 us and a supply dip recovered in 16.1 us at this
    crossing. Sample 7 here ends at VBG 0.639 V with the start-up let go,
    a false state of the kind that a re-engage threshold must catch. The
-   start-up of entry 26 did not land, so the case stands in
-   signoff/pending.
+   start-up of entry 26 did not land. With the start-up of entries 29 and
+   30 all twenty cold samples settle within 37.4 us (clean-clone CI run of
+   62b6508, 2026-12-26).
 
 17. Operating point at the hot, fast crossing
 =============================================
@@ -405,8 +406,10 @@ Fix
    63.7 dB. Direct Newton on the
    core's loop break at ff MOS, bcs passives and 2.7 V converged at 85 C
    and 110 C and failed at 100 C and 115 C to 125 C, and none of a larger
-   itl1, looser tolerances, gmin, gshunt or pivtol changed that. The case
-   stands in signoff/pending.
+   itl1, looser tolerances, gmin, gshunt or pivtol changed that. Once the
+   guard of entry 28 removed the upper state, psrr and core_loop found
+   Newton operating points at all five crossings, where psrr reads
+   59.0 dB to 63.6 dB (clean-clone CI run of 62b6508).
 
 18. Limit cycle at -40 C on fast models
 =======================================
@@ -448,7 +451,9 @@ Fix
    removed it (entry 22). At ff MOS, bcs passives, -40 C and 3.6 V the ten
    samples of core_start settle within 5.3 us to 7.7 us and a supply dip
    recovers in 16.9 us (``signoff run signoff/crossings.toml``,
-   2026-12-26). Sample 5 of the drift bench at fast_hot was not run again.
+   2026-12-26). Sample 5 of the drift bench at fast_hot was not run again;
+   the open-loop bench with the ten seeds at fast_hot finds at least
+   8.44 uA of margin on both start-up branches (entry 30's start-up).
 
 19. Model off the transistors by 0.72 mV
 ========================================
@@ -798,3 +803,32 @@ Fix
    ss MOS, bcs passives, -40 C, 2.7 V took 90.9 us to recover. A 1 um by
    1 um pull-down driven by an inverter on st made the transient stall in
    Q2's VBIC model (timestep too small) in four of the pull runs.
+
+32. VBG overshoot during a start
+================================
+
+Seen
+   VBG peaks at 1.37 V to 1.80 V during a start from a 10 us ramp, against
+   an aim of 1.30 V, highest at -40 C (core_start, clean-clone CI run of
+   62b6508).
+
+Cause
+   After st falls the shunt is off and VBG still lies below the live point,
+   so the amplifier's output d1 drops to about 0.8 V. The positive
+   self-bias loop then carries VBG past the live point faster than the
+   amplifier, slowed by its 8 pF Miller capacitor and the loads' bypass
+   capacitors, can lift d1 the 0.9 V back to the shunt's working level
+   (one 120 us run at ss MOS, bcs passives, -40 C, 2.7 V on the core's
+   schematic, not kept).
+
+Fix
+   None yet. Three attempts on the core's schematic at the three corners
+   and five crossings (one-off decks, not kept):
+
+   1. The hold of d1 at two VGS alone (as landed): 1.37 V to 1.80 V.
+   2. A pull-up of d1 while holding, 1 um by 8 um from VDD with its gate on
+      st, so that d1 also starts from its working level: 1.38 V to 1.76 V.
+   3. The same pull-up at 2 um by 4 um: 1.37 V to 1.75 V.
+
+   The overshoot recovers within the core_start limit at every corner and
+   seed. The aim stays in signoff/pending.
