@@ -75,7 +75,7 @@ passives, temperature and supply: a 10 us dip of the supply to 1.2 V, a
 slow brown-out to 1.8 V (50 us down, 50 us held, 50 us up), the VBG pin
 pulled towards VDD - 0.1 V through 2 kOhm for 100 us, and (at ff MOS, bcs
 passives, -40 C, 3.6 V) the pin pulled to VSS for 20 us. The slowest return
-in the CI run of section 4 took 29.0 us, after the 100 us pull towards VDD
+in the CI run of section 4 took 28.9 us, after the 100 us pull towards VDD
 at slow_cold (``signoff run signoff/core.toml`` and
 ``signoff/crossings.toml``).
 

@@ -99,8 +99,8 @@ buffer's xmn3 (2.7 %), from that run's noise_split.txt at tt (the loads
 appear there under Magic's names x13 and x44). The project's own rows of
 core.toml (open_loop, open_loop_seeds, vbg_pull_high and brownout) are
 binding and met: at least 2.66 uA of open-loop margin, and VOUT back
-within 0.5 % within 29.0 us of a 100 us pull on the VBG pin and within
-18.2 us of a brown-out to 1.8 V.
+within 0.5 % within 28.9 us of a 100 us pull on the VBG pin and within
+18.1 us of a brown-out to 1.8 V.
 
 Beside the rows, the same run prints these figures.
 
