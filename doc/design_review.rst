@@ -438,8 +438,8 @@ of the core, and are not built yet.
      - serious
      - The guard acts on the shunt, not on the cascodes, and holds at
        every VBG up to VDD. The sweep to VDD at fast_hot and at ff MOS, bcs
-       passives, -40 C, 3.6 V shows a deficit of at least 400 uA and
-       1300 uA above the live point.
+       passives, -40 C, 3.6 V shows a deficit of at least 419.7 uA and
+       1367.9 uA above the live point (clean-clone CI run of 62b6508).
      - rows open_loop and open_loop_seeds (fast_hot with ten seeds)
    * - W-4
      - The proof of one state ignored mismatch, swept only one start-up
@@ -460,7 +460,8 @@ of the core, and are not built yet.
        and 2.7 V rested at 0.639 V; its record was a relaxation cycle.
      - moderate
      - The start-up of doc/failures.rst, entries 29 and 30. All twenty
-       seeds at the two cold crossings settle.
+       seeds at the two cold crossings settle, within 37.4 us (clean-clone
+       CI run of 62b6508).
      - row core_start_cold of signoff/crossings.toml
    * - T-2
      - A slow brown-out, a 0.6 V dip of 50 us or a pull on the VBG pin left
