@@ -222,9 +222,10 @@ def core_start(folder):
 def core_bias(folder):
     """The bias of the core's schematic copy at the end of the run, which
     must have started too: Q5's VCE, what the start-up still injects as a
-    share of I (Q3's copy of it), the shunt's current, the least VDS above
-    VDSAT over the PMOS cascodes, and the same margin of MNC2, whose drain
-    pl also sets the degenerated loads' gates."""
+    share of I (Q3's copy of it), the shunt's current, the upper-state
+    guard's current, the least VDS above VDSAT over the PMOS cascodes, and
+    the same margin of MNC2, whose drain pl also sets the degenerated
+    loads' gates."""
     path = folder / "core_op.dat"
     records = read_records(path)
     checks.alive(record(records, "vbg_copy", 1, path)[0])
@@ -232,6 +233,7 @@ def core_bias(folder):
     core_current, = record(records, "core_current", 1, path)
     injection, = record(records, "injection", 1, path)
     shunt, = record(records, "shunt_current", 1, path)
+    guard, = record(records, "guard_current", 1, path)
     cascodes = {name[len("cascode_"):]: tuple(record(records, name, 2, path))
                 for name in {key for key, values in records if key.startswith("cascode_")}}
     if len(cascodes) != len(CASCODES) or set(cascodes) != set(CASCODES):
@@ -241,6 +243,7 @@ def core_bias(folder):
     return {"q5_vce_v": vce,
             "injection_pct": measure.share_pct(injection, core_current),
             "shunt_ua": shunt * 1e6,
+            "guard_na": guard * 1e9,
             "cascode_margin_mv": margin * 1e3,
             "mnc2_margin_mv": mnc2_margin * 1e3}
 

@@ -43,7 +43,7 @@ end
 save v(vbg) v(vbg_copy) v(xcopy.xstart.c5)
 save @n.xcopy.xmnc3.nsg13_hv_nmos[ids]
 save @n.xcopy.xstart.xmni.nsg13_hv_nmos[ids]
-save @n.xcopy.xmx.nsg13_hv_nmos[ids]
+save @n.xcopy.xmx.nsg13_hv_nmos[ids] @n.xcopy.xmxg.nsg13_hv_nmos[ids]
 save @n.xcopy.xmpc1.nsg13_hv_pmos[vds] @n.xcopy.xmpc1.nsg13_hv_pmos[vdss]
 save @n.xcopy.xmpc2.nsg13_hv_pmos[vds] @n.xcopy.xmpc2.nsg13_hv_pmos[vdss]
 save @n.xcopy.xmp2c.nsg13_hv_pmos[vds] @n.xcopy.xmp2c.nsg13_hv_pmos[vdss]
@@ -60,12 +60,15 @@ let q5_vce = v(xcopy.xstart.c5)[last]
 let core_current = @n.xcopy.xmnc3.nsg13_hv_nmos[ids][last]
 let injection = @n.xcopy.xstart.xmni.nsg13_hv_nmos[ids][last]
 let shunt = @n.xcopy.xmx.nsg13_hv_nmos[ids][last]
+* the upper-state guard, from VDD into MX's gate, which the live state must leave nearly off
+let guard = @n.xcopy.xmxg.nsg13_hv_nmos[ids][last]
 let vbg_copy_end = v(vbg_copy)[last]
 echo "vbg_copy $&vbg_copy_end" > core_op.dat
 echo "q5_vce $&q5_vce" >> core_op.dat
 echo "core_current $&core_current" >> core_op.dat
 echo "injection $&injection" >> core_op.dat
 echo "shunt_current $&shunt" >> core_op.dat
+echo "guard_current $&guard" >> core_op.dat
 let cascode_vds = @n.xcopy.xmpc1.nsg13_hv_pmos[vds][last]
 let cascode_vdsat = @n.xcopy.xmpc1.nsg13_hv_pmos[vdss][last]
 echo "cascode_xmpc1 $&cascode_vds $&cascode_vdsat" >> core_op.dat

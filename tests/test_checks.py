@@ -130,6 +130,7 @@ def test_core_start_bias_figures(tmp_path):
     assert live["q5_vce_v"] == pytest.approx(1.079)
     assert live["injection_pct"] == pytest.approx(0.5)
     assert live["shunt_ua"] == pytest.approx(13.5)
+    assert live["guard_na"] == pytest.approx(54.0)
     assert live["cascode_margin_mv"] == pytest.approx(130.0)   # xmpbc
     assert live["mnc2_margin_mv"] == pytest.approx(340.0)
     assert live["vbg_peak_v"] == pytest.approx(1.2)
@@ -144,6 +145,9 @@ def test_core_start_bias_figures(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(line for line in lines if not line.startswith("cascode_xmpic")) + "\n")
     with pytest.raises(BenchError, match="cascodes"):
+        post.core_start(folder)
+    path.write_text("\n".join(line for line in lines if not line.startswith("guard_current")) + "\n")
+    with pytest.raises(BenchError, match="guard_current"):
         post.core_start(folder)
     path.write_text("\n".join(line for line in lines if not line.startswith("collector_xmnc2")) + "\n")
     with pytest.raises(BenchError, match="collector_xmnc2"):
