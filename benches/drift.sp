@@ -21,6 +21,12 @@ let output_code = 1
 
 .control
 echo " temp-sweep v(vout) v(vbg)" > drift.dat
+* With ngspice's gmin of 1e-12 S the start at 110 C of mismatch sample 4 on
+* ff MOS with bcs passives cut its steps to 0.02 ns to 3 ns from 13 us on
+* and had not finished after 30 minutes, while 109 C and 111 C ran through;
+* at 1e-15 S it ran through and the other samples moved by at most
+* 0.05 ppm/C (fast_hot and tt, 2026-12-26)
+option gmin=1e-15
 foreach drift_temp -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   option temp=$drift_temp
   tran 50n 80u 0 100n
