@@ -25,7 +25,8 @@ echo " temp-sweep v(vout) v(vbg)" > drift.dat
 * ff MOS with bcs passives cut its steps to 0.02 ns to 3 ns from 13 us on
 * and had not finished after 30 minutes, while 109 C and 111 C ran through;
 * at 1e-15 S it ran through and the other samples moved by at most
-* 0.05 ppm/C (fast_hot and tt, 2026-12-26)
+* 0.051 ppm/C, one step of the 10 uV printed (fast_hot and tt, 2026-12-26;
+* doc/failures.rst, entry 33)
 option gmin=1e-15
 foreach drift_temp -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   option temp=$drift_temp

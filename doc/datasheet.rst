@@ -186,6 +186,15 @@ The output noise from 0.1 Hz to 10 Hz at the 2.4 V code meets its aim of
 40 uVpp at tt and slow_cold and misses it at fast_hot (section 4). The
 buffer's input pair and the core amplifier's PMOS loads give most of it.
 
-VBG overshoots during a start, to 1.37 V to 1.80 V over the corners and crossings, before the shunt takes over,
-and the start-up has no hysteresis. The list of open items is
-signoff/pending.
+VBG overshoots during a start, to 1.36 V to 1.80 V over the corners, crossings
+and the ten seeds at each (``make corners`` on 206b21a), before the shunt
+takes over, and the start-up has no hysteresis.
+
+At ss MOS, bcs passives, 2.7 V and 125 C the buffer's input pair leaves
+saturation at the 1.2 V code. For one of ten mismatch samples there VOUT
+lies 6.88 mV below VBG at 125 C and drifts by 41.6 ppm/C, and the other nine
+drift by 9.7 ppm/C to 17.7 ppm/C, against 8.3 ppm/C to 10.9 ppm/C at every
+other corner and crossing (``make corners``, drift runs on 932b095). The
+1.0 V code was not run there at 125 C.
+
+The list of open items is signoff/pending.

@@ -236,24 +236,31 @@ blocks on schematic.
      - At ss MOS, bcs passives, -40 C and 2.7 V the extracted core chatters:
        core_start 59.6 us, and the whole IP does not settle in 200 us.
      - serious
-     - open: a start-up release with hysteresis, or a threshold that
-       follows the core's current (doc/failures.rst, entry 16)
-     - ``make crossings`` (doc/crossings.rst); listed in signoff/pending
+     - The start-up releases on a Widlar copy of I and holds d1 while
+       starting (doc/failures.rst, entries 29 and 30). There core_start
+       settles within 37.4 us over the ten seeds and the supply dip
+       within 20.2 us (clean-clone CI run of 62b6508).
+     - rows core_start_cold and supply_dip of signoff/crossings.toml
    * - P-5
      - At ff MOS, bcs passives, 125 C and 2.7 V Newton fails on the whole
        IP, so psrr and buffer_pm have no figure there.
      - moderate
-     - open (doc/failures.rst, entry 17)
-     - ``make crossings`` (doc/crossings.rst); listed in signoff/pending
+     - The guard removed the neighbouring upper state (doc/failures.rst,
+       entries 17 and 28), and Newton converges there: psrr reads at least
+       59.0 dB at all five crossings (clean-clone CI run of 62b6508).
+     - row psrr of signoff/crossings.toml, whose post refuses an operating
+       point from optran
    * - P-6
      - At fast_hot's models and 3.6 V, mismatch sample 5 of the drift
        bench runs a limit cycle at -40 C (VBG 0.04 V to 1.67 V, period
        1.57 us): the start-up releases with VBG far above its live point
        and the shunt empties VBG.
      - serious
-     - open (doc/failures.rst, entry 18)
-     - ``make corners`` (drift at fast_hot, sample 5: 1386.7 ppm/C);
-       listed in signoff/pending
+     - The start-up of doc/failures.rst, entries 29 and 30: sample 5 of
+       the drift bench at fast_hot reads 9.59 ppm/C (make corners,
+       drift runs on 932b095).
+     - ``make corners`` (drift with ten seeds at slow_cold, fast_hot and
+       the five crossings)
    * - P-3
      - The kit's DRC deck never flags two wide lines facing each other and
        flags LU.b only for an N+ polygon lying wholly beyond 20 um.

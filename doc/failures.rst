@@ -705,8 +705,10 @@ Fix
       2.25 V remained there.
    3. On MX's gate, 8 um by 1 um: the least deficit above the live point
       is 30 uA at ss MOS, bcs passives, -40 C, and at least 69 uA at the
-      other six corners run. In the live state the guard carries at most
-      54 nA (ff MOS, wcs passives, 125 C, 2.7 V), from VDD, none from VBG.
+      other six corners run. In the live state the guard carries current
+      from VDD, none from VBG: core_start's guard_na reads 55.2 nA nominal
+      and at most 69.6 nA over the ten seeds at ff MOS, wcs passives,
+      125 C, 2.7 V, and less everywhere else (make corners on 206b21a).
 
    Removing the state also gave Newton its operating point at both 2.7 V
    hot crossings, where psrr had no figure before (entry 17).
@@ -736,7 +738,15 @@ Fix
       46 us, and 0.3 pF and 0.5 pF let the cycle at ff MOS, -40 C, 3.6 V
       back, so no value served both.
    2. MNG's gate filtered by a 0.5 um by 100 um NMOS and 2 pF or 5 pF, st
-      left fast: the cycle came back and VBG peaked at up to 2.0 V.
+      left fast: the cycle came back and VBG peaked at up to 2.0 V. This is
+      the ramped hold of entry 26 tried again with the upper state gone.
+      Newton with it, in core_loop on the core's schematic as landed plus
+      the filter (2 pF) and a nodeset on its node (2026-12-26): it
+      converged at fast_hot, at ff MOS, bcs passives, 125 C, 2.7 V and at
+      ff MOS, wcs passives, 125 C, 2.7 V, and at ss MOS, wcs passives,
+      125 C, 3.6 V gmin and source stepping failed and the bench fell back
+      to a transient operating point. The netlist as landed converged by
+      gmin stepping at all four.
    3. d1 pulled down through one diode while starting, in place of MNG:
       none of the three -40 C corners recovered from a pull.
    4. The release threshold of entry 30, and d1 held at two VGS (copies of
@@ -778,6 +788,42 @@ Fix
    a take-hold threshold at half of a release threshold that itself lies
    at most at half the live current falls inside that deficit. Hysteresis
    needs the core's surplus at low VBG raised at -40 C first.
+
+   As landed, QW has sixteen units and Q5 eight, over RW of 7.8 kOhm (two
+   strings of six of R1's units), which releases at (ln 2 / ln 8) (R1 /
+   RW), 0.56 of the live I, before the Early effect and the base currents.
+   The clean-clone CI run of 62b6508 printed a release margin of 1.67 at
+   tt and 1.42 to 2.25 over the corners, crossings and seeds, lowest for
+   sample 7 at ss MOS, bcs passives, -40 C, 2.7 V.
+
+   A fourth try (2026-12-26) put eight units in each string of RW
+   (10.4 kOhm). At ss MOS, bcs passives, -40 C, 2.7 V the open-loop bench
+   printed a release margin of 2.26 nominal and 1.83 to 2.65 over the ten
+   seeds, but the released branch's surplus at the release fell to
+   0.89 uA nominal and to -0.62 uA for sample 6, four seeds below 1 uA: a
+   core released there sinks more than it gets and the start-up takes
+   hold again. It is not in the design.
+
+   Why the two aims meet at -40 C, from the open-loop bench's released
+   branch on the core's schematic at that crossing, nominal (2026-12-26,
+   a diagnostic copy of the bench that also saved MP3, MX and Q5):
+
+   - The shunt is off below the live point (MX 0 uA from 1.18 V down), so
+     the released core's surplus is MP3's K I, 5.5 times the string's I,
+     less the string, RB and the ladder. RB and the ladder fall only with
+     VBG, not with I, and the surplus crosses zero at 0.957 V, where Q5
+     carries 1.35 uA, 0.37 of its 3.6 uA at the live point. A release margin of 2
+     leaves the release at 0.5 of the live current, so only 0.13 of it is
+     left for mismatch.
+   - The threshold's VBE difference is VT ln 2, 13.9 mV at -40 C, so a
+     mismatch e between QW's and Q4's units moves the threshold by
+     e / ln 2. Over the ten seeds the release margin's spread was 1.42 to
+     2.20 at that crossing in the CI run of 62b6508.
+   - A release at 0.5 of the live current with that spread reaches the
+     released deficit on some seeds, as the fourth try shows. Raising K,
+     or taking RB's and the ladder's current from I rather than from
+     VBG, would move the zero lower; both change the core's loop gain,
+     supply current and stability, and are not part of this change.
 
 31. Newton on the start-up's hold
 =================================
@@ -832,3 +878,69 @@ Fix
 
    The overshoot recovers within the core_start limit at every corner and
    seed. The aim stays in signoff/pending.
+
+33. A drift run that ngspice could not finish
+=============================================
+
+Seen
+   ``make corners`` on 206b21a (2026-12-26): the drift bench's run of
+   mismatch sample 4 on ff MOS with bcs passives had not finished after
+   signoff's 30 minutes at fast_hot, at ff MOS, bcs passives, 125 C, 2.7 V
+   and at ff MOS, bcs passives, -40 C, 3.6 V (the same models, since the
+   bench sets its own temperatures), so those three runs gave no figure.
+   All three had written the points from -40 C to 95 C and stood in the
+   start at 110 C.
+
+Cause
+   A copy of the run at 110 C alone, trimmed to the same code 36: from
+   about 13 us, as VBG passed 1.25 V on its way to the overshoot, ngspice
+   cut its step again and again to between 0.02 ns and 3 ns, and took
+   minutes per microsecond. No node moved by more than 1 mV with more than
+   one turn between 13.0 us and 13.35 us, so the circuit was not ringing
+   there. The same start at 109 C and at 111 C ran through 20 us at the
+   usual speed and settled at VBG 1.1993 V and 1.1992 V; code 32 at 110 C
+   crawled as code 36 did. More Newton iterations per step (itl4 = 100),
+   a shorter largest step (20 ns) and the trapezoidal method each still
+   crawled past 13 us.
+
+Fix
+   The drift bench sets gmin to 1e-15 S in place of ngspice's 1e-12 S.
+   The run then went through in 3 minutes and read 9.15 ppm/C, and the
+   other ten runs at fast_hot and the eleven at tt moved by at most
+   0.051 ppm/C, which is one step of the bench's printed 10 uV, against
+   the same runs at 1e-12 S (``signoff sim`` on a copy of the project,
+   2026-12-26). The drift runs of ``make corners`` were made again with
+   it.
+
+34. The buffer's input pair out of saturation at 125 C
+=======================================================
+
+Seen
+   ``make corners`` (2026-12-26, drift runs on 932b095): at ss MOS, bcs
+   passives, 2.7 V the drift bench read 9.7 ppm/C to 17.7 ppm/C for nine
+   of the ten mismatch samples and 41.6 ppm/C for sample 7 (mean plus
+   three sigma 44.0 ppm/C), while VBG's own drift was 8.5 ppm/C to
+   10.2 ppm/C for all ten, and VOUT's 8.3 ppm/C to 10.9 ppm/C at every
+   other corner and crossing. VOUT at the 1.2 V code of sample 7 lay
+   6.88 mV below VBG at 125 C and 1.21 mV below at 110 C, against 0.11 mV
+   above at -40 C. For the other nine the difference fell by 0.19 mV to
+   1.52 mV between 110 C and 125 C.
+
+Cause
+   A copy of that run at 125 C, 100 us after the ramp, with the buffer's
+   devices saved: the input pair's VDS is 0.098 V and 0.115 V against a
+   VDSAT of 0.160 V, so both sides are in triode, at 8.7 uA a side. The
+   NMOS mirror loads (10 um by 40 um) need a VGS of 1.555 V there, with a
+   VDSAT of 0.738 V, and their gate sits within 0.1 V of the pair's
+   common source, which is the input (0.6 V at the 1.2 V code) plus the
+   pair's VSG. bcs passives raise I and so the buffer's bias, and ss MOS
+   at 125 C raises the loads' VGS, so this corner has the least room; the
+   1.0 V code puts the input 0.1 V lower still and was not run at 125 C.
+
+Fix
+   None yet. The buffer stays as it is in this change, which is the
+   core's start-up; the finding is listed in signoff/pending
+   (buffer-input-headroom) with its figures. The loads need a lower VGS
+   at that current (a shorter or wider device, or less current), checked
+   against the noise row, in which the buffer's pair is now the largest
+   share.

@@ -173,7 +173,8 @@ Above the live point the released core sinks at least 21.3 uA more than it
 delivers at every point up to VDD, so no state but the live one remains.
 The same bench prints the release margin, Q5's live current over its
 current at the release: 1.42 to 2.25 over the corners, crossings and seeds,
-against an aim of 2 (signoff/pending). `make open-loop` runs the bench at
+and 1.39 at the lowest with the ten seeds at slow_cold in `make corners`
+below, against an aim of 2 (signoff/pending). `make open-loop` runs the bench at
 the three corners and five crossings outside signoff.
 
 `make corners` runs every row's bench at slow_cold and fast_hot with the
@@ -181,14 +182,33 @@ rows' fixed-seed samples, the output error at every code for ten seeds at
 tt, core_start and drift with ten seeds at slow_cold, fast_hot and the
 five crossings (sim/seeds.toml), and the VBG pull for 5 us and 1 ms towards
 VDD - 0.1 V and for 100 us to VSS at tt, slow_cold, fast_hot and the five
-crossings, one job per core. It was last run on 2026-12-25 on the first
-amplifier, where it found the limit cycle of mismatch sample 5 at -40 C on
-fast_hot's models (doc/failures.rst, entry 18). It has not been run on the
-second amplifier or on this start-up, and signoff/pending says so. The same
-pulls (5 us, 100 us and 1 ms towards VDD - 0.1 V, 20 us and 100 us to VSS)
-and the brown-out were run on the core's schematic at the three corners and
-five crossings while the start-up was designed (one-off decks, not kept),
-and VOUT came back within 0.5 % within 34.7 us after each.
+crossings, one job per core. It last ran on 206b21a on 2026-12-26 (57 runs
+of signoff sim, 4348 s on 8 cores), and its drift runs were made again on
+932b095 after the change of doc/failures.rst, entry 33. What it printed:
+
+- core_start: all 81 runs started. From a 10 us ramp, with ten seeds at
+  each of the two corners and five crossings, VBG settled within 0.5 % in
+  5.6 us to 37.4 us after the ramp (limit 50 us), the slowest sample 9 at
+  ss MOS, bcs passives, -40 C, 2.7 V. VBG peaked at 1.36 V to 1.80 V, and
+  the guard carried at most 69.6 nA in the live state.
+- drift, ten seeds: every sample gave a figure. VOUT's drift at the 1.2 V code
+  was 8.4 ppm/C to 10.4 ppm/C at slow_cold and 8.4 ppm/C to 10.1 ppm/C at
+  fast_hot (mean plus three sigma 11.4 ppm/C and 10.9 ppm/C; sample 5 at
+  fast_hot 9.59 ppm/C), and 8.3 ppm/C to 10.9 ppm/C at four of the
+  crossings (limit 60 ppm/C). At ss MOS, bcs passives, 2.7 V it was
+  9.7 ppm/C to 17.7 ppm/C and 41.6 ppm/C for sample 7, with VBG's own drift
+  at 8.5 ppm/C to 10.2 ppm/C: the buffer's input pair leaves saturation
+  there at 125 C (doc/failures.rst, entry 34; signoff/pending,
+  buffer-input-headroom).
+- The VBG pulls: VOUT at the 2.4 V code came back within 0.5 % within
+  8.1 us to 31.5 us of the release in all 24 runs (limit 100 us).
+- open_loop with ten seeds: at least 1.26 uA at slow_cold (sample 2) and
+  8.44 uA at fast_hot, with release margins of 1.39 to 2.25.
+- The other rows' benches at slow_cold and fast_hot gave the figures of
+  the CI run above, the stretch noise row at fast_hot (41.57 uVpp) again
+  the only one missed. One figure lies outside every row: the supply
+  current at fast_hot is 168.4 uA, where the specification gives its
+  160 uA at tt alone.
 
 ### 3.4 Output model
 
@@ -217,7 +237,7 @@ beside it. RA, R1 and R0 are interleaved with dummies at the ends, and so
 are the two loads' degeneration resistors. The loads and the current
 amplifier's mirrors are interleaved finger by finger, the bias string's row
 lies beside the mirror's, and the start-up has its own row. The core
-measures 0.39 mm2, most of it the row of MIM capacitors (the 8 pF Miller
+measures 0.42 mm2, most of it the row of MIM capacitors (the 8 pF Miller
 capacitor and the loads' 15 pF bypasses). `make extract` runs signoff's
 Magic extraction and layout/extracted.py, which gives every npn13G2
 selft=0 as in the schematic, merges the fingers of each MOS as LVS does,
@@ -290,7 +310,9 @@ The core of the second version has one state with current. Above about
 2 V at 2.7 V the amplifier runs out of headroom, and the first cores held
 VBG near 2.5 V there after a brown-out or a pull on the VBG pin. A guard
 follower (XMXG) from VBG onto the shunt's gate turns the shunt on wherever
-that happens and sits well below its threshold in the live state. The
+that happens and sits below its threshold in the live state, where
+core_start prints its current (at most 69.6 nA over the corners,
+crossings and seeds of the `make corners` run of section 3.3). The
 start-up now releases when Q5's copy of the core current passes a Widlar
 copy of it (QW over RW), a fixed share of the live current set by RW over
 R1, where a fixed PMOS current had released at 0.19 of it at 125 C and at
