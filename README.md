@@ -126,7 +126,13 @@ Beside the rows, the same run prints these figures.
 time on 8 cores (its closing line). The wall time is within the second
 version's budget of 30 min; the processor time is 3.2 min over its 190 min.
 The run of 62b6508, whose benches differ only in the drift bench's gmin and
-one more current saved by core_start, took 24.6 min and 183.2 min.
+one more current saved by core_start, took 24.6 min and 183.2 min, and a
+clean-clone run of 9a43b2b, which changes only the README and the datasheet
+from 77a918b, took 29.9 min (1792 s) and 221.9 min (13315 s). In that last
+run the runs of core.toml's drift, psrr, noise, function and stability
+benches took 23 % to 41 % longer than in the run of 77a918b with the same
+decks and netlists, so the spread comes from the machine, and the benches
+lack the margin to absorb it (signoff/pending, ci-processor-time).
 
 ### 3.1 Crossings
 
