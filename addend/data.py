@@ -65,6 +65,54 @@ def read_columns(path, names):
     return [columns[name] for name in names]
 
 
+SWEEP_TEMPS  = range(-40, 126)   # C, every degree that benches/lib/temp_sweep.spice solves
+SWEEP_AGREE  = 1e-6              # the two sweeps' shared start, in the probes' units
+
+
+def read_temperature_sweeps(folder, name, names, log="run.log"):
+    """The files NAME_down.dat and NAME_up.dat of temp_sweep.spice, joined into
+    one sweep that rises through every degree from -40 C to 125 C, as columns
+    of temperature and then of each name. The run's log, in the folder, must
+    show that the sweeps started and that no operating point after that came
+    from ngspice's transient fallback (optran)."""
+    folder = Path(folder)
+    check_sweep_log(folder / log, name)
+    parts = []
+    for side in ("down", "up"):
+        path = folder / f"{name}_{side}.dat"
+        if path.is_file():
+            parts.append((path, read_columns(path, ["temp-sweep", *names])))
+    if not parts:
+        raise BenchError(f"{folder / name}_down.dat, {name}_up.dat: missing")
+    rows = {}
+    for path, columns in parts:
+        for row in zip(*columns):
+            degree = round(row[0])
+            if abs(row[0] - degree) > 1e-6:
+                raise BenchError(f"{path}: {row[0]:g} C is not a whole degree")
+            if degree in rows and any(abs(a - b) > SWEEP_AGREE for a, b in zip(rows[degree][1:], row[1:])):
+                raise BenchError(f"{path}: the two sweeps disagree at {degree} C")
+            rows[degree] = row
+    missing = [degree for degree in SWEEP_TEMPS if degree not in rows]
+    if missing:
+        raise BenchError(f"{folder / name}: {len(missing)} degrees not solved, from {missing[0]} C")
+    outside = sorted(set(rows) - set(SWEEP_TEMPS))
+    if outside:
+        raise BenchError(f"{folder / name}: a degree outside -40 C to 125 C: {outside[0]} C")
+    return [list(column) for column in zip(*(rows[degree] for degree in SWEEP_TEMPS))]
+
+
+def check_sweep_log(path, name):
+    marker = f"temperature sweeps: {name}\n"
+    if not path.is_file():
+        raise BenchError(f"{path}: missing, so the sweeps of {name} can't be checked")
+    log = path.read_text(errors="replace")
+    if marker not in log:
+        raise BenchError(f"{path}: no line shows the temperature sweeps of {name} starting")
+    if "Transient op started" in log.split(marker, 1)[1]:
+        raise BenchError(f"{path}: a sweep of {name} started from the transient fallback (optran)")
+
+
 def read_raw(path):
     """An ngspice ascii raw file of real vectors as {name: [values]}, first plot only."""
     path = Path(path)

@@ -19,6 +19,7 @@ from matplotlib.ticker import FuncFormatter, LogLocator, NullFormatter
 from PIL import Image, PngImagePlugin
 
 from . import model as output_model
+from . import post
 from .crossings import rst_table
 from .data import number, read_columns
 from .errors import BenchError
@@ -59,8 +60,8 @@ def positive(path, name, values):
 
 
 def drift(folder):
-    temps, vouts = curves(folder / "drift.dat", ["temp-sweep", "v(vout)"])
-    return temps, vouts
+    temps, vouts, _ = post.drift_sweep(folder)
+    return np.array(temps), np.array(vouts)
 
 
 def model(folder):

@@ -3,7 +3,6 @@
 # ==============================================================================
 import argparse
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,17 +12,17 @@ import scipy.linalg
 
 from . import checks, measure, spice
 from .crossings import rst_table
-from .data import number, read_columns, read_records, record
+from .data import number, read_columns, read_records, read_temperature_sweeps, record
 from .errors import BenchError
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches" / "model"
-OP_SET  = Path(__file__).resolve().parent.parent / "benches" / "lib" / "op.spice"
 
 # ------------------------------------------------------------------------------
 # Constants
 # ------------------------------------------------------------------------------
 TEMPS        = (-40, -20, 0, 27, 45, 65, 85, 105, 125)   # C
 T_TRIM       = 27.0                                      # C
+SWEEPS       = ("core", "buffer_low", "buffer_high", "ip")  # the block runs' temperature sweeps
 KELVIN       = 273.15
 CODE         = 1                                         # the 1.2 V code
 TAP          = 6 / 12                                    # ideal VSEL/VBG at CODE
@@ -144,6 +143,16 @@ def _sweep(records, key, width, path):
     return sweep
 
 
+def _at_temps(folder, name, probes, log):
+    """A block run's every-degree sweeps (benches/lib/temp_sweep.spice) at the
+    model's temperatures, as an array of rows: temperature, then each probe."""
+    columns = np.array(read_temperature_sweeps(folder, name, probes, log))
+    rows = columns.T[np.isin(np.round(columns[0]), TEMPS)]
+    if len(rows) != len(TEMPS):
+        raise BenchError(f"{Path(folder) / name}: not every one of the model's temperatures")
+    return rows
+
+
 def _spectrum(path, names):
     columns = read_columns(path, ["frequency", *names])
     return np.array(columns[0]), [np.array(column) for column in columns[1:]]
@@ -172,21 +181,20 @@ def core_parameters(folder, corner_temp):
     _, vbg_trim = record(records, "trimmed", 2, path)
     _, vbg_low, vbg_high = record(records, "bracket", 3, path)
 
-    path = folder / "core.dat"
-    temps, vbg = _sweep(read_records(path), "vbg", 2, path).T
-    vbg = checks.VBG_TARGET + vbg * 1e-6
+    path = folder / "core"
+    temps, vbg = _at_temps(folder, "core", ["v(vbg)"], "core.log").T
     if T_TRIM not in temps:
         raise BenchError(f"{path}: no point at {T_TRIM} C")
     for value in vbg:
         checks.alive(value)
 
-    # rshunt of the small-signal run moves VBG by about 0.1 mV
+    # the small-signal run's own operating point, the same state as the sweep's
     path = folder / "core_op.dat"
     vbg_op, = record(read_records(path), "op", 1, path)
     vbg_op = checks.VBG_TARGET + vbg_op * 1e-6
     vbg_corner = np.interp(corner_temp, temps, vbg)
     if abs(vbg_op - vbg_corner) > 1e-3:
-        raise BenchError(f"{path}: operating point VBG {vbg_op:.4f} V, transient {vbg_corner:.4f} V")
+        raise BenchError(f"{path}: operating point VBG {vbg_op:.4f} V, sweep {vbg_corner:.4f} V")
 
     fit = Fit.least_squares(core_basis, temps, vbg, "core fit")
     freqs, (real, imaginary) = _spectrum(folder / "core_ac.dat", ["vbg_re", "vbg_im"])
@@ -208,11 +216,9 @@ def ladder_parameters(folder):
 
 def buffer_parameters(folder):
     folder = Path(folder)
-    path = folder / "buffer.dat"
-    records = read_records(path)
-    temps, vsel_low, vout_low, vsel_high, vout_high = _sweep(records, "buffer", 5, path).T
-    vsel_low, vout_low = 0.60 + vsel_low * 1e-6, 1.20 + vout_low * 1e-6
-    vsel_high, vout_high = 0.65 + vsel_high * 1e-6, 1.30 + vout_high * 1e-6
+    path = folder / "buffer"
+    temps, vsel_low, vout_low = _at_temps(folder, "buffer_low", ["v(vsel)", "v(vout)"], "buffer.log").T
+    _, vsel_high, vout_high = _at_temps(folder, "buffer_high", ["v(vsel)", "v(vout)"], "buffer.log").T
     if np.any(vsel_high - vsel_low < 0.01):
         raise BenchError(f"{path}: the input step is missing")
     gain = (vout_high - vout_low) / (vsel_high - vsel_low)
@@ -236,10 +242,7 @@ def buffer_parameters(folder):
 
 
 def transistor_output(folder):
-    path = Path(folder) / "ip.dat"
-    temps, vout, vbg, _ = _sweep(read_records(path), "ip", 4, path).T
-    vout = checks.code_voltage(CODE) + vout * 1e-6
-    vbg = checks.VBG_TARGET + vbg * 1e-6
+    temps, vout, vbg, _ = _at_temps(folder, "ip", ["v(vout)", "v(vbg)", "v(xdut.xip.vsel)"], "ip.log").T
     for value in vbg:
         checks.alive(value)
     for value in vout:
@@ -327,14 +330,6 @@ def figures(model, temps, vout_transistors):
 # ------------------------------------------------------------------------------
 # Block runs
 # ------------------------------------------------------------------------------
-def nodesets(core_path):
-    """op.spice's nodesets for the core placed at core_path, without the
-    card of the buffer's nodes, which the core's own deck does not hold."""
-    text = re.sub(r"\* buffer, at the 1\.2 V code[^\n]*\n\.nodeset[^\n]*\n(?:\+[^\n]*\n)*", "",
-                  OP_SET.read_text())
-    return text.replace("xdut.xip.xcore.", f"{core_path}.")
-
-
 def small_signal(template, values, folder, name):
     """An ac and noise run, whose operating point must come from Newton: after
     the transient fallback (optran) the small-signal answers can't be believed."""
@@ -346,14 +341,14 @@ def small_signal(template, values, folder, name):
 
 def run(header, netlist, folder, corner_temp):
     folder = Path(folder)
-    shared = {"HEADER": header, "NETLIST": netlist,
-              "TEMPS": " ".join(str(temp) for temp in TEMPS)}
-    for name in ("trim", "core", "core_op", "ladder", "buffer", "buffer_op", "ip"):
+    shared = {"HEADER": header, "NETLIST": netlist}
+    for name in ("trim", "core_op", "ladder", "buffer_op",
+                 *(f"{sweep}_{side}" for sweep in SWEEPS for side in ("down", "up"))):
         (folder / f"{name}.dat").unlink(missing_ok=True)
 
-    spice.run(BENCHES / "core.sp", shared, folder, "core")
+    spice.run(BENCHES / "core.sp", {**shared, "NODESETS": spice.nodesets("")}, folder, "core")
     trim_select = f"{core_trim_code(folder) + 0.5}"
-    small = {**shared, "NODESETS": nodesets("xcore"), "TRIM_SELECT": trim_select,
+    small = {**shared, "NODESETS": spice.nodesets(""), "TRIM_SELECT": trim_select,
              "CORNER_TEMP": corner_temp}
     small_signal(BENCHES / "core_ac.sp", small, folder, "core_ac")
     core = core_parameters(folder, corner_temp)
@@ -362,11 +357,14 @@ def run(header, netlist, folder, corner_temp):
     spice.run(BENCHES / "ladder.sp", {**shared, "VBG": f"{vbg_corner:.7f}"}, folder, "ladder")
     ladder = ladder_parameters(folder)
 
-    spice.run(BENCHES / "buffer.sp", {**shared, "TRIM_SELECT": trim_select}, folder, "buffer")
+    spice.run(BENCHES / "buffer.sp", {**shared, "TRIM_SELECT": trim_select, "CORNER_TEMP": corner_temp,
+                                      "NODESETS": spice.nodesets("", buffer=True)}, folder, "buffer")
     small_signal(BENCHES / "buffer_ac.sp", small, folder, "buffer_ac")
     buffer = buffer_parameters(folder)
 
-    spice.run(BENCHES / "ip.sp", {**shared, "TRIM_SELECT": trim_select}, folder, "ip")
+    spice.run(BENCHES / "ip.sp", {**shared, "TRIM_SELECT": trim_select, "CORNER_TEMP": corner_temp,
+                                  "NODESETS": spice.nodesets("xdut.xip.", buffer=True)},
+              folder, "ip")
     temps, vout = transistor_output(folder)
     return Model(core, ladder, buffer, corner_temp), temps, vout
 

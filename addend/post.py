@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from . import checks, measure
-from .data import read_columns, read_raw, read_records, record
+from .data import read_columns, read_raw, read_records, read_temperature_sweeps, record
 from .errors import BenchError
 
 LOOP_CODE  = 1   # 1.2 V output
@@ -17,6 +17,8 @@ START_CODE = 7   # 2.4 V output
 TOP_CODE   = 7   # 2.4 V output, the buffer's least balanced input
 WINDOW     = (70e-6, 80e-6)   # s, function's averaging window
 RIPPLE_MAX = 1e-3             # V peak to peak over that window
+TRIM_SUMMARY = "trim search: "             # the trim search's last log line
+DRIFT_JUMP   = 1.0e-3                      # V, most VBG moves in one degree in the live state
 # With the shunt's gate held, the self-bias loop (VBG, string, Q4, Q3, MP2,
 # MP3, back to VBG) has a DC gain near 2.9, so the opened core has one real
 # pole in the right half-plane and the shunt loop must turn once round -1,
@@ -56,7 +58,10 @@ def newton_operating_point(folder):
     path = folder / "run.log"
     if not path.is_file():
         raise BenchError(f"{path}: missing, so the operating point can't be checked")
-    if "Transient op started" in path.read_text(errors="replace"):
+    # the trim search's trials come before its summary line, and one of them
+    # may take the fallback without touching the deck's own operating point
+    log = path.read_text(errors="replace").rsplit(TRIM_SUMMARY, 1)[-1]
+    if "Transient op started" in log:
         raise BenchError(f"{path}: the operating point came from the transient fallback (optran)")
 
 
@@ -125,12 +130,29 @@ def output_ripple(path, code):
     return ripple
 
 
+def drift_sweep(folder):
+    """The drift bench's temperature sweeps, joined: VBG alive at every degree
+    and with no jump between neighbours, which a step onto another state
+    would make."""
+    temps, vouts, vbgs = read_temperature_sweeps(folder, "drift", ["v(vout)", "v(vbg)"])
+    where = Path(folder) / "drift"
+    for temp, vbg in zip(temps, vbgs):
+        try:
+            checks.alive(vbg)
+        except BenchError as error:
+            raise BenchError(f"{where}: at {temp:g} C: {error}") from None
+    for temp, low, high in zip(temps[1:], vbgs, vbgs[1:]):
+        if abs(high - low) > DRIFT_JUMP:
+            raise BenchError(f"{where}: VBG jumps by {(high - low) * 1e3:.3g} mV at {temp:g} C, "
+                             f"more than {DRIFT_JUMP * 1e3:.0f} mV in one degree")
+    return temps, vouts, vbgs
+
+
 def drift(folder):
     code, vbg = trimmed_core(folder)
-    temps, vouts, vbgs = read_columns(folder / "drift.dat", ["temp-sweep", "v(vout)", "v(vbg)"])
+    temps, vouts, vbgs = drift_sweep(folder)
     reference = measure.value_at(temps, vouts, 27.0)
     checks.output(reference, LOOP_CODE)
-    checks.alive(measure.value_at(temps, vbgs, 27.0))
     return {"trim_code": code,
             "vout_27c_v": reference,
             "vbg_tc_ppm": measure.box_tc_ppm(temps, vbgs, measure.value_at(temps, vbgs, 27.0)),

@@ -10,6 +10,7 @@ from .errors import BenchError
 
 ROOT       = Path(__file__).resolve().parent.parent
 SPICEINIT  = ROOT / "sim" / "spiceinit"
+OP_SET     = ROOT / "benches" / "lib" / "op.spice"
 ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small", re.I | re.M)
 
 
@@ -24,6 +25,17 @@ def deck_text(template, values):
     return text
 
 
+def nodesets(prefix, buffer=False):
+    """op.spice's nodesets, with its control block (rshunt and the transient
+    fallback), for a deck where addend_ref's nodes take prefix in place of
+    xdut.xip. (so "" puts the core at xcore); the card of the buffer's nodes
+    only with buffer."""
+    text = OP_SET.read_text()
+    if not buffer:
+        text = re.sub(r"\* buffer, at the 1\.2 V code[^\n]*\n\.nodeset[^\n]*\n(?:\+[^\n]*\n)*", "", text)
+    return text.replace("xdut.xip.", prefix)
+
+
 def run(template, values, folder, name):
     """Writes folder/name.sp from the template and runs it in ngspice, one thread.
     The log is folder/name.log; an error line or a non-zero exit is a BenchError."""
@@ -36,9 +48,11 @@ def run(template, values, folder, name):
     (folder / f"{name}.sp").write_text(deck_text(template, {"ROOT": ROOT, **values}))
     environment = dict(os.environ)
     environment.pop("SPICE_USERINIT_DIR", None)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    # one stream, line-buffered, so the log keeps the order of events, which
+    # the posts read (a transient fallback after a sweep's start, for one)
+    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = done.stdout
     (folder / f"{name}.log").write_text(log)
     found = ERROR_LINE.search(log)
     if done.returncode != 0 or found:

@@ -17,7 +17,8 @@ TEMPLATE = Path(__file__).resolve().parent.parent / "benches" / "trim_core.sp"
 def run(header, netlist, folder):
     folder = Path(folder)
     (folder / "trim.dat").unlink(missing_ok=True)
-    spice.run(TEMPLATE, {"HEADER": header, "NETLIST": netlist}, folder, "trim")
+    spice.run(TEMPLATE, {"HEADER": header, "NETLIST": netlist, "NODESETS": spice.nodesets("")},
+              folder, "trim")
     return result(folder / "trim.dat")
 
 

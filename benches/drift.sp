@@ -2,9 +2,20 @@
 * ==============================================================================
 * drift.sp                box-method drift at the 1.2 V code
 * ==============================================================================
-* Each temperature is a transient from the supply ramp, and VOUT and VBG are
-* their means over the last 10 us of 80 us. A dc sweep of temperature from
-* -40 C followed a branch that is not the live state, see trim.spice.
+* VOUT and VBG at every degree from -40 C to 125 C, from dc sweeps of
+* temperature that start at the corner's operating point, down to -40 C
+* and up to 125 C (one of them alone at a corner at either end). The start
+* is Newton's from the nodesets of op.spice, and each later degree a Newton
+* solution from the degree before, so the sweeps follow the live state: the
+* core has no other state near it (design review S-2), and a step onto
+* another would show as a jump, which the post refuses, as it does a degree
+* left unsolved. The first version of the bench ran a transient from the
+* supply ramp at each of 13 temperatures and averaged its last 10 us of
+* 80 us, printed to six digits. At tt the sweeps read 3 uV to 17 uV above
+* those prints at their temperatures, and 8.457 ppm/C over every degree
+* against the transients' 8.489 (2026-12-26). A dc sweep of
+* temperature from -40 C once followed a branch that was not the live
+* state, in the first version's core with its upper state.
 .include $ROOT/spice/addend_ref.spice
 .include $ROOT/benches/lib/pins.spice
 
@@ -19,21 +30,11 @@ let output_code = 1
 .endc
 .include $ROOT/benches/lib/code.spice
 
+.include $ROOT/benches/lib/op.spice
+
 .control
-echo " temp-sweep v(vout) v(vbg)" > drift.dat
-* With ngspice's gmin of 1e-12 S the start at 110 C of mismatch sample 4 on
-* ff MOS with bcs passives cut its steps to 0.02 ns to 3 ns from 13 us on
-* and had not finished after 30 minutes, while 109 C and 111 C ran through;
-* at 1e-15 S it ran through and the other samples moved by at most
-* 0.051 ppm/C, one step of the 10 uV printed (fast_hot and tt, 2026-12-26;
-* doc/failures.rst, entry 33)
-option gmin=1e-15
-foreach drift_temp -40 -25 -10 5 20 27 35 50 65 80 95 110 125
-  option temp=$drift_temp
-  tran 50n 80u 0 100n
-  meas tran vout_now avg v(vout) from=70u to=80u
-  meas tran vbg_now avg v(vbg) from=70u to=80u
-  echo " $drift_temp $&vout_now $&vbg_now" >> drift.dat
-end
+set sweep_file = drift
+set sweep_probes = ( v(vout) v(vbg) )
 .endc
+.include $ROOT/benches/lib/temp_sweep.spice
 .end

@@ -123,8 +123,9 @@ The model (addend/model.py, bench model of signoff/core.toml) predicts the
 output at the 1.2 V code from block simulations at each corner and is
 compared with the whole IP on transistors at the same trim code. Five
 ngspice sessions feed it: the core with the ladder (trim search at 27 C and
-3.3 V, then VBG at nine temperatures at the corner's supply), the core's
-supply gain and noise density at VBG, the ladder with the decoder and the
+3.3 V, then VBG at the corner's supply over every degree by dc sweeps from
+the corner's operating point, of which the fit takes nine temperatures),
+the core's supply gain and noise density at VBG, the ladder with the decoder and the
 multiplexer driven from the core's VBG (tap ratio over temperature), the
 buffer with fbdiv and the pad driven at 0.60 V and 0.65 V through the tap's
 resistance (gain and offset over temperature), and the buffer's supply gain

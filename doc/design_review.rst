@@ -349,7 +349,11 @@ blocks on schematic.
        tt), the trim search is a secant search (2 or 3 transients against
        10, same codes on 16 samples), and the supply bench walks the eight
        codes in one transient (118.6 s to 35.4 s). .ci/run prints its own
-       wall and processor time.
+       wall and processor time. The trim search now takes its trials from
+       operating points, and the drift bench and the model's block runs
+       sweep temperature by dc sweeps from the corner's operating point in
+       place of a transient at each temperature (doc/failures.rst,
+       entry 35).
      - the CI time in the README
    * - R-1
      - core_start with ten seeds at ss MOS, bcs passives, -40 C and 2.7 V:

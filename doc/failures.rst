@@ -944,3 +944,51 @@ Fix
    at that current (a shorter or wider device, or less current), checked
    against the noise row, in which the buffer's pair is now the largest
    share.
+
+35. Transients where operating points serve
+===========================================
+
+Seen
+   The second version's CI budget of 190 min of processor time on 8 cores
+   was missed: 193.2 min to 221.9 min in clean-clone runs of 77a918b and
+   its two successors. Summed over the run folders of the last of them,
+   the drift bench's 13 runs took 59.5 min, the model's three 21.6 min
+   and core.toml's 30 trim searches 12.5 min (bgr_core.toml runs as
+   many), nearly all of it in transients of 80 us from a supply ramp: one per trim
+   trial, one per temperature of the drift bench (13) and of the model's
+   core, buffer and whole-IP runs (9 each). Each of those transients also
+   ended still settling: at tt the dc sweeps below read VOUT 3 uV to 17 uV
+   above the drift bench's prints at every one of its temperatures.
+
+Cause
+   The transients stood in for operating points that Newton, gmin and
+   source stepping could not be trusted to find in the live state of the
+   first version's core (entry 3). The core now has one live state beside
+   its zero-current one, and op.spice's nodesets guide Newton there.
+
+Fix
+   The trim search takes each trial from an operating point, and only a
+   trial whose VBG lies outside the live window is run again as the old
+   transient (benches/lib/trim.spice). On the drawn core alone, at tt,
+   slow_cold and fast_hot with ten seeds each, 28 searches needed no
+   transient and two needed one, and all 30 found the same codes as the
+   transient search, with VBG within one 10 uV print step. The drift
+   bench and the model's core, buffer and whole-IP runs sweep temperature
+   by dc sweeps over every degree from the corner's operating point
+   (benches/lib/temp_sweep.spice), and the posts refuse a sweep that
+   started from ngspice's transient fallback, a degree left unsolved and,
+   in the drift bench, a VBG that jumps by more than 1 mV in a degree or
+   leaves the live window. Two traps met on the way: after a transient
+   fallback, ngspice's dc sweep did not go on by Newton from the fallback's
+   state, and every later point ran a transient of its own (the core alone
+   at fast_hot); and the model's buffer run at slow_cold did not go on from
+   -40 C to -39 C until the buffer's nodes had nodesets too. With the
+   sweeps the drift runs read 8.457 ppm/C at tt (8.489 from the
+   transients), 10.134 at slow_cold (10.144) and 9.488 at fast_hot
+   (9.441), and 10.73 ppm/C at three sigma over the ten seeds at tt
+   (10.60), the box now taken over every degree rather than 13
+   temperatures. The model matches the whole IP within 0.0114 mV (0.0106).
+   The 13 drift runs took 2 min on 8 cores and the three model runs 2 min
+   on 3 (``signoff sim`` on a copy of the project, 2026-12-26). Entry 33's
+   stall was in the drift bench's transients, which it no longer runs, and
+   its lower gmin went with them.

@@ -256,6 +256,19 @@ def test_operating_point_from_the_transient_fallback_gives_no_figure(tmp_path):
         post.psrr(folder)
 
 
+def test_a_transient_in_the_trim_search_alone_is_not_refused(tmp_path):
+    folder = tmp_path / "psrr"
+    shutil.copytree(CASES / "psrr" / "live", folder)
+    log = folder / "run.log"
+    trim_search = ("Note: Transient op started\n"
+                   "trim search: code 37, VBG 1.2 V, 2 trials, 1 of them transients\n")
+    log.write_text(trim_search + log.read_text())
+    assert post.psrr(folder)["psrr_1k_db"] > 0
+    log.write_text(trim_search + "Note: Transient op started\n")
+    with pytest.raises(BenchError, match="optran"):
+        post.psrr(folder)
+
+
 # ------------------------------------------------------------------------------
 # Supply dip
 # ------------------------------------------------------------------------------

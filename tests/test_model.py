@@ -8,6 +8,7 @@ import pytest
 
 from addend import model
 from addend.errors import BenchError
+from sweeps import write_temperature_sweeps
 
 
 # ------------------------------------------------------------------------------
@@ -103,22 +104,22 @@ def columns(path, header, rows):
 def write_runs(folder, vout_shift=0.0, ladder_ratio=0.5, trimmed=1.2004):
     (folder / "trim.dat").write_text(f"untrimmed 1.213\ntrimmed 31 {trimmed}\n"
                                      f"bracket 31 {trimmed} {trimmed + 2.05e-3}\n")
-    lines = [f"vbg {t} {(vbg_of(t) - 1.2) * 1e6:.4f}" for t in TEMPS]
-    (folder / "core.dat").write_text("\n".join(lines) + "\n")
+    write_temperature_sweeps(folder, "core", {"v(vbg)": vbg_of}, log="core.log")
     (folder / "core_op.dat").write_text(f"op {(vbg_of(27) - 1.2) * 1e6 + 100:.4f}\n")
     columns(folder / "core_ac.dat", "frequency vbg_re vbg_im", [(f, 1e-3, 0) for f in AC])
     columns(folder / "core_noise.dat", "frequency onoise_spectrum", [(f, 1e-6) for f in FREQS])
     columns(folder / "ladder.dat", "temp-sweep ratio", [(t, ladder_ratio) for t in range(-40, 130, 5)])
     gain, offset = 1.999, 0.2e-3
-    rows = [f"buffer {t} 0 {(gain * (0.6 + offset) - 1.2) * 1e6:.4f} "
-            f"0 {(gain * (0.65 + offset) - 1.3) * 1e6:.4f}" for t in TEMPS]
-    (folder / "buffer.dat").write_text("\n".join(rows) + "\n")
+    for name, vsel in (("buffer_low", 0.6), ("buffer_high", 0.65)):
+        write_temperature_sweeps(folder, name, {"v(vsel)": lambda t, v=vsel: v,
+                                                "v(vout)": lambda t, v=vsel: gain * (v + offset)},
+                                 log="buffer.log")
     (folder / "buffer_op.dat").write_text(f"op 100 {(gain * (0.6 + offset) - 1.2) * 1e6:.4f}\n")
     columns(folder / "buffer_ac.dat", "frequency vout_re vout_im", [(f, 0, 0) for f in AC])
     columns(folder / "buffer_noise.dat", "frequency onoise_spectrum", [(f, 0) for f in FREQS])
-    rows = [f"ip {t} {(gain * (ladder_ratio * vbg_of(t) + offset) + vout_shift - 1.2) * 1e6:.4f} "
-            f"{(vbg_of(t) - 1.2) * 1e6:.4f} 0" for t in TEMPS]
-    (folder / "ip.dat").write_text("\n".join(rows) + "\n")
+    write_temperature_sweeps(folder, "ip", {
+        "v(vout)": lambda t: gain * (ladder_ratio * vbg_of(t) + offset) + vout_shift,
+        "v(vbg)": vbg_of, "v(xdut.xip.vsel)": lambda t: 0.6}, log="ip.log")
 
 
 def build(folder):
@@ -173,8 +174,8 @@ def test_model_refuses_a_core_out_of_trim(tmp_path):
         build(tmp_path)
 
 
-@pytest.mark.parametrize("name", ["core.dat", "core_op.dat", "ladder.dat", "buffer.dat",
-                                  "buffer_op.dat", "ip.dat", "core_noise.dat"])
+@pytest.mark.parametrize("name", ["core_up.dat", "core_op.dat", "ladder.dat", "buffer_low_down.dat",
+                                  "buffer_op.dat", "ip_up.dat", "core_noise.dat", "ip.log"])
 def test_model_refuses_a_missing_run(tmp_path, name):
     write_runs(tmp_path)
     (tmp_path / name).unlink()
@@ -184,18 +185,28 @@ def test_model_refuses_a_missing_run(tmp_path, name):
 
 def test_model_refuses_a_garbled_line(tmp_path):
     write_runs(tmp_path)
-    text = (tmp_path / "buffer.dat").read_text().replace(" 0 ", " O ", 1)
-    (tmp_path / "buffer.dat").write_text(text)
-    with pytest.raises(BenchError):
+    path = tmp_path / "buffer_high_up.dat"
+    lines = path.read_text().splitlines()
+    lines[3] = lines[3].replace("e-01", "e-O1", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(BenchError, match="not a number"):
         build(tmp_path)
 
 
 def test_model_refuses_a_dead_output(tmp_path):
     write_runs(tmp_path)
-    text = (tmp_path / "ip.dat").read_text().splitlines()
-    text[2] = "ip 0 -1188000 -1150000 0"
-    (tmp_path / "ip.dat").write_text("\n".join(text) + "\n")
-    with pytest.raises(BenchError):
+    write_temperature_sweeps(tmp_path, "ip", {"v(vout)": lambda t: 0.012 if t == 0 else 1.2,
+                                              "v(vbg)": lambda t: 0.05 if t == 0 else 1.2,
+                                              "v(xdut.xip.vsel)": lambda t: 0.6}, log="ip.log")
+    with pytest.raises(BenchError, match="outside"):
+        build(tmp_path)
+
+
+def test_model_refuses_a_sweep_from_the_transient_fallback(tmp_path):
+    write_runs(tmp_path)
+    path = tmp_path / "buffer.log"
+    path.write_text(path.read_text() + "Note: Transient op started\n")
+    with pytest.raises(BenchError, match="buffer.log: a sweep of buffer_low started from"):
         build(tmp_path)
 
 

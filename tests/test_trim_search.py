@@ -12,22 +12,23 @@ from addend.errors import BenchError
 
 ROOT   = Path(__file__).resolve().parent.parent
 STUB   = ROOT / "tests" / "cases" / "trim_search" / "core_stub.spice"
+DEAD   = ROOT / "tests" / "cases" / "trim_search" / "core_stub_dead_op.spice"
 TARGET = 1.2
 
 
-def search(folder, v32, step, bow=0.0):
+def search(folder, v32, step, bow=0.0, stub=STUB):
     """Runs the search in ngspice on a core whose VBG is known at every code."""
     deck = folder / "stub.sp"
     deck.write_text("trim search on a stub core\n"
                     f".param v32={v32!r} step={step!r} bow={bow!r}\n"
-                    f".include {STUB}\n"
+                    f".include {stub}\n"
                     f".include {ROOT / 'benches' / 'lib' / 'pins.spice'}\n"
                     f".include {ROOT / 'benches' / 'lib' / 'trim.spice'}\n"
                     ".end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     assert done.returncode == 0, log
-    trials = re.search(r"trim search: .*, (\d+) trials", log)
+    trials = re.search(r"trim search: .*, (\d+) trials, (\d+) of them transients", log)
     return folder / "trim.dat", int(trials.group(1)) if trials else None, log
 
 
@@ -93,3 +94,14 @@ def test_search_refuses_a_falling_core(tmp_path, v32):
     assert "trim search: VBG does not rise" in log
     with pytest.raises(BenchError, match="missing"):
         trim.result(path)
+
+
+def test_operating_points_search_and_a_dead_one_falls_back_to_a_transient(tmp_path):
+    # an operating point that finds the live stub needs no transient
+    _, _, log = search(tmp_path, 1.2231, 2.05e-3)
+    assert ", 0 of them transients" in log
+    # one that finds it at 0 V has each trial run again from the supply ramp
+    path, trials, log = search(tmp_path, 1.2231, 2.05e-3, stub=DEAD)
+    code, low, vbg_low, vbg_high = expected(1.2231, 2.05e-3)
+    assert trim.result(path)["trim_code"] == code
+    assert f", {trials} trials, {trials} of them transients" in log

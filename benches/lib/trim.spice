@@ -6,12 +6,18 @@
 * temperature and supply back afterwards. Needs the node vbg, the supply
 * source vsup and the pin drivers of pins.spice.
 *
-* Each trial is a transient from a supply ramp of 10 us, and VBG is its mean
-* over the last 10 us of 80 us: the self-biased core has a zero-current
-* state, and Newton, gmin and source stepping can fail on it or land in it,
-* and so can ngspice's transient operating point (optran) at some codes. The
-* ramp is the start-up the core is built for. With steps of up to 200 ns the
-* transient stalled in the pair's VBIC model during the ramp at fast_hot.
+* Each trial is an operating point, from the nodesets of op.spice where the
+* bench has them. The self-biased core also has a zero-current state, where
+* Newton, gmin and source stepping can land or fail, so a trial whose VBG lies
+* outside the live window is run again as a transient from a supply ramp of
+* 10 us, and VBG is then its mean over the last 10 us of 80 us: the start the
+* core is built for. ngspice's own transient fallback (optran) runs the same
+* ramp and 80 us. With steps of up to 200 ns the transient stalled in the
+* pair's VBIC model during the ramp at fast_hot, so both take steps of 100 ns
+* at most. On the drawn core alone with its nodesets, at tt, slow_cold and
+* fast_hot with ten seeds each, 28 of the 30 searches needed no transient and
+* two needed one, and all 30 found the code that the transient search found,
+* with VBG within one 10 uV print step (2026-12-26).
 *
 * VBG rises with the code. The bracket is the highest code with VBG at or
 * below 1.200 V and the code above it, as a successive approximation finds
@@ -36,6 +42,7 @@ alterparam vdd=3.3
 reset
 option method=gear reltol=1e-4 temp=27
 alter @vsup[pwl] = [ 0 0 10u 3.3 ]
+optran 1 1 1 100n 80u 10u
 
 * Vectors that live across analyses sit in the const plot, because each analysis
 * makes a new current plot.
@@ -53,14 +60,34 @@ let previous_code = -1
 let previous_vbg = 0
 let vbg_mid = 0
 let search_state = 0
+* the live window of VBG before trim (addend/checks.py)
+let vbg_window_low = 1.136
+let vbg_window_high = 1.262
+let op_trials = 0
+let tran_trials = 0
+let live = 1
+let vbg_now = 0
 
 * search_state 0: searching, 1: bracketed, 2: failed
 while search_state = 0
   let trim_select = trim_trial + 0.5
   alter vtrim_sel dc = $&trim_select
-  tran 50n 80u 0 100n
-  meas tran vbg_end avg v(vbg) from=70u to=80u
-  let vbg_now = vbg_end
+  op
+  let const.vbg_now = v(vbg)
+  let const.op_trials = op_trials + 1
+  let const.live = 1
+  if vbg_now < vbg_window_low
+    let const.live = 0
+  end
+  if vbg_now > vbg_window_high
+    let const.live = 0
+  end
+  if live = 0
+    tran 50n 80u 0 100n
+    meas tran vbg_end avg v(vbg) from=70u to=80u
+    let const.vbg_now = vbg_end
+    let const.tran_trials = tran_trials + 1
+  end
   let const.vbg_code[trim_trial] = vbg_now
   let const.tried[trim_trial] = 1
   let const.trials = trials + 1
@@ -69,7 +96,9 @@ while search_state = 0
   end
 
   * bracket so far
-  if vbg_now <= target
+  * a VBG within 1 nV of the target counts as at it: the operating point's
+  * solve leaves a rounding of about 1e-16 V that the transient's mean did not
+  if vbg_now <= target + 1e-9
     if trim_trial > trim_low
       let const.trim_low = trim_trial
     end
@@ -160,12 +189,15 @@ if search_state = 1
   echo "untrimmed $&vbg_mid" > trim.dat
   echo "trimmed $&trim_code $&vbg_trim" >> trim.dat
   echo "bracket $&trim_low $&vbg_low $&vbg_high" >> trim.dat
-  echo "trim search: code $&trim_code, VBG $&vbg_trim V, code 32 gave $&vbg_mid V, $&trials trials"
+  echo "trim search: code $&trim_code, VBG $&vbg_trim V, code 32 gave $&vbg_mid V, $&trials trials, $&tran_trials of them transients"
 else
   let trim_code = 32
 end
 let trim_select = trim_code + 0.5
 alter vtrim_sel dc = $&trim_select
+
+* ngspice's own fallback again, for the benches' operating points
+optran 1 1 1 100n 10u 0
 
 * corner back, and the supply as the bench wrote it
 alterparam vdd=$corner_vdd

@@ -2,9 +2,10 @@
 * ==============================================================================
 * core.sp                 model block run: bgr_core and its loads
 * ==============================================================================
-* The core is trimmed at 27 C and 3.3 V, then each temperature is a
-* transient from the supply ramp at the corner's supply, as in the drift
-* bench. VBG is written in uV from 1.200 V, because echo keeps six digits.
+* The core is trimmed at 27 C and 3.3 V, then VBG is swept over every degree
+* at the corner's supply from its operating point, as in the drift bench
+* (benches/lib/temp_sweep.spice), from op.spice's nodesets and with its
+* rshunt.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/lib/pins.spice
@@ -19,16 +20,13 @@ xbias ibias ibias 0 0 sg13_hv_nmos w=4u l=4u ng=2
 cw_vbg   vbg   0 20f
 cw_ibias ibias 0 10f
 
+@NODESETS@
+
 .include @ROOT@/benches/lib/trim.spice
 
 .control
-echo "" > core.dat
-foreach core_temp @TEMPS@
-  option temp=$core_temp
-  tran 50n 80u 0 100n
-  meas tran vbg_now avg v(vbg) from=70u to=80u
-  let vbg_uv = (vbg_now - 1.2) * 1e6
-  echo "vbg $core_temp $&vbg_uv" >> core.dat
-end
+set sweep_file = core
+set sweep_probes = ( v(vbg) )
 .endc
+.include @ROOT@/benches/lib/temp_sweep.spice
 .end

@@ -2,8 +2,8 @@
 * ==============================================================================
 * core_ac.sp              model block run: VBG's rejection and noise
 * ==============================================================================
-* The operating point starts at the nodesets of op.spice, whose rshunt moves
-* VBG by about 0.1 mV, so the temperature sweep runs in core.sp without it.
+* The operating point starts at the nodesets of op.spice, with its rshunt,
+* as the temperature sweep of core.sp does.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/lib/pins.spice

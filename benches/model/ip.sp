@@ -4,7 +4,9 @@
 * ==============================================================================
 * The trim code is the one the core run found, so the IP and the model share
 * the trim and differ only in how the blocks are put together. VOUT, VBG and
-* VSEL are written in uV from 1.200 V, 1.200 V and 0.600 V.
+* VSEL are swept over every degree from the corner's operating point, as in
+* the drift bench (benches/lib/temp_sweep.spice), from op.spice's nodesets
+* and with its rshunt.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/addend_ref.spice
@@ -12,6 +14,9 @@
 
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 xdut vdd 0 code0 code1 code2 trim0 trim1 trim2 trim3 trim4 trim5 vout vbg addend_ref
+
+.param optemp=@CORNER_TEMP@
+@NODESETS@
 
 .control
 set num_threads=1
@@ -23,17 +28,9 @@ let output_code = 1
 .include @ROOT@/benches/lib/code.spice
 
 .control
-echo "" > ip.dat
-foreach ip_temp @TEMPS@
-  option temp=$ip_temp
-  tran 50n 80u 0 100n
-  meas tran vout_now avg v(vout) from=70u to=80u
-  meas tran vbg_now avg v(vbg) from=70u to=80u
-  meas tran vsel_now avg v(xdut.xip.vsel) from=70u to=80u
-  let vout_uv = (vout_now - 1.2) * 1e6
-  let vbg_uv = (vbg_now - 1.2) * 1e6
-  let vsel_uv = (vsel_now - 0.6) * 1e6
-  echo "ip $ip_temp $&vout_uv $&vbg_uv $&vsel_uv" >> ip.dat
-end
+set corner_temp = "@CORNER_TEMP@"
+set sweep_file = ip
+set sweep_probes = ( v(vout) v(vbg) v(xdut.xip.vsel) )
 .endc
+.include @ROOT@/benches/lib/temp_sweep.spice
 .end
