@@ -60,7 +60,7 @@ def positive(path, name, values):
 
 
 def drift(folder):
-    temps, vouts, _ = post.drift_sweep(folder)
+    temps, vouts, _, _ = post.drift_points(folder)
     return np.array(temps), np.array(vouts)
 
 

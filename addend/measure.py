@@ -56,6 +56,45 @@ def final_value(times, values, window, flatness):
     return mean
 
 
+DAMPING_FLOOR = 0.05   # of the first extremum: smaller extrema are not counted
+
+
+def damping_ratio(times, values, start, final):
+    """The damping ratio of a response's dominant pair, from values after
+    start about their final value. A damped sinusoid's successive extrema of
+    opposite sign stand in the ratio r = exp(-pi zeta / sqrt(1 - zeta^2)),
+    so zeta = -ln r / sqrt(pi^2 + ln^2 r); the least zeta over the successive
+    pairs of extrema above DAMPING_FLOOR of the largest is returned, and 0
+    for a ratio of 1 or more. With no second extremum above the floor, zeta
+    is at least that of r = DAMPING_FLOOR (0.690), which is returned as the
+    bound the record can show."""
+    _paired(times, values, "transient")
+    deviation = [(t, v - final) for t, v in zip(times, values) if t >= start]
+    if len(deviation) < 3:
+        raise BenchError("damping: fewer than three points after the step")
+    # the largest deviation between successive crossings of the final value
+    extrema = []
+    for t, d in deviation:
+        if d == 0:
+            continue
+        if extrema and (d > 0) == (extrema[-1] > 0):
+            if abs(d) > abs(extrema[-1]):
+                extrema[-1] = d
+        else:
+            extrema.append(d)
+    if not extrema:
+        raise BenchError("damping: the response never leaves its final value")
+    largest = max(abs(d) for d in extrema)
+    counted = [d for d in extrema if abs(d) >= DAMPING_FLOOR * largest]
+    ratios = [abs(b / a) for a, b in zip(counted, counted[1:])]
+    ratios.append(DAMPING_FLOOR)
+    worst = max(ratios)
+    if worst >= 1:
+        return 0.0
+    log = math.log(worst)
+    return -log / math.sqrt(math.pi ** 2 + log ** 2)
+
+
 def peak_to_peak(times, values, start, stop):
     """max - min of values over start to stop, which the record must cover."""
     _paired(times, values, "transient")

@@ -348,7 +348,7 @@ def run(header, netlist, folder, corner_temp):
 
     spice.run(BENCHES / "core.sp", {**shared, "NODESETS": spice.nodesets("")}, folder, "core")
     trim_select = f"{core_trim_code(folder) + 0.5}"
-    small = {**shared, "NODESETS": spice.nodesets(""), "TRIM_SELECT": trim_select,
+    small = {**shared, "NODESETS": spice.nodesets("", control=True), "TRIM_SELECT": trim_select,
              "CORNER_TEMP": corner_temp}
     small_signal(BENCHES / "core_ac.sp", small, folder, "core_ac")
     core = core_parameters(folder, corner_temp)

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from . import checks, measure
-from .data import read_columns, read_raw, read_records, read_temperature_sweeps, record
+from .data import read_columns, read_raw, read_records, record
 from .errors import BenchError
 
 LOOP_CODE  = 1   # 1.2 V output
@@ -18,7 +18,10 @@ TOP_CODE   = 7   # 2.4 V output, the buffer's least balanced input
 WINDOW     = (70e-6, 80e-6)   # s, function's averaging window
 RIPPLE_MAX = 1e-3             # V peak to peak over that window
 TRIM_SUMMARY = "trim search: "             # the trim search's last log line
-DRIFT_JUMP   = 1.0e-3                      # V, most VBG moves in one degree in the live state
+STEP_SETTLED  = 1.0e-3                      # V, VBG's band at the end of the step bench
+DRIFT_TEMPS   = (-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125)   # C, the drift bench's
+DRIFT_MARKER  = "drift: temperatures"       # the drift bench's line before its operating points
+DRIFT_SETTLED = 1.0e-3                      # V, VBG's band in a transient's averaging window
 # With the shunt's gate held, the self-bias loop (VBG, string, Q4, Q3, MP2,
 # MP3, back to VBG) has a DC gain near 2.9, so the opened core has one real
 # pole in the right half-plane and the shunt loop must turn once round -1,
@@ -26,6 +29,9 @@ DRIFT_JUMP   = 1.0e-3                      # V, most VBG moves in one degree in 
 CORE_UNSTABLE_POLES = 1
 R1_NOMINAL = 13e3    # Ohm, five 2.6 kOhm units
 CASCODES   = ("xmpc1", "xmpc2", "xmp2c", "xmp3c", "xmptc", "xmpbc", "xmpic")
+# every current source and cascode of the core, whose margins core_start prints
+HEADROOM   = ("xmpl1", "xmpl2", "xmpc1", "xmpc2", "xmp2", "xmp2c", "xmp3", "xmp3c", "xmpt", "xmptc",
+              "xmpb", "xmpbc", "xmpi", "xmpic", "xmnc1", "xmnc2", "xmnc3", "xmnt", "xmnfs", "xmnv")
 # Recovery after a disturbance. A record must run on past its end by more
 # than every recovery row's 100 us, so that an output that never comes back
 # reads longer than the limit.
@@ -130,33 +136,45 @@ def output_ripple(path, code):
     return ripple
 
 
-def drift_sweep(folder):
-    """The drift bench's temperature sweeps, joined: VBG alive at every degree
-    and with no jump between neighbours, which a step onto another state
-    would make."""
-    temps, vouts, vbgs = read_temperature_sweeps(folder, "drift", ["v(vout)", "v(vbg)"])
-    where = Path(folder) / "drift"
-    for temp, vbg in zip(temps, vbgs):
+def drift_points(folder):
+    """The drift bench's 13 temperatures: VBG alive at each, and where a point
+    came from the bench's own transient, VBG within DRIFT_SETTLED over the
+    window it was averaged in. Returns the columns and the count of points
+    that came from a transient, the bench's own or ngspice's fallback."""
+    path = folder / "drift.dat"
+    temps, vouts, vbgs, ripples, transients = read_columns(
+        path, ["temperature", "vout", "vbg", "vbg_pp", "transient"])
+    if [round(temp) for temp in temps] != list(DRIFT_TEMPS):
+        raise BenchError(f"{path}: temperatures {', '.join(f'{temp:g}' for temp in temps)}, "
+                         f"not {', '.join(str(temp) for temp in DRIFT_TEMPS)}")
+    for temp, vbg, ripple, transient in zip(temps, vbgs, ripples, transients):
         try:
             checks.alive(vbg)
         except BenchError as error:
-            raise BenchError(f"{where}: at {temp:g} C: {error}") from None
-    for temp, low, high in zip(temps[1:], vbgs, vbgs[1:]):
-        if abs(high - low) > DRIFT_JUMP:
-            raise BenchError(f"{where}: VBG jumps by {(high - low) * 1e3:.3g} mV at {temp:g} C, "
-                             f"more than {DRIFT_JUMP * 1e3:.0f} mV in one degree")
-    return temps, vouts, vbgs
+            raise BenchError(f"{path}: at {temp:g} C: {error}") from None
+        if transient and ripple > DRIFT_SETTLED:
+            raise BenchError(f"{path}: at {temp:g} C VBG moves by {ripple * 1e3:.3g} mV in the "
+                             f"transient's averaging window, more than {DRIFT_SETTLED * 1e3:.0f} mV")
+    log = folder / "run.log"
+    if not log.is_file():
+        raise BenchError(f"{log}: missing, so the operating points can't be checked")
+    text = log.read_text(errors="replace")
+    if DRIFT_MARKER not in text:
+        raise BenchError(f"{log}: no line shows the temperatures starting")
+    fallbacks = text.split(DRIFT_MARKER, 1)[1].count("Transient op started")
+    return temps, vouts, vbgs, int(sum(transients)) + fallbacks
 
 
 def drift(folder):
     code, vbg = trimmed_core(folder)
-    temps, vouts, vbgs = drift_sweep(folder)
+    temps, vouts, vbgs, transients = drift_points(folder)
     reference = measure.value_at(temps, vouts, 27.0)
     checks.output(reference, LOOP_CODE)
     return {"trim_code": code,
             "vout_27c_v": reference,
             "vbg_tc_ppm": measure.box_tc_ppm(temps, vbgs, measure.value_at(temps, vbgs, 27.0)),
-            "tc_ppm": measure.box_tc_ppm(temps, vouts, reference)}
+            "tc_ppm": measure.box_tc_ppm(temps, vouts, reference),
+            "transient_points": transients}
 
 
 def psrr(folder):
@@ -190,6 +208,29 @@ def stability(folder):
     freqs, gains = loop_gain(folder)
     return {"loop_gain_100hz_db": -measure.rejection_db(measure.gain_at(freqs, gains, 100.0)),
             "pm_deg": measure.phase_margin(freqs, gains)}
+
+
+def vbg_step(folder):
+    """The damping ratio of VBG's response to the row's current step, from
+    the Newton operating point of the untrimmed IP, which must be live and
+    give its code's output; VBG must have settled within 1 mV over the last
+    20 us, and the step must have moved it by more than that."""
+    code = int(record(read_records(folder / "code.dat"), "code", 1, folder / "code.dat")[0])
+    newton_operating_point(folder)
+    path = folder / "op.dat"
+    vbg, vout = record(read_records(path), "op", 2, path)
+    checks.untrimmed_output(vout, code, vbg)
+    path = folder / "step.dat"
+    start, step, _ = record(read_records(path), "step", 3, path)
+    times, vbgs = read_columns(folder / "vbg_step.dat", ["time", "v(vbg)"])
+    final = measure.final_value(times, vbgs, 20e-6, STEP_SETTLED / 1.2)
+    excursion = max(abs(v - final) for t, v in zip(times, vbgs) if t >= start)
+    if excursion <= STEP_SETTLED:
+        raise BenchError(f"{folder / 'vbg_step.dat'}: a step of {step * 1e6:.3g} uA moved VBG by "
+                         f"{excursion * 1e3:.3g} mV, within its settling band of {STEP_SETTLED * 1e3:.0f} mV")
+    return {"damping": measure.damping_ratio(times, vbgs, start, final),
+            "excursion_mv": excursion * 1e3,
+            "shift_mv": (final - vbg) * 1e3}
 
 
 def core_loop(folder):
@@ -245,9 +286,10 @@ def core_bias(folder):
     """The bias of the core's schematic copy at the end of the run, which
     must have started too: Q5's VCE, what the start-up still injects as a
     share of I (Q3's copy of it), the shunt's current, the upper-state
-    guard's current, the least VDS above VDSAT over the PMOS cascodes, and
-    the same margin of MNC2, whose drain pl also sets the degenerated
-    loads' gates."""
+    guard's current, the least VDS above VDSAT over the PMOS cascodes, the
+    same margin of MNC2, whose drain pl also sets the degenerated loads'
+    gates, and that margin of every current source and cascode (HEADROOM),
+    each by name and the least of them, negative for a device in triode."""
     path = folder / "core_op.dat"
     records = read_records(path)
     checks.alive(record(records, "vbg_copy", 1, path)[0])
@@ -262,12 +304,21 @@ def core_bias(folder):
         raise BenchError(f"{path}: cascodes {sorted(cascodes)}, expected {sorted(CASCODES)}")
     name, margin = measure.least_headroom(cascodes)
     _, mnc2_margin = measure.least_headroom({"xmnc2": tuple(record(records, "collector_xmnc2", 2, path))})
-    return {"q5_vce_v": vce,
-            "injection_pct": measure.share_pct(injection, core_current),
-            "shunt_ua": shunt * 1e6,
-            "guard_na": guard * 1e9,
-            "cascode_margin_mv": margin * 1e3,
-            "mnc2_margin_mv": mnc2_margin * 1e3}
+    devices = {name[len("headroom_"):]: tuple(record(records, name, 2, path))
+               for name in {key for key, values in records if key.startswith("headroom_")}}
+    if set(devices) != set(HEADROOM):
+        raise BenchError(f"{path}: current sources and cascodes {sorted(devices)}, "
+                         f"expected {sorted(HEADROOM)}")
+    margins = {device: measure.least_headroom({device: devices[device]})[1] for device in HEADROOM}
+    figures = {"q5_vce_v": vce,
+               "injection_pct": measure.share_pct(injection, core_current),
+               "shunt_ua": shunt * 1e6,
+               "guard_na": guard * 1e9,
+               "cascode_margin_mv": margin * 1e3,
+               "mnc2_margin_mv": mnc2_margin * 1e3,
+               "headroom_margin_mv": measure.least_headroom(devices)[1] * 1e3}
+    figures.update({f"headroom_{device}_mv": margins[device] * 1e3 for device in HEADROOM})
+    return figures
 
 
 def open_loop(folder):
@@ -416,7 +467,8 @@ def noise(folder):
 BENCHES = {"function": function, "drift": drift, "psrr": psrr, "stability": stability,
            "core_loop": core_loop, "startup": startup, "core_start": core_start,
            "supply": supply, "noise": noise, "open_loop": open_loop,
-           "supply_dip": supply_dip, "vbg_pull": vbg_pull, "brownout": brownout}
+           "supply_dip": supply_dip, "vbg_pull": vbg_pull, "brownout": brownout,
+           "vbg_step": vbg_step}
 
 
 def main(argv=None):

@@ -10,6 +10,7 @@ from .errors import BenchError
 
 ROOT       = Path(__file__).resolve().parent.parent
 SPICEINIT  = ROOT / "sim" / "spiceinit"
+NODESETS   = ROOT / "benches" / "lib" / "nodesets.spice"
 OP_SET     = ROOT / "benches" / "lib" / "op.spice"
 ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small", re.I | re.M)
 
@@ -25,14 +26,16 @@ def deck_text(template, values):
     return text
 
 
-def nodesets(prefix, buffer=False):
-    """op.spice's nodesets, with its control block (rshunt and the transient
-    fallback), for a deck where addend_ref's nodes take prefix in place of
-    xdut.xip. (so "" puts the core at xcore); the card of the buffer's nodes
-    only with buffer."""
-    text = OP_SET.read_text()
+def nodesets(prefix, buffer=False, control=False):
+    """nodesets.spice for a deck where addend_ref's nodes take prefix in place
+    of xdut.xip. (so "" puts the core at xcore); the card of the buffer's
+    nodes only with buffer, and op.spice's control block (rshunt and the
+    transient fallback) only with control."""
+    text = NODESETS.read_text()
     if not buffer:
         text = re.sub(r"\* buffer, at the 1\.2 V code[^\n]*\n\.nodeset[^\n]*\n(?:\+[^\n]*\n)*", "", text)
+    if control:
+        text += re.search(r"\.control\n.*?\.endc\n", OP_SET.read_text(), re.S).group(0)
     return text.replace("xdut.xip.", prefix)
 
 

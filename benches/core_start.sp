@@ -44,14 +44,16 @@ save v(vbg) v(vbg_copy) v(xcopy.xstart.c5)
 save @n.xcopy.xmnc3.nsg13_hv_nmos[ids]
 save @n.xcopy.xstart.xmni.nsg13_hv_nmos[ids]
 save @n.xcopy.xmx.nsg13_hv_nmos[ids] @n.xcopy.xmxg.nsg13_hv_nmos[ids]
-save @n.xcopy.xmpc1.nsg13_hv_pmos[vds] @n.xcopy.xmpc1.nsg13_hv_pmos[vdss]
-save @n.xcopy.xmpc2.nsg13_hv_pmos[vds] @n.xcopy.xmpc2.nsg13_hv_pmos[vdss]
-save @n.xcopy.xmp2c.nsg13_hv_pmos[vds] @n.xcopy.xmp2c.nsg13_hv_pmos[vdss]
-save @n.xcopy.xmp3c.nsg13_hv_pmos[vds] @n.xcopy.xmp3c.nsg13_hv_pmos[vdss]
-save @n.xcopy.xmptc.nsg13_hv_pmos[vds] @n.xcopy.xmptc.nsg13_hv_pmos[vdss]
-save @n.xcopy.xmpbc.nsg13_hv_pmos[vds] @n.xcopy.xmpbc.nsg13_hv_pmos[vdss]
-save @n.xcopy.xmpic.nsg13_hv_pmos[vds] @n.xcopy.xmpic.nsg13_hv_pmos[vdss]
-save @n.xcopy.xmnc2.nsg13_hv_nmos[vds] @n.xcopy.xmnc2.nsg13_hv_nmos[vdss]
+* every current source and cascode of the copy (the diodes MN7, MPV and MNB
+* and the switches are left out): VDS and VDSAT at the end
+set headroom_pmos = ( xmpl1 xmpl2 xmpc1 xmpc2 xmp2 xmp2c xmp3 xmp3c xmpt xmptc xmpb xmpbc xmpi xmpic )
+set headroom_nmos = ( xmnc1 xmnc2 xmnc3 xmnt xmnfs xmnv )
+foreach dev $headroom_pmos
+  save @n.xcopy.{$dev}.nsg13_hv_pmos[vds] @n.xcopy.{$dev}.nsg13_hv_pmos[vdss]
+end
+foreach dev $headroom_nmos
+  save @n.xcopy.{$dev}.nsg13_hv_nmos[vds] @n.xcopy.{$dev}.nsg13_hv_nmos[vdss]
+end
 tran $&step $&stop 0 $&step
 wrdata core_start.dat v(vbg) v(vbg_copy)
 
@@ -95,5 +97,15 @@ echo "cascode_xmpic $&cascode_vds $&cascode_vdsat" >> core_op.dat
 let cascode_vds = @n.xcopy.xmnc2.nsg13_hv_nmos[vds][last]
 let cascode_vdsat = @n.xcopy.xmnc2.nsg13_hv_nmos[vdss][last]
 echo "collector_xmnc2 $&cascode_vds $&cascode_vdsat" >> core_op.dat
+foreach dev $headroom_pmos
+  let device_vds = @n.xcopy.{$dev}.nsg13_hv_pmos[vds][last]
+  let device_vdsat = @n.xcopy.{$dev}.nsg13_hv_pmos[vdss][last]
+  echo "headroom_$dev $&device_vds $&device_vdsat" >> core_op.dat
+end
+foreach dev $headroom_nmos
+  let device_vds = @n.xcopy.{$dev}.nsg13_hv_nmos[vds][last]
+  let device_vdsat = @n.xcopy.{$dev}.nsg13_hv_nmos[vdss][last]
+  echo "headroom_$dev $&device_vds $&device_vdsat" >> core_op.dat
+end
 .endc
 .end

@@ -26,7 +26,7 @@ xload12 load11 0     0 rppd w=2u l=192u b=0
 * buffer bias input
 xbias ibias ibias 0 0 sg13_hv_nmos w=2u l=2u
 
-* op.spice's nodesets for the core, where the search's operating points start
+* the nodesets of nodesets.spice for the core, where the search's trials start
 @NODESETS@
 
 .include @ROOT@/benches/lib/trim.spice

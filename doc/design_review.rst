@@ -350,10 +350,10 @@ blocks on schematic.
        10, same codes on 16 samples), and the supply bench walks the eight
        codes in one transient (118.6 s to 35.4 s). .ci/run prints its own
        wall and processor time. The trim search now takes its trials from
-       operating points, and the drift bench and the model's block runs
-       sweep temperature by dc sweeps from the corner's operating point in
-       place of a transient at each temperature (doc/failures.rst,
-       entry 35).
+       operating points, the drift bench takes its 13 temperatures from
+       operating points, and the model's block runs sweep temperature by dc
+       sweeps from the corner's operating point, each in place of a
+       transient at each temperature (doc/failures.rst, entry 35).
      - the CI time in the README
    * - R-1
      - core_start with ten seeds at ss MOS, bcs passives, -40 C and 2.7 V:
@@ -412,8 +412,14 @@ blocks on schematic.
      - serious
      - The second amplifier (doc/failures.rst, entry 20): 0.0007 mV peak to
        peak at fast_hot. core_loop still loads VBG with the ladder and the
-       bias diode only.
-     - function's window check at every corner
+       bias diode only. The vbg_step bench steps 0.5 uA into the VBG pin of
+       the closed IP with the multiplexer on the 2.4 V and the 1.0 V taps,
+       0 pF and 2 pF on the pin and 0 pF and 200 pF at the output, and
+       prints the damping ratio from the response's successive extrema:
+       0.37 to 0.46 over the three corners, against the second version's
+       aim of 0.4, which fast_hot misses with 2 pF on the pin.
+     - function's window check at every corner; stretch row damping of
+       signoff/core.toml, listed in signoff/pending
    * - S-2
      - At ff MOS, 2.7 V and 125 C the core has a second DC state with VBG
        near 2.53 V, the shunt off and the pair saturated, on which Newton

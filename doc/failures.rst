@@ -972,23 +972,37 @@ Fix
    transient (benches/lib/trim.spice). On the drawn core alone, at tt,
    slow_cold and fast_hot with ten seeds each, 28 searches needed no
    transient and two needed one, and all 30 found the same codes as the
-   transient search, with VBG within one 10 uV print step. The drift
-   bench and the model's core, buffer and whole-IP runs sweep temperature
-   by dc sweeps over every degree from the corner's operating point
-   (benches/lib/temp_sweep.spice), and the posts refuse a sweep that
-   started from ngspice's transient fallback, a degree left unsolved and,
-   in the drift bench, a VBG that jumps by more than 1 mV in a degree or
-   leaves the live window. Two traps met on the way: after a transient
-   fallback, ngspice's dc sweep did not go on by Newton from the fallback's
-   state, and every later point ran a transient of its own (the core alone
-   at fast_hot); and the model's buffer run at slow_cold did not go on from
-   -40 C to -39 C until the buffer's nodes had nodesets too. With the
-   sweeps the drift runs read 8.457 ppm/C at tt (8.489 from the
-   transients), 10.134 at slow_cold (10.144) and 9.488 at fast_hot
-   (9.441), and 10.73 ppm/C at three sigma over the ten seeds at tt
-   (10.60), the box now taken over every degree rather than 13
-   temperatures. The model matches the whole IP within 0.0114 mV (0.0106).
-   The 13 drift runs took 2 min on 8 cores and the three model runs 2 min
-   on 3 (``signoff sim`` on a copy of the project, 2026-12-26). Entry 33's
-   stall was in the drift bench's transients, which it no longer runs, and
-   its lower gmin went with them.
+   transient search, with VBG within one 10 uV print step.
+
+   The model's core, buffer and whole-IP runs sweep temperature by dc
+   sweeps over every degree from the corner's operating point
+   (benches/lib/temp_sweep.spice), and the model refuses a sweep started by
+   ngspice's transient fallback or a degree left unsolved. They start from
+   the nodesets of nodesets.spice, the buffer's included, without op.spice's
+   rshunt: without the buffer's nodesets the buffer run did not go on from
+   -40 C to -39 C at slow_cold. The model then matched the whole IP within
+   0.0107 mV (0.0106 mV with the transients), and its three runs took
+   2.3 min on 3 cores (``signoff sim`` on a copy of the project,
+   2026-12-26).
+
+   The drift bench first took the same dc sweeps, and a clean-clone CI run
+   of c547257 passed with them (15.9 min, 116.9 min of processor time). But
+   ``make corners`` found two traps: at fast_hot the sweeps of mismatch
+   sample 9 did not start, as Newton, gmin and source stepping all failed
+   at 125 C, and started from 27 C they failed for sample 8 at slow_cold
+   and, with op.spice's 1 TOhm rshunt on every node, at fast_hot nominal;
+   and after ngspice's transient fallback a dc sweep did not go on by
+   Newton, but ran a transient of its own at every later point (the core
+   alone at fast_hot). A nested sweep of the supply from 3.3 V inside the
+   temperature needed gmin stepping at every point and failed too. The
+   drift bench now takes each of its 13 temperatures from an operating
+   point as the trim search does, with the nodesets of nodesets.spice at
+   that temperature and without rshunt; ngspice's fallback is the old
+   transient from the ramp, and a point that is still not live is run as
+   that transient by the bench, whose VBG must now stay within 1 mV over
+   the window it is averaged in. The post counts the points that came from
+   a transient. At fast_hot with its ten seeds every run gave a figure,
+   with 0 to 4 of the 13 points from a transient, 9.43 ppm/C nominal
+   (9.44 with the transients) and 10.92 ppm/C at three sigma; the 11 runs
+   took 18.3 min of processor time (``signoff sim`` on a copy of the
+   project, 2026-12-26). Entry 33's lower gmin stays for the transients.

@@ -1,6 +1,7 @@
 # ==============================================================================
-# sweeps.py               temperature sweep files as temp_sweep.spice writes them
+# sweeps.py               temperature records as the benches write them
 # ==============================================================================
+from addend import post
 from addend.data import SWEEP_TEMPS
 
 
@@ -19,3 +20,23 @@ def write_temperature_sweeps(folder, name, probes, start=27, log_head="", log_ta
     path = folder / log
     before = path.read_text() if path.is_file() else ""
     path.write_text(f"{before}{log_head}temperature sweeps: {name}\n{log_tail}")
+
+
+def vout_at(temp):
+    """A bow of 1.5 mV with its top at 27 C."""
+    return 1.2 - 1.5e-3 * ((temp - 27) / 98) ** 2
+
+
+def write_drift(folder, temps=post.DRIFT_TEMPS, vbg=None, transient=(), ripple=0.2e-3,
+                log_head="", log_tail=""):
+    """trim.dat, drift.dat and run.log as the bench writes them; the points
+    at the temperatures in transient came from its own transient."""
+    (folder / "trim.dat").write_text("untrimmed 1.1974\ntrimmed 33 1.19944\nbracket 33 1.19944 1.20143\n")
+    lines = [" temperature vout vbg vbg_pp transient"]
+    for temp in temps:
+        vbg_now = vbg(temp) if vbg else vout_at(temp) + 1e-5
+        pp, flag = (ripple, 1) if temp in transient else (0, 0)
+        lines.append(f" {temp:.8e} {vout_at(temp):.8e} {vbg_now:.8e} {pp:.8e} {flag:.8e}")
+    (folder / "drift.dat").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text(f"{log_head}trim search: code 33, VBG 1.19944 V\n"
+                                    f"{post.DRIFT_MARKER}\n{log_tail}")

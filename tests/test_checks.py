@@ -133,6 +133,11 @@ def test_core_start_bias_figures(tmp_path):
     assert live["guard_na"] == pytest.approx(54.0)
     assert live["cascode_margin_mv"] == pytest.approx(130.0)   # xmpbc
     assert live["mnc2_margin_mv"] == pytest.approx(340.0)
+    # the tail in triode, 89 mV short, names the least of the twenty
+    assert live["headroom_margin_mv"] == pytest.approx(-89.0)
+    assert live["headroom_xmnt_mv"] == pytest.approx(-89.0)
+    assert live["headroom_xmpl1_mv"] == pytest.approx(-20.0)
+    assert live["headroom_xmnv_mv"] == pytest.approx(1650.0)
     assert live["vbg_peak_v"] == pytest.approx(1.2)
     record = folder / "core_start.dat"
     rows = record.read_text().splitlines()
@@ -151,6 +156,9 @@ def test_core_start_bias_figures(tmp_path):
         post.core_start(folder)
     path.write_text("\n".join(line for line in lines if not line.startswith("collector_xmnc2")) + "\n")
     with pytest.raises(BenchError, match="collector_xmnc2"):
+        post.core_start(folder)
+    path.write_text("\n".join(line for line in lines if not line.startswith("headroom_xmnt")) + "\n")
+    with pytest.raises(BenchError, match="current sources and cascodes"):
         post.core_start(folder)
     path.write_text("\n".join(lines).replace("core_current 4.2e-06", "core_current 0") + "\n")
     with pytest.raises(BenchError, match="not positive"):
@@ -303,3 +311,44 @@ def test_supply_dip_needs_a_live_state_before_the_dip(tmp_path):
     (folder / "dip.dat").write_text("dip 1.2e-4 1.31e-4\n")
     with pytest.raises(BenchError, match="holds 2 numbers"):
         post.supply_dip(folder)
+
+
+# ------------------------------------------------------------------------------
+# VBG step
+# ------------------------------------------------------------------------------
+def write_vbg_step(folder, zeta=0.5, amplitude=4e-3, vbg=1.1975,
+                   log="Note: Dynamic gmin stepping completed\n"):
+    """The step bench's files at code 7, VBG ringing from 2 us about its operating point."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "code.dat").write_text("code 7\n")
+    (folder / "op.dat").write_text(f"op {vbg} {vbg * 2}\n")
+    (folder / "step.dat").write_text("step 2e-6 5e-07 2e-12\n")
+    (folder / "run.log").write_text(log)
+    w0 = 2 * math.pi * 3e5
+    wd = w0 * math.sqrt(1 - zeta ** 2)
+    lines = [" time v(vbg)"]
+    for k in range(6200):
+        t = k * 10e-9
+        ring = amplitude * math.exp(-zeta * w0 * (t - 2e-6)) * math.sin(wd * (t - 2e-6)) if t >= 2e-6 else 0.0
+        lines.append(f" {t:.10e} {vbg + ring:.10e}")
+    (folder / "vbg_step.dat").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_vbg_step_damping(tmp_path):
+    figures = post.vbg_step(write_vbg_step(tmp_path / "ring"))
+    assert figures["damping"] == pytest.approx(0.5, rel=0.01)
+    # the first peak of exp(-zeta w0 t) sin(wd t), at wd t = acos(zeta)
+    peak = 4.0 * math.exp(-0.5 * math.acos(0.5) / math.sqrt(0.75)) * math.sin(math.acos(0.5))
+    assert figures["excursion_mv"] == pytest.approx(peak, rel=0.01)
+
+
+def test_vbg_step_refuses_what_it_cannot_judge(tmp_path):
+    with pytest.raises(BenchError, match="transient fallback"):
+        post.vbg_step(write_vbg_step(tmp_path / "optran", log="Note: Transient op started\n"))
+    with pytest.raises(BenchError, match="within its settling band"):
+        post.vbg_step(write_vbg_step(tmp_path / "small", amplitude=0.5e-3))
+    with pytest.raises(BenchError, match="not settled"):
+        post.vbg_step(write_vbg_step(tmp_path / "ringing", zeta=0.01))
+    with pytest.raises(BenchError, match="outside"):
+        post.vbg_step(write_vbg_step(tmp_path / "dead", vbg=0.05))

@@ -12,7 +12,7 @@ from PIL import Image
 
 from addend import datasheet
 from addend.errors import BenchError
-from sweeps import write_temperature_sweeps
+from sweeps import write_drift
 
 CASES   = Path(__file__).resolve().parent / "cases" / "datasheet"
 BENCHES = ("model", "psrr", "noise", "startup")
@@ -24,12 +24,11 @@ def synthetic_run(tmp_path):
     for bench in BENCHES:
         for corner in datasheet.CORNERS:
             shutil.copytree(CASES / bench, run / "spec" / bench / corner)
-    # the drift bench's sweeps: VOUT 1.2 V at 27 C with a bow of 1.5 mV
+    # the drift bench's points: VOUT 1.2 V at 27 C with a bow of 1.5 mV
     for corner in datasheet.CORNERS:
         folder = run / "spec" / "drift" / corner
         folder.mkdir(parents=True)
-        write_temperature_sweeps(folder, "drift", {"v(vout)": lambda t: 1.2 - 1.5e-3 * ((t - 27) / 98) ** 2,
-                                                   "v(vbg)": lambda t: 1.2})
+        write_drift(folder)
     for name in ("table.md", "values.csv"):
         shutil.copy(CASES / name, run / "spec" / name)
     shutil.copy(CASES / "report.json", run / "report.json")
@@ -40,7 +39,7 @@ def synthetic_run(tmp_path):
 # Bench data
 # ------------------------------------------------------------------------------
 def test_missing_drift_fails(tmp_path):
-    with pytest.raises(BenchError, match="run.log: missing"):
+    with pytest.raises(BenchError, match="drift.dat: missing"):
         datasheet.drift(tmp_path)
 
 

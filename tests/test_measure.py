@@ -231,3 +231,51 @@ def test_share_pct():
         measure.share_pct(1e-6, 0.0)
     with pytest.raises(BenchError):
         measure.share_pct(1e-6, -4e-6)
+
+
+# ------------------------------------------------------------------------------
+# Damping ratio of a step response
+# ------------------------------------------------------------------------------
+def damped(zeta, phase=0.0, final=1.2, amplitude=5e-3, start=2e-6, f0=3e5):
+    """final plus a damped sinusoid of the given zeta from start, sampled finely."""
+    w0 = 2 * math.pi * f0
+    wd = w0 * math.sqrt(1 - zeta ** 2)
+    times = [k * 10e-9 for k in range(6000)]
+    values = [final + (amplitude * math.exp(-zeta * w0 * (t - start)) * math.sin(wd * (t - start) + phase)
+                       if t >= start else 0.0) for t in times]
+    return times, values
+
+
+@pytest.mark.parametrize("zeta", [0.03, 0.1, 0.2, 0.37, 0.5, 0.6])
+def test_damping_of_a_damped_sinusoid(zeta):
+    times, values = damped(zeta)
+    assert measure.damping_ratio(times, values, 2e-6, 1.2) == pytest.approx(zeta, rel=0.01)
+    times, values = damped(zeta, phase=1.0, amplitude=-3e-3)
+    assert measure.damping_ratio(times, values, 2e-6, 1.2) == pytest.approx(zeta, rel=0.01)
+
+
+def test_damping_with_no_second_extremum_is_the_floors_bound():
+    # an overdamped return, two real poles: one extremum only
+    times = [k * 10e-9 for k in range(3000)]
+    values = [1.2 + (5e-3 * (math.exp(-(t - 2e-6) / 1e-6) - math.exp(-(t - 2e-6) / 0.2e-6))
+                     if t >= 2e-6 else 0) for t in times]
+    bound = -math.log(measure.DAMPING_FLOOR) / math.sqrt(math.pi ** 2 + math.log(measure.DAMPING_FLOOR) ** 2)
+    assert measure.damping_ratio(times, values, 2e-6, 1.2) == pytest.approx(bound)
+    assert bound == pytest.approx(0.690, abs=1e-3)
+
+
+def test_damping_takes_the_least_over_the_pairs():
+    # a first undershoot of a quarter, then a sinusoid of zeta 0.6
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
+    r = math.exp(-math.pi * 0.6 / math.sqrt(1 - 0.36))
+    values = [0.0, 4.0, -1.0, r, -r * r, 0.0, 0.0]
+    zeta = measure.damping_ratio(times, values, 0.5, 0.0)
+    assert zeta == pytest.approx(-math.log(0.25) / math.sqrt(math.pi ** 2 + math.log(0.25) ** 2))
+
+
+def test_damping_of_a_growing_or_missing_response():
+    assert measure.damping_ratio([0, 1, 2, 3, 4], [0, 1, -2, 3, 0], 0.5, 0.0) == 0.0
+    with pytest.raises(BenchError, match="never leaves"):
+        measure.damping_ratio([0, 1, 2, 3], [1.2, 1.2, 1.2, 1.2], 0.5, 1.2)
+    with pytest.raises(BenchError, match="fewer than three"):
+        measure.damping_ratio([0, 1, 2], [0, 1, 0], 1.5, 0.0)

@@ -1,71 +1,17 @@
 * ==============================================================================
 * op.spice                operating point of the whole IP
 * ==============================================================================
-* Include after trim.spice, whose reset drops options. The self-biased core
-* has a zero-current state, and Newton, gmin and source stepping from zero
-* fail on it or land in it, so the core's nodes get nodesets near the live
-* state, written from VDD for the nodes that hang from it so that one set
-* serves every corner. Where Newton still fails, ngspice takes the operating
-* point from a transient (optran), which stalls in the pair's VBIC model at
-* some codes unless every node has 1 TOhm to ground (rshunt); rshunt moved
-* VBG by 0.11 mV at tt (function bench, with and without it, before the
-* string was resized). The small-signal answers after optran can't be
-* believed even where its end state is the live one (core_loop at slow_cold
-* read a loop gain of 0.14 at 10 Hz at the state a transient settles to), so
-* the posts give no figure from an optran operating point (addend/post.py).
-* Every bench checks VBG and VOUT, so a wrong state gives no figure.
-* The levels that follow a VBE or a VDSAT move with temperature, so their
-* nodesets carry a slope, from the transients' end states at -40 C and
-* 125 C; optemp (declared in trim.spice) is the temperature of the
-* operating point, which trim.spice sets when it puts the corner back. At
-* the crossing of ff MOS, bcs passives, 125 C and 2.7 V Newton still fails
-* with them; it converged there only from nodesets equal to a transient's
-* end state on every core node.
-* The core is simulated as extracted, whose flat nets join the instance path
-* with '_' (xopen_pk for xopen.pk).
-.nodeset v(vbg)=1.2
-+ v(xdut.xip.xcore.xopen_pk)={vdd-1.04}
-+ v(xdut.xip.xcore.xopen_pkf)={vdd-1.04}
-+ v(xdut.xip.xcore.xopen_pl)={vdd-1.23-0.30e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_vcp)={vdd-1.28-0.64e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_vh)={vdd-0.33-1.15e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_s1)={vdd-0.41-1.46e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_s2)={vdd-0.41-1.46e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_ls1)={vdd-0.21-0.73e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_ls2)={vdd-0.21-0.73e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_k2)={vdd-0.33-1.15e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_k3)={vdd-0.33-1.15e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_kt)={vdd-0.33-1.15e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_kb)={vdd-0.33-1.15e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_ki)={vdd-0.33-1.15e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_vt)={vdd}
-+ v(xdut.xip.xcore.xopen_vcn)={2.09-1.26e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_nb)=1.02
-+ v(xdut.xip.xcore.xopen_d1)={1.69-1.41e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_vq)={0.65-1.44e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_vx)={0.9-0.52e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_vn)={0.84-0.71e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_tail)={0.255+0.89e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_c1)=1.17
-+ v(xdut.xip.xcore.xopen_c2)=1.17
-+ v(xdut.xip.xcore.xopen_c3)=1.14
-+ v(xdut.xip.xcore.xopen_xstart_sn)={vdd-1.022+0.27e-3*(optemp-27)}
-+ v(xdut.xip.xcore.st)=0
-+ v(xdut.xip.xcore.xopen_xstart_rl)={0.878-0.40e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_xstart_c5)={1.08-0.50e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_xstart_cw)={1.084-0.40e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_xstart_pw)={vdd-1.35-1.0e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_xstart_ew)={0.0253+0.09e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_xstart_h1)=0
-+ v(xdut.xip.xcore.xopen_xstart_h2)=0
-+ v(xdut.xip.xcore.vg)={0.76-0.51e-3*(optemp-27)}
-
-* buffer, at the 1.2 V code; the model's core deck drops this card
-.nodeset v(vout)=1.2             v(xdut.xip.bout)=1.2
-+ v(xdut.xip.vsel)=0.6
-+ v(xdut.xip.ibias)=0.79         v(xdut.xip.xbuffer.pbias)={vdd-0.83}
-+ v(xdut.xip.xbuffer.tail)=1.83  v(xdut.xip.xbuffer.d1)=1.25
-+ v(xdut.xip.xbuffer.o1)=1.24    v(xdut.xip.xbuffer.zc)=1.24
+* Include after trim.spice, whose reset drops options. It holds the nodesets
+* of nodesets.spice; where Newton still fails from them, ngspice takes the
+* operating point from a transient (optran), which stalls in the pair's VBIC
+* model at some codes unless every node has 1 TOhm to ground (rshunt); rshunt
+* moved VBG by 0.11 mV at tt (function bench, with and without it, before the
+* string was resized), and by 4 uV in the model's core run at tt on
+* 2026-12-26. The small-signal answers after optran can't be believed even
+* where its end state is the live one (core_loop at slow_cold read a loop gain
+* of 0.14 at 10 Hz at the state a transient settles to), so the posts give no
+* figure from an optran operating point (addend/post.py).
+.include nodesets.spice
 
 .control
 option rshunt=1e12

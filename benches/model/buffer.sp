@@ -7,11 +7,11 @@
 * (six of the ladder's 25 kOhm units each way, 75 kOhm) and the mux's gate.
 * VSEL and VOUT are swept over every degree from the corner's operating
 * point with the source at 0.60 V, then again at 0.65 V, so gain and offset
-* come from the two (benches/lib/temp_sweep.spice), from op.spice's
-* nodesets and with its rshunt. Without rshunt Newton needed gmin stepping
-* at each degree at slow_cold, where the node between the Miller capacitor
-* and its resistor read as singular; without the buffer's nodesets it did
-* not go on from -40 C to -39 C there (2026-12-26).
+* come from the two (benches/lib/temp_sweep.spice), from the nodesets of
+* nodesets.spice, the buffer's included: without them, and without op.spice's
+* rshunt, Newton needed gmin stepping at each degree at slow_cold, where the
+* node between the Miller capacitor and its resistor read as singular, and
+* did not go on from -40 C to -39 C there (2026-12-26).
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/lib/pins.spice
@@ -42,7 +42,7 @@ cw_fb    fb    0 10f
 set num_threads=1
 option method=gear reltol=1e-4
 alter vtrim_sel dc = @TRIM_SELECT@
-set corner_temp = "@CORNER_TEMP@"
+set sweep_from = "@CORNER_TEMP@"
 set sweep_file = buffer_low
 set sweep_probes = ( v(vsel) v(vout) )
 .endc

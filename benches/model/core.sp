@@ -4,8 +4,7 @@
 * ==============================================================================
 * The core is trimmed at 27 C and 3.3 V, then VBG is swept over every degree
 * at the corner's supply from its operating point, as in the drift bench
-* (benches/lib/temp_sweep.spice), from op.spice's nodesets and with its
-* rshunt.
+* (benches/lib/temp_sweep.spice), from the nodesets of nodesets.spice.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/lib/pins.spice
@@ -25,6 +24,7 @@ cw_ibias ibias 0 10f
 .include @ROOT@/benches/lib/trim.spice
 
 .control
+set sweep_from = "$corner_temp"
 set sweep_file = core
 set sweep_probes = ( v(vbg) )
 .endc

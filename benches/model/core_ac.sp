@@ -3,7 +3,7 @@
 * core_ac.sp              model block run: VBG's rejection and noise
 * ==============================================================================
 * The operating point starts at the nodesets of op.spice, with its rshunt,
-* as the temperature sweep of core.sp does.
+* which moved VBG by 4 uV against the temperature sweep of core.sp at tt.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/lib/pins.spice

@@ -5,8 +5,8 @@
 * The trim code is the one the core run found, so the IP and the model share
 * the trim and differ only in how the blocks are put together. VOUT, VBG and
 * VSEL are swept over every degree from the corner's operating point, as in
-* the drift bench (benches/lib/temp_sweep.spice), from op.spice's nodesets
-* and with its rshunt.
+* the drift bench (benches/lib/temp_sweep.spice), from the nodesets of
+* nodesets.spice.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/addend_ref.spice
@@ -28,7 +28,7 @@ let output_code = 1
 .include @ROOT@/benches/lib/code.spice
 
 .control
-set corner_temp = "@CORNER_TEMP@"
+set sweep_from = "@CORNER_TEMP@"
 set sweep_file = ip
 set sweep_probes = ( v(vout) v(vbg) v(xdut.xip.vsel) )
 .endc

@@ -192,9 +192,9 @@ VDD - 0.1 V and for 100 us to VSS at tt, slow_cold, fast_hot and the five
 crossings, one job per core. It last ran on 206b21a on 2026-12-26 (57 runs
 of signoff sim, 4348 s on 8 cores), and its drift runs were made again on
 932b095 after the change of doc/failures.rst, entry 33. Its drift runs are
-the bench's transients at 13 temperatures, which dc sweeps over every degree
-have replaced since (entry 35), and `make corners` has not run again with
-them. What it printed:
+the bench's transients at 13 temperatures, which operating points at the
+same temperatures have replaced since (entry 35), and `make corners` has not
+run again with them. What it printed:
 
 - core_start: all 81 runs started. From a 10 us ramp, with ten seeds at
   each of the two corners and five crossings, VBG settled within 0.5 % in
