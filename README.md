@@ -197,36 +197,42 @@ rows' fixed-seed samples, the output error at every code for ten seeds at
 tt, core_start and drift with ten seeds at slow_cold, fast_hot and the
 five crossings (sim/seeds.toml), and the VBG pull for 5 us and 1 ms towards
 VDD - 0.1 V and for 100 us to VSS at tt, slow_cold, fast_hot and the five
-crossings, one job per core. It last ran on 206b21a on 2026-12-26 (57 runs
-of signoff sim, 4348 s on 8 cores), and its drift runs were made again on
-932b095 after the change of doc/failures.rst, entry 33. Its drift runs are
-the bench's transients at 13 temperatures, which operating points at the
-same temperatures have replaced since (entry 35), and `make corners` has not
-run again with them. What it printed:
+crossings, one job per core. It last ran on ca56b1d on 2026-12-26 (59 runs
+of signoff sim, 3455 s on 8 cores), with the drift bench's operating
+points (doc/failures.rst, entry 35). It exits with an error, because
+signoff sim exits 1 on the supply row at fast_hot (below). What it printed:
 
 - core_start: all 81 runs started. From a 10 us ramp, with ten seeds at
   each of the two corners and five crossings, VBG settled within 0.5 % in
   5.6 us to 37.4 us after the ramp (limit 50 us), the slowest sample 9 at
   ss MOS, bcs passives, -40 C, 2.7 V. VBG peaked at 1.36 V to 1.80 V, and
-  the guard carried at most 69.6 nA in the live state.
-- drift, ten seeds: every sample gave a figure. VOUT's drift at the 1.2 V code
-  was 8.4 ppm/C to 10.4 ppm/C at slow_cold and 8.4 ppm/C to 10.1 ppm/C at
-  fast_hot (mean plus three sigma 11.4 ppm/C and 10.9 ppm/C; sample 5 at
-  fast_hot 9.59 ppm/C), and 8.3 ppm/C to 10.9 ppm/C at four of the
-  crossings (limit 60 ppm/C). At ss MOS, bcs passives, 2.7 V it was
-  9.7 ppm/C to 17.7 ppm/C and 41.6 ppm/C for sample 7, with VBG's own drift
-  at 8.5 ppm/C to 10.2 ppm/C: the buffer's input pair leaves saturation
+  the guard carried at most 69.6 nA in the live state. A run's least
+  margin of VDS over VDSAT over the twenty current sources and cascodes,
+  always the tail XMNT's, lay between -134 mV (sample 1 at fast_hot and at
+  ff MOS, bcs passives, 125 C, 2.7 V) and -66 mV (signoff/pending,
+  amplifier-headroom).
+- drift, ten seeds: every sample gave a figure. VOUT's drift at the 1.2 V
+  code was 8.4 ppm/C to 10.4 ppm/C at slow_cold and 8.5 ppm/C to 10.1 ppm/C
+  at fast_hot (mean plus three sigma 11.4 ppm/C and 10.9 ppm/C), and
+  8.3 ppm/C to 10.9 ppm/C at four of the crossings (limit 60 ppm/C). At ss
+  MOS, bcs passives, 2.7 V it was 9.7 ppm/C to 17.7 ppm/C and 41.7 ppm/C
+  for sample 7 (mean plus three sigma 44.0 ppm/C), with VBG's own drift at
+  8.6 ppm/C to 10.2 ppm/C: the buffer's input pair leaves saturation
   there at 125 C (doc/failures.rst, entry 34; signoff/pending,
   buffer-input-headroom).
+  Of the 13 temperatures of a run, 0 to 6 came from a transient, and 5 to
+  10 at that crossing.
 - The VBG pulls: VOUT at the 2.4 V code came back within 0.5 % within
   8.1 us to 31.5 us of the release in all 24 runs (limit 100 us).
 - open_loop with ten seeds: at least 1.26 uA at slow_cold (sample 2) and
   8.44 uA at fast_hot, with release margins of 1.39 to 2.25.
+- vbg_step at slow_cold and fast_hot: the figures of the CI run above.
 - The other rows' benches at slow_cold and fast_hot gave the figures of
-  the CI run above, the stretch noise row at fast_hot (41.57 uVpp) again
-  the only one missed. One figure lies outside every row: the supply
-  current at fast_hot is 168.4 uA, where the specification gives its
-  160 uA at tt alone.
+  the CI run above, the stretch rows noise and damping at fast_hot
+  (41.57 uVpp and 0.371) the only ones missed. One figure lies outside
+  every row: the supply current at fast_hot is 168.4 uA, where the
+  specification gives its 160 uA at tt alone, and signoff sim exits 1 on
+  it there.
 
 ### 3.4 Output model
 
