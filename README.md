@@ -130,7 +130,11 @@ Beside the rows, the same run prints these figures.
 processor time on 8 cores (its closing line), within the second version's
 budgets of 30 min and 190 min. Summed over the run folders, the crossings'
 core_start runs took 27.0 min, the drift bench's 13 runs 23.5 min and the
-24 runs of vbg_step 17.9 min. The three clean-clone runs before the trim
+24 runs of vbg_step 17.9 min. A clean-clone run of 49b63a0, which changes
+only the README and signoff/pending from ca56b1d, took 24.1 min (1445 s)
+and 179.5 min (10768 s), within both budgets with 10.5 min of processor
+time to spare; its drift, vbg_step and function runs took 17 % to 29 %
+longer than those of ca56b1d. The three clean-clone runs before the trim
 search and the drift bench moved to operating points and the model's block
 runs to dc temperature sweeps (doc/failures.rst, entry 35) took 26.2 min and
 193.2 min (77a918b), 29.9 min and 221.9 min (9a43b2b, the same benches) and
