@@ -82,7 +82,7 @@ unit: deps
 # the open-loop bench at the specification's corners and the five crossings
 # on the core's schematic; signoff/core.toml and crossings.toml judge it
 OPEN_LOOP_CORNERS := tt slow_cold fast_hot ff_bcs_125c_2v7 ss_wcs_125c_3v6 \
-                     ss_bcs_m40c_2v7 ff_wcs_125c_2v7 ff_bcs_m40c_3v6
+                     ss_bcs_m40c_2v7 ff_wcs_125c_2v7 ff_bcs_m40c_3v6 ss_bcs_125c_2v7
 open-loop:
 	@for corner in $(OPEN_LOOP_CORNERS); do \
 	  sh scripts/run_deck.sh benches/open_loop.sp $$corner || exit 1; \

@@ -25,7 +25,7 @@ SEED_CONFIG    = ROOT / "sim" / "seeds.toml"
 CROSSING_TOML  = ROOT / "signoff" / "crossings.toml"
 SEEDS          = 10
 CROSSINGS      = ("ff_bcs_125c_2v7", "ss_wcs_125c_3v6", "ss_bcs_m40c_2v7",
-                  "ff_wcs_125c_2v7", "ff_bcs_m40c_3v6")
+                  "ff_wcs_125c_2v7", "ff_bcs_m40c_3v6", "ss_bcs_125c_2v7")
 # core.toml already runs drift with its ten seeds at slow_cold and fast_hot
 SEEDED         = (("core_start", CORNERS + CROSSINGS),
                   ("drift",      CROSSINGS))

@@ -60,7 +60,7 @@ def positive(path, name, values):
 
 
 def drift(folder):
-    temps, vouts, _, _ = post.drift_points(folder)
+    temps, vouts, _, _, _ = post.drift_points(folder)
     return np.array(temps), np.array(vouts)
 
 

@@ -23,6 +23,7 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches" / "model"
 TEMPS        = (-40, -20, 0, 27, 45, 65, 85, 105, 125)   # C
 T_TRIM       = 27.0                                      # C
 SWEEPS       = ("core", "buffer_low", "buffer_high", "ip")  # the block runs' temperature sweeps
+BUFFER_RUNS  = (("buffer_low", "0.60"), ("buffer_high", "0.65"))  # held input (V), a session each
 KELVIN       = 273.15
 CODE         = 1                                         # the 1.2 V code
 TAP          = 6 / 12                                    # ideal VSEL/VBG at CODE
@@ -217,8 +218,8 @@ def ladder_parameters(folder):
 def buffer_parameters(folder):
     folder = Path(folder)
     path = folder / "buffer"
-    temps, vsel_low, vout_low = _at_temps(folder, "buffer_low", ["v(vsel)", "v(vout)"], "buffer.log").T
-    _, vsel_high, vout_high = _at_temps(folder, "buffer_high", ["v(vsel)", "v(vout)"], "buffer.log").T
+    temps, vsel_low, vout_low = _at_temps(folder, "buffer_low", ["v(vsel)", "v(vout)"], "buffer_low.log").T
+    _, vsel_high, vout_high = _at_temps(folder, "buffer_high", ["v(vsel)", "v(vout)"], "buffer_high.log").T
     if np.any(vsel_high - vsel_low < 0.01):
         raise BenchError(f"{path}: the input step is missing")
     gain = (vout_high - vout_low) / (vsel_high - vsel_low)
@@ -357,9 +358,12 @@ def run(header, netlist, folder, corner_temp):
     spice.run(BENCHES / "ladder.sp", {**shared, "VBG": f"{vbg_corner:.7f}"}, folder, "ladder")
     ladder = ladder_parameters(folder)
 
-    spice.run(BENCHES / "buffer.sp", {**shared, "TRIM_SELECT": trim_select, "CORNER_TEMP": corner_temp,
-                                      "NODESETS": spice.nodesets("", buffer=True)}, folder, "buffer")
-    small_signal(BENCHES / "buffer_ac.sp", small, folder, "buffer_ac")
+    for sweep, vin in BUFFER_RUNS:
+        spice.run(BENCHES / "buffer.sp", {**shared, "TRIM_SELECT": trim_select, "CORNER_TEMP": corner_temp,
+                                          "VIN": vin, "SWEEP": sweep,
+                                          "NODESETS": spice.nodesets("", buffer=True)}, folder, sweep)
+    small_signal(BENCHES / "buffer_ac.sp", {**small, "NODESETS": spice.nodesets("", buffer=True, control=True)},
+                 folder, "buffer_ac")
     buffer = buffer_parameters(folder)
 
     spice.run(BENCHES / "ip.sp", {**shared, "TRIM_SELECT": trim_select, "CORNER_TEMP": corner_temp,

@@ -19,6 +19,7 @@ WINDOW     = (70e-6, 80e-6)   # s, function's averaging window
 RIPPLE_MAX = 1e-3             # V peak to peak over that window
 TRIM_SUMMARY = "trim search: "             # the trim search's last log line
 STEP_SETTLED  = 1.0e-3                      # V, VBG's band at the end of the step bench
+STEP_FINAL    = 8e-6                        # s, the step bench's final window
 DRIFT_TEMPS   = (-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125)   # C, the drift bench's
 DRIFT_MARKER  = "drift: temperatures"       # the drift bench's line before its operating points
 DRIFT_SETTLED = 1.0e-3                      # V, VBG's band in a transient's averaging window
@@ -114,12 +115,14 @@ def function(folder):
     records = read_records(path)
     outputs = {}
     ripples = {}
+    margins = {}
     for output_code in checks.CODES:
-        vbg_now, vout = record(records, f"code{output_code}", 2, path)
+        vbg_now, vout, margins[output_code] = record(records, f"code{output_code}", 3, path)
         outputs[output_code] = vout
         ripples[output_code] = output_ripple(folder / f"function_code{output_code}.dat", output_code)
     figures = {"trim_code": code, "vbg_trim_v": vbg,
-               "vout_pp_mv": max(ripples.values()) * 1e3}
+               "vout_pp_mv": max(ripples.values()) * 1e3,
+               "pair_margin_mv": min(margins.values()) * 1e3}
     for output_code, vout in outputs.items():
         figures[f"vout_code{output_code}_v"] = vout
         figures[f"err_code{output_code}_mv"] = (vout - checks.code_voltage(output_code)) * 1e3
@@ -139,11 +142,12 @@ def output_ripple(path, code):
 def drift_points(folder):
     """The drift bench's 13 temperatures: VBG alive at each, and where a point
     came from the bench's own transient, VBG within DRIFT_SETTLED over the
-    window it was averaged in. Returns the columns and the count of points
-    that came from a transient, the bench's own or ngspice's fallback."""
+    window it was averaged in. Returns the columns, the count of points
+    that came from a transient, the bench's own or ngspice's fallback, and
+    the least VDS above VDSAT of the buffer's input pair."""
     path = folder / "drift.dat"
-    temps, vouts, vbgs, ripples, transients = read_columns(
-        path, ["temperature", "vout", "vbg", "vbg_pp", "transient"])
+    temps, vouts, vbgs, ripples, transients, margins = read_columns(
+        path, ["temperature", "vout", "vbg", "vbg_pp", "transient", "pair_margin"])
     if [round(temp) for temp in temps] != list(DRIFT_TEMPS):
         raise BenchError(f"{path}: temperatures {', '.join(f'{temp:g}' for temp in temps)}, "
                          f"not {', '.join(str(temp) for temp in DRIFT_TEMPS)}")
@@ -162,19 +166,21 @@ def drift_points(folder):
     if DRIFT_MARKER not in text:
         raise BenchError(f"{log}: no line shows the temperatures starting")
     fallbacks = text.split(DRIFT_MARKER, 1)[1].count("Transient op started")
-    return temps, vouts, vbgs, int(sum(transients)) + fallbacks
+    return temps, vouts, vbgs, int(sum(transients)) + fallbacks, min(margins)
 
 
 def drift(folder):
     code, vbg = trimmed_core(folder)
-    temps, vouts, vbgs, transients = drift_points(folder)
+    output_code = int(record(read_records(folder / "code.dat"), "code", 1, folder / "code.dat")[0])
+    temps, vouts, vbgs, transients, pair_margin = drift_points(folder)
     reference = measure.value_at(temps, vouts, 27.0)
-    checks.output(reference, LOOP_CODE)
+    checks.output(reference, output_code)
     return {"trim_code": code,
             "vout_27c_v": reference,
             "vbg_tc_ppm": measure.box_tc_ppm(temps, vbgs, measure.value_at(temps, vbgs, 27.0)),
             "tc_ppm": measure.box_tc_ppm(temps, vouts, reference),
-            "transient_points": transients}
+            "transient_points": transients,
+            "pair_margin_mv": pair_margin * 1e3}
 
 
 def psrr(folder):
@@ -214,7 +220,7 @@ def vbg_step(folder):
     """The damping ratio of VBG's response to the row's current step, from
     the Newton operating point of the untrimmed IP, which must be live and
     give its code's output; VBG must have settled within 1 mV over the last
-    20 us, and the step must have moved it by more than that."""
+    8 us, and the step must have moved it by more than that."""
     code = int(record(read_records(folder / "code.dat"), "code", 1, folder / "code.dat")[0])
     newton_operating_point(folder)
     path = folder / "op.dat"
@@ -223,7 +229,7 @@ def vbg_step(folder):
     path = folder / "step.dat"
     start, step, _ = record(read_records(path), "step", 3, path)
     times, vbgs = read_columns(folder / "vbg_step.dat", ["time", "v(vbg)"])
-    final = measure.final_value(times, vbgs, 20e-6, STEP_SETTLED / 1.2)
+    final = measure.final_value(times, vbgs, STEP_FINAL, STEP_SETTLED / 1.2)
     excursion = max(abs(v - final) for t, v in zip(times, vbgs) if t >= start)
     if excursion <= STEP_SETTLED:
         raise BenchError(f"{folder / 'vbg_step.dat'}: a step of {step * 1e6:.3g} uA moved VBG by "

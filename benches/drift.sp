@@ -1,7 +1,8 @@
-* drift.sp: output drift at the 1.2 V code, trimmed once at 27 C
+* drift.sp: output drift at one code, trimmed once at 27 C
 * ==============================================================================
-* drift.sp                box-method drift at the 1.2 V code
+* drift.sp                box-method drift at one output code
 * ==============================================================================
+* The code is the row's (1, the 1.2 V code, unless the row names another).
 * VOUT and VBG at 13 temperatures from -40 C to 125 C at the corner's
 * supply, each from an operating point, as the trim search takes its trials
 * (benches/lib/trim.spice): Newton from the nodesets of nodesets.spice, then
@@ -22,12 +23,17 @@
 
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 xdut vdd 0 code0 code1 code2 trim0 trim1 trim2 trim3 trim4 trim5 vout vbg addend_ref
+.param code=1
+vcode code_value 0 dc {code}
 
 .include $ROOT/benches/lib/trim.spice
 
 .control
+let code_now = @vcode[dc]
+set code_now = "$&code_now"
 setplot const
-let output_code = 1
+let output_code = $code_now
+echo "code $&output_code" > code.dat
 .endc
 .include $ROOT/benches/lib/code.spice
 
@@ -46,6 +52,7 @@ let drift_vbg = 0
 let drift_vout = 0
 let drift_pp = 0
 let drift_tran = 0
+let pair_margin_now = 0
 setplot new
 set drift_plot = $curplot
 let temperature = vector(13)
@@ -53,6 +60,7 @@ let vout = vector(13)
 let vbg = vector(13)
 let vbg_pp = vector(13)
 let transient = vector(13)
+let pair_margin = vector(13)
 foreach drift_temp -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   * the nodesets at this temperature; reset drops the options and the alters
   alterparam optemp=$drift_temp
@@ -87,15 +95,22 @@ foreach drift_temp -40 -25 -10 5 20 27 35 50 65 80 95 110 125
     let const.drift_pp = vbg_pp
     option gmin=1e-12
   end
+  * the buffer's input pair, least VDS above VDSAT of its two sides
+  let const.pair_margin_now = abs(@n.xdut.xip.xbuffer.xmp2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xip.xbuffer.xmp2.nsg13_hv_pmos[vdss])
+  let pair_margin_other = abs(@n.xdut.xip.xbuffer.xmp3.nsg13_hv_pmos[vds]) - abs(@n.xdut.xip.xbuffer.xmp3.nsg13_hv_pmos[vdss])
+  if pair_margin_other < pair_margin_now
+    let const.pair_margin_now = pair_margin_other
+  end
   let {$drift_plot}.temperature[drift_k] = $drift_temp
   let {$drift_plot}.vout[drift_k] = drift_vout
   let {$drift_plot}.vbg[drift_k] = drift_vbg
   let {$drift_plot}.vbg_pp[drift_k] = drift_pp
   let {$drift_plot}.transient[drift_k] = drift_tran
+  let {$drift_plot}.pair_margin[drift_k] = pair_margin_now
   let const.drift_k = drift_k + 1
 end
 setplot $drift_plot
 setscale temperature
-wrdata drift.dat vout vbg vbg_pp transient
+wrdata drift.dat vout vbg vbg_pp transient pair_margin
 .endc
 .end

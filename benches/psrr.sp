@@ -20,6 +20,11 @@ let output_code = 1
 .control
 set wr_singlescale
 set wr_vecnames
+* At ss MOS, bcs passives, 125 C and 2.7 V, Newton, gmin and source stepping
+* failed with a gmin of 1e-12 S even from nodesets equal to the transient's
+* end state on every node; true gmin stepping reaches the operating point
+* with 1e-15 S.
+option gmin=1e-15
 op
 echo "op $&v(vbg) $&v(vout)" > op.dat
 ac dec 20 10 10meg

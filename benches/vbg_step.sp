@@ -4,9 +4,12 @@
 * ==============================================================================
 * The whole IP, closed, from its operating point (the nodesets of op.spice,
 * Newton's, as the post checks). 2 us in, a current of i_step steps into the
-* VBG pin through 10 ns, and VBG is recorded for 60 us; the post takes the
-* damping ratio of its dominant pair from the ratio of successive extrema
-* about the final value. The step is small beside the core's current (I is
+* VBG pin through 10 ns, and VBG is recorded for 20 us after it; the post
+* takes the damping ratio of its dominant pair from the ratio of successive
+* extrema about the final value, the mean of the last 8 us. The response
+* settles within about 10 us of the step, and over the 24 runs of the damping
+* row at tt, slow_cold and fast_hot a record of 60 us after the step gave the
+* same damping ratios within 0.0003. The step is small beside the core's current (I is
 * about 4 uA, the shunt 5 uA to 20 uA) so that the answer is the small-signal
 * one. The code, the output load and the pin's capacitance come from the
 * row: at the 2.4 V code the multiplexer and the buffer's input sit on the
@@ -52,7 +55,7 @@ alter cvbg_pin = $&pin_now
 let step_now = @vistep[dc]
 echo "code $&output_code" > code.dat
 echo "step 2e-6 $&step_now $&pin_now" > step.dat
-tran 10n 62u 0 10n
+tran 10n 22u 0 10n
 let vbg_op = v(vbg)[0]
 let vout_op = v(vout)[0]
 echo "op $&vbg_op $&vout_op" > op.dat

@@ -54,7 +54,10 @@ after trim is given in section 4.
 
 VOUT is 2 x VBG x (CODE + 5)/12. A change of CODE needs no reset, and the
 output settles as after start-up. The buffer is stable from no load to
-200 pF on the pad at both ends of the output range.
+200 pF on the pad at both ends of the output range. Its input pair stays
+in saturation at every code from -40 C to 125 C, with at least @PAIR@ of
+VDS above VDSAT over the three corners and at ss MOS, bcs passives and
+2.7 V, where the pair has the least room (@PAIRRUN@).
 
 3.3 Start-up and recovery
 -------------------------
@@ -121,14 +124,15 @@ corners.
 
 The model (addend/model.py, bench model of signoff/core.toml) predicts the
 output at the 1.2 V code from block simulations at each corner and is
-compared with the whole IP on transistors at the same trim code. Five
+compared with the whole IP on transistors at the same trim code. Six
 ngspice sessions feed it: the core with the ladder (trim search at 27 C and
 3.3 V, then VBG at the corner's supply over every degree by dc sweeps from
 the corner's operating point, of which the fit takes nine temperatures),
 the core's supply gain and noise density at VBG, the ladder with the decoder and the
 multiplexer driven from the core's VBG (tap ratio over temperature), the
-buffer with fbdiv and the pad driven at 0.60 V and 0.65 V through the tap's
-resistance (gain and offset over temperature), and the buffer's supply gain
+buffer with fbdiv and the pad driven at 0.60 V and, in a session of its
+own, at 0.65 V through the tap's resistance (gain and offset over
+temperature), and the buffer's supply gain
 and noise density. VBG is fitted with c0 + c1 T + c2 T ln(T/T0) + c3 L(T)
 and the other parameters with a quadratic in temperature plus c3 L(T),
 where L(T) = (T/T0)^3 exp(-Eg/k (1/T - 1/T0)) is the growth of junction
@@ -190,12 +194,5 @@ buffer's input pair and the core amplifier's PMOS loads give most of it.
 VBG overshoots during a start, to 1.36 V to 1.80 V over the corners, crossings
 and the ten seeds at each (``make corners`` on 206b21a), before the shunt
 takes over, and the start-up has no hysteresis.
-
-At ss MOS, bcs passives, 2.7 V and 125 C the buffer's input pair leaves
-saturation at the 1.2 V code. For one of ten mismatch samples there VOUT
-lies 6.88 mV below VBG at 125 C and drifts by 41.6 ppm/C, and the other nine
-drift by 9.7 ppm/C to 17.7 ppm/C, against 8.3 ppm/C to 10.9 ppm/C at every
-other corner and crossing (``make corners``, drift runs on 932b095). The
-1.0 V code was not run there at 125 C.
 
 The list of open items is signoff/pending.

@@ -14,7 +14,8 @@ was drawn (L-1 to L-9), the work on the drawn core found six more cases
 the model and datasheet landing once more (R-1 to R-9), and the work on the
 second amplifier found two more cases (S-1 and S-2). The plan of one live
 state and the landing of the quieter amplifier were reviewed once each
-(W-1 to W-5, T-1 to T-3). The tables below keep each finding, with its severity,
+(W-1 to W-5, T-1 to T-3), and ``make corners`` found one more (C-1). The
+tables below keep each finding, with its severity,
 the fix or the reason for none, and the test or run that covers it in this
 project. A cover marked open is not built yet and has a row in
 signoff/pending. Figures named "the sign-off run" come from ``signoff run
@@ -490,3 +491,9 @@ of the core, and are not built yet.
        entries 28 to 30).
      - rows vbg_pull_high, vbg_pull_low and brownout of both
        configurations, and the pulls of make corners
+   * - C-1
+     - At ss MOS, bcs passives, 2.7 V, 125 C the buffer's input pair was in
+       triode, and the 1.0 V code drifted by 60.5 ppm/C.
+     - serious
+     - Mirror loads at W/L of 1 (doc/failures.rst, entry 34).
+     - rows psrr and drift_1v0 of signoff/crossings.toml

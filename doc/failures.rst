@@ -938,12 +938,50 @@ Cause
    1.0 V code puts the input 0.1 V lower still and was not run at 125 C.
 
 Fix
-   None yet. The buffer stays as it is in this change, which is the
-   core's start-up; the finding is listed in signoff/pending
-   (buffer-input-headroom) with its figures. The loads need a lower VGS
-   at that current (a shorter or wider device, or less current), checked
-   against the noise row, in which the buffer's pair is now the largest
-   share.
+   signoff/crossings.toml gained the crossing of ss MOS, bcs passives,
+   125 C and 2.7 V with two rows: psrr, and drift_1v0, the box drift of the
+   1.0 V code from -40 C to 125 C (drift.sp now takes its code from the
+   row). On the buffer above, drift_1v0 read 60.55 ppm/C against 60 ppm/C,
+   with VOUT 9.6 mV low at 125 C, and psrr gave no figure: Newton failed
+   there, and with the gmin below the transient fallback stopped on a time
+   step too small.
+
+   The mirror loads are now 40 um by 40 um (W/L of 1, four times the width
+   at the same length), and the output transistor grew in proportion
+   (32 um by 4 um), so that its VGS still matches theirs. In the buffer's
+   block bench with 2.9 uA of bias at that corner the loads' VGS falls from
+   1.49 V to 1.01 V, and in the whole IP the pair keeps 0.41 V of
+   VDS above VDSAT at the 1.0 V code at every temperature from -40 C to
+   125 C there. At the same length the loads' flicker noise referred to the
+   pair's input does not grow with the width: the buffer's own noise from
+   0.1 Hz to 10 Hz fell by 1.5 % in its block bench at tt and fast_hot. The
+   buffer's phase margin rose, because the wider output transistor has
+   more transconductance and the resistor in series with the Miller
+   capacitor now puts its zero further into the left half-plane.
+
+   Newton still failed at that crossing in the psrr bench, even from
+   nodesets equal to the transient's end state on every node, while the
+   trim search at 27 C and 3.3 V converged; true gmin stepping reaches the
+   operating point with a gmin of 1e-15 S, which the psrr bench now sets
+   before its operating point. The wider mirror also cost Newton in two of
+   the model's buffer decks, whose input is held through a resistor. The
+   second temperature sweep (input at 0.65 V) failed to start at slow_cold
+   from the state at the first sweep's far end, and now starts after a
+   sweep back to its start temperature in steps of 5 C; the supply-gain
+   deck failed at slow_cold without the buffer's nodesets, and now takes
+   them. A mirror of W/L 0.75, without those two deck changes and the lower
+   gmin, failed Newton in the psrr bench at the crossing and in the
+   supply-gain deck at fast_hot.
+
+   Results (``signoff sim`` on the working tree of this change,
+   2026-12-27): drift_1v0 reads 9.58 ppm/C, with VBG's own 9.57 ppm/C, and
+   8.44 ppm/C to 10.35 ppm/C over ten seeds, whose pair keeps 387 mV to
+   426 mV. At the 1.2 V code the ten seeds there drift by 8.46 ppm/C to
+   10.33 ppm/C, where sample 7 read 41.6 ppm/C before. psrr reads 61.5 dB
+   at the crossing, 59.9 dB to 63.5 dB at the other five and 60.2 dB to
+   63.2 dB at the three corners; buffer_pm is at least 76.0 degrees (71.4
+   before). Over the eight codes the pair keeps at least 720 mV, 656 mV
+   and 642 mV at tt, slow_cold and fast_hot (function bench).
 
 35. Transients where operating points serve
 ===========================================

@@ -18,16 +18,19 @@ xmp1  tail  pbias vdd   vdd sg13_hv_pmos w=40u  l=2u  ng=8   $ 10 uA tail, x2 of
 * 0.5 V, which leaves the NMOS mirror room at 0.5 V common mode.
 xmp2  d1    inn   tail  vdd sg13_hv_pmos w=400u l=4u  ng=20  $ area for 1/f noise near 1.7 uV rms
 xmp3  o1    inp   tail  vdd sg13_hv_pmos w=400u l=4u  ng=20  $ matched to mp2
-xmn2  d1    d1    vss   vss sg13_hv_nmos w=10u  l=40u ng=1   $ long channel keeps gm, so its 1/f, low
-xmn3  o1    d1    vss   vss sg13_hv_nmos w=10u  l=40u ng=1   $ matched to mn2
+* The mirror's VGS sets the pair's drain. W/L = 1 keeps it near 1.0 V at ss
+* MOS and 125 C with the bias raised by fast resistors, where W/L = 0.25
+* took 1.55 V and left the pair in triode.
+xmn2  d1    d1    vss   vss sg13_hv_nmos w=40u  l=40u ng=4   $ long channel keeps gm, so its 1/f, low
+xmn3  o1    d1    vss   vss sg13_hv_nmos w=40u  l=40u ng=4   $ matched to mn2
 
 * ------------------------------------------------------------------------------
 * Output stage and compensation
 * ------------------------------------------------------------------------------
 xmp4  out   pbias vdd   vdd sg13_hv_pmos w=160u l=2u  ng=32  $ 40 uA, x8 of mp0, VDSAT near 0.1 V for 2.4 V out at 2.7 V
-xmn4  out   o1    vss   vss sg13_hv_nmos w=8u   l=4u  ng=1   $ VGS equals mn2's at 8x current, so no systematic offset
+xmn4  out   o1    vss   vss sg13_hv_nmos w=32u  l=4u  ng=4   $ VGS equals mn2's at 8x current, so no systematic offset
 xcc   out   zc    cap_cmim w=100u l=100u                     $ 15 pF Miller capacitor sets the crossover
-xrz   zc    o1    vss   rppd w=1u l=58u                      $ 15 kOhm, about 2/gm of mn4, puts the zero near the crossover
+xrz   zc    o1    vss   rppd w=1u l=58u                      $ 15 kOhm, 3.5/gm of mn4, left-half-plane zero near 1 MHz
 
 * ------------------------------------------------------------------------------
 * Wire load estimate

@@ -44,6 +44,21 @@ def test_live_function_case():
     figures = post.function(CASES / "live")
     assert figures["trim_code"] == 55
     assert figures["worst_err_pct"] == pytest.approx(0.08125, rel=1e-6)   # code 3
+    assert figures["pair_margin_mv"] == pytest.approx(520.0)                # code 0
+
+
+def test_function_pair_margin_is_the_least_over_the_codes(tmp_path):
+    folder = tmp_path / "triode"
+    shutil.copytree(CASES / "live", folder)
+    path = folder / "function.dat"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].rsplit(" ", 1)[0] + " -0.03"
+    path.write_text("\n".join(lines) + "\n")
+    assert post.function(folder)["pair_margin_mv"] == pytest.approx(-30.0)     # code 5
+    lines[5] = lines[5].rsplit(" ", 1)[0]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(BenchError, match="'code5' holds 2 numbers"):
+        post.function(folder)
 
 
 def test_dead_circuit_gives_no_figure_or_a_failing_one():
@@ -327,7 +342,7 @@ def write_vbg_step(folder, zeta=0.5, amplitude=4e-3, vbg=1.1975,
     w0 = 2 * math.pi * 3e5
     wd = w0 * math.sqrt(1 - zeta ** 2)
     lines = [" time v(vbg)"]
-    for k in range(6200):
+    for k in range(2201):
         t = k * 10e-9
         ring = amplitude * math.exp(-zeta * w0 * (t - 2e-6)) * math.sin(wd * (t - 2e-6)) if t >= 2e-6 else 0.0
         lines.append(f" {t:.10e} {vbg + ring:.10e}")

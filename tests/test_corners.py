@@ -226,18 +226,18 @@ def pull_jobs():
 
 def test_pull_plan_covers_the_corners_and_crossings():
     jobs = pull_jobs()
-    assert len(jobs) == 16
+    assert len(jobs) == 18
     assert {one.corner for one in jobs} == set(corners.PULL_CORNERS + corners.CROSSINGS)
-    assert len({one.out for one in jobs}) == 16
+    assert len({one.out for one in jobs}) == 18
     high = jobs[0]
     assert (high.corner, high.out.name, high.config) == ("tt", "vbg_pull.tt.high", None)
     assert [corners.run_name(high.corner, *run) for run in high.runs] == \
         ["tt_pull_5u_target_high_1.0", "tt_pull_1m_target_high_1.0"]
     assert high.figures == ["recover_us"]
     low = jobs[-1]
-    assert (low.corner, low.out.name) == ("ff_bcs_m40c_3v6", "vbg_pull.ff_bcs_m40c_3v6.low")
+    assert (low.corner, low.out.name) == ("ss_bcs_125c_2v7", "vbg_pull.ss_bcs_125c_2v7.low")
     assert [corners.run_name(low.corner, *run) for run in low.runs] == \
-        ["ff_bcs_m40c_3v6_pull_100u_target_high_0.0"]
+        ["ss_bcs_125c_2v7_pull_100u_target_high_0.0"]
 
 
 def test_pull_commands_name_their_configuration_and_pulls():

@@ -18,6 +18,34 @@ def test_box_drift_over_the_13_temperatures(tmp_path):
     assert figures["transient_points"] == 0
 
 
+def test_the_code_of_the_run_sets_the_output(tmp_path):
+    write_drift(tmp_path, code=0)
+    figures = post.drift(tmp_path)
+    span = vout_at(27, 0) - vout_at(125, 0)
+    assert figures["vout_27c_v"] == pytest.approx(1.0)
+    assert figures["tc_ppm"] == pytest.approx(span / (1.0 * 165) * 1e6, rel=1e-6)
+
+
+def test_an_output_of_another_code_gives_no_figure(tmp_path):
+    write_drift(tmp_path, code=0, vout_code=1)
+    with pytest.raises(BenchError, match="at code 0"):
+        post.drift(tmp_path)
+    write_drift(tmp_path, code=1, vout_code=0)
+    with pytest.raises(BenchError, match="at code 1"):
+        post.drift(tmp_path)
+    (tmp_path / "code.dat").unlink()
+    with pytest.raises(BenchError, match="code.dat"):
+        post.drift(tmp_path)
+
+
+def test_the_pair_margin_is_the_least_over_temperature(tmp_path):
+    # a pair in triode at 125 C gives a negative margin, not a missing one
+    write_drift(tmp_path, margin=lambda temp: -0.07 if temp == 125 else 0.3 - temp * 1e-3)
+    assert post.drift(tmp_path)["pair_margin_mv"] == pytest.approx(-70.0)
+    write_drift(tmp_path, margin=lambda temp: 0.3 - temp * 1e-3)
+    assert post.drift(tmp_path)["pair_margin_mv"] == pytest.approx(300.0 - 125.0)
+
+
 def test_points_from_a_transient_are_counted(tmp_path):
     # two of the bench's own, one of ngspice's fallback; one in the trim is not counted
     write_drift(tmp_path, transient=(-40, 110), log_head="Note: Transient op started\n",

@@ -113,7 +113,7 @@ def write_runs(folder, vout_shift=0.0, ladder_ratio=0.5, trimmed=1.2004):
     for name, vsel in (("buffer_low", 0.6), ("buffer_high", 0.65)):
         write_temperature_sweeps(folder, name, {"v(vsel)": lambda t, v=vsel: v,
                                                 "v(vout)": lambda t, v=vsel: gain * (v + offset)},
-                                 log="buffer.log")
+                                 log=f"{name}.log")
     (folder / "buffer_op.dat").write_text(f"op 100 {(gain * (0.6 + offset) - 1.2) * 1e6:.4f}\n")
     columns(folder / "buffer_ac.dat", "frequency vout_re vout_im", [(f, 0, 0) for f in AC])
     columns(folder / "buffer_noise.dat", "frequency onoise_spectrum", [(f, 0) for f in FREQS])
@@ -202,11 +202,12 @@ def test_model_refuses_a_dead_output(tmp_path):
         build(tmp_path)
 
 
-def test_model_refuses_a_sweep_from_the_transient_fallback(tmp_path):
+@pytest.mark.parametrize("name", ["buffer_low", "buffer_high"])
+def test_model_refuses_a_sweep_from_the_transient_fallback(tmp_path, name):
     write_runs(tmp_path)
-    path = tmp_path / "buffer.log"
+    path = tmp_path / f"{name}.log"
     path.write_text(path.read_text() + "Note: Transient op started\n")
-    with pytest.raises(BenchError, match="buffer.log: a sweep of buffer_low started from"):
+    with pytest.raises(BenchError, match=f"{name}.log: a sweep of {name} started from"):
         build(tmp_path)
 
 

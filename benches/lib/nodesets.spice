@@ -58,6 +58,6 @@
 .nodeset v(vout)=1.2             v(xdut.xip.bout)=1.2
 + v(xdut.xip.vsel)=0.6
 + v(xdut.xip.ibias)=0.79         v(xdut.xip.xbuffer.pbias)={vdd-0.83}
-+ v(xdut.xip.xbuffer.tail)=1.83  v(xdut.xip.xbuffer.d1)=1.25
-+ v(xdut.xip.xbuffer.o1)=1.24    v(xdut.xip.xbuffer.zc)=1.24
++ v(xdut.xip.xbuffer.tail)=1.83  v(xdut.xip.xbuffer.d1)=0.91
++ v(xdut.xip.xbuffer.o1)=0.91    v(xdut.xip.xbuffer.zc)=0.91
 

@@ -6,12 +6,17 @@
 * core run. VSEL comes from a source through the 1.2 V code's tap resistance
 * (six of the ladder's 25 kOhm units each way, 75 kOhm) and the mux's gate.
 * VSEL and VOUT are swept over every degree from the corner's operating
-* point with the source at 0.60 V, then again at 0.65 V, so gain and offset
-* come from the two (benches/lib/temp_sweep.spice), from the nodesets of
-* nodesets.spice, the buffer's included: without them, and without op.spice's
-* rshunt, Newton needed gmin stepping at each degree at slow_cold, where the
-* node between the Miller capacitor and its resistor read as singular, and
-* did not go on from -40 C to -39 C there (2026-12-26).
+* point with the source at 0.60 V, and in a second session at 0.65 V, so
+* gain and offset come from the two (benches/lib/temp_sweep.spice), from the
+* nodesets of nodesets.spice, the buffer's included, with op.spice's rshunt
+* of 1 TOhm on every node. Without the nodesets and rshunt, Newton needed
+* gmin stepping at each degree at slow_cold, where the node between the
+* Miller capacitor and its resistor read as singular, and did not go on from
+* -40 C to -39 C there (2026-12-26). With the buffer's mirror at W/L = 1 a
+* second start in the same session failed Newton, gmin and source stepping
+* at slow_cold or fast_hot, whichever options were tried, and the start of
+* the session at 0.65 V failed at slow_cold unless ngspice's dynamic gmin
+* stepping took steps of 3 (gminfactor) in place of 10 (2026-12-27).
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/lib/pins.spice
@@ -21,7 +26,7 @@ xcore   vdd 0 vbg trim0 trim1 trim2 trim3 trim4 trim5 ibias bgr_core
 xladder vbg 0 t5 t6 t7 t8 t9 t10 t11 ladder
 
 * held input
-vin  vin 0 dc 0.6
+vin  vin 0 dc @VIN@
 rtap vin vsel 76.8k
 
 xbuffer vdd 0 ibias vsel fb bout buffer
@@ -40,16 +45,11 @@ cw_fb    fb    0 10f
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 rshunt=1e12 gminfactor=3
 alter vtrim_sel dc = @TRIM_SELECT@
 set sweep_from = "@CORNER_TEMP@"
-set sweep_file = buffer_low
+set sweep_file = @SWEEP@
 set sweep_probes = ( v(vsel) v(vout) )
-.endc
-.include @ROOT@/benches/lib/temp_sweep.spice
-.control
-alter vin dc = 0.65
-set sweep_file = buffer_high
 .endc
 .include @ROOT@/benches/lib/temp_sweep.spice
 .end

@@ -4,7 +4,10 @@
 * ==============================================================================
 * The core is there only for the buffer's bias current, trimmed as in the
 * core run. VSEL is held at 0.6 V through the 1.2 V code's tap resistance
-* (75 kOhm of ladder and the mux's gate), whose noise is the ladder's.
+* (75 kOhm of ladder and the mux's gate), whose noise is the ladder's. The
+* operating point starts from the nodesets of op.spice, the buffer's
+* included: without the buffer's, Newton, gmin and source stepping failed at
+* slow_cold with its mirror at W/L = 1 (2026-12-27).
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/lib/pins.spice
