@@ -55,9 +55,10 @@ after trim is given in section 4.
 VOUT is 2 x VBG x (CODE + 5)/12. A change of CODE needs no reset, and the
 output settles as after start-up. The buffer is stable from no load to
 200 pF on the pad at both ends of the output range. Its input pair stays
-in saturation at every code from -40 C to 125 C, with at least @PAIR@ of
-VDS above VDSAT over the three corners and at ss MOS, bcs passives and
-2.7 V, where the pair has the least room (@PAIRRUN@).
+in saturation at every code from -40 C to 125 C. It keeps at least 0.41 V
+of VDS above VDSAT at the 1.0 V code at ss MOS, bcs passives and 2.7 V,
+where it has the least room, and at least 0.53 V at the three corners
+(drift and function benches in the clean-clone CI run of 31c44b5).
 
 3.3 Start-up and recovery
 -------------------------

@@ -286,12 +286,12 @@ blocks on schematic.
      - moderate
      - The fault is aimed at buffer_pm, which falls to 39.6, 40.3 and
        36.8 degrees (worst at 2.2 pF, code 7).
-     - [[fault]] miller_tenth in signoff/core.toml, which runs buffer_pm
-       on the patched copy at 2.2 pF for both codes at every corner, the
-       load where the cut leaves least margin (``signoff sim`` of all 12
-       loads and codes on a patched copy at each corner, 2026-12-25). With
-       fails = "spec:buffer_pm" the faults check ran all 36 runs two at a
-       time and took over 20 minutes of CI.
+     - [[fault]] miller_no_zero in signoff/core.toml, the capacitor wired
+       past its series resistor, which runs buffer_pm on the patched copy
+       at 10 pF for both codes at every corner. Since C-1 the cut to a
+       tenth leaves 52.1 degrees and stands in signoff/pending as a miss.
+       With fails = "spec:buffer_pm" the faults check ran all 36 runs two
+       at a time and took over 20 minutes of CI.
    * - M-3
      - The stability bench's dc_loop_gain_db was the loop gain at 100 Hz,
        the sweep's first point, above the dominant pole, and it rose from

@@ -957,7 +957,12 @@ Fix
    0.1 Hz to 10 Hz fell by 1.5 % in its block bench at tt and fast_hot. The
    buffer's phase margin rose, because the wider output transistor has
    more transconductance and the resistor in series with the Miller
-   capacitor now puts its zero further into the left half-plane.
+   capacitor now puts its zero further into the left half-plane. So much
+   so that the planted fault of the Miller capacitor cut to a tenth no
+   longer fails buffer_pm (52.1 degrees at the least over the 36 loads,
+   codes and corners). It stays as a listed miss in signoff/pending, and
+   the [[fault]] now wires the capacitor past its series resistor, which
+   buffer_pm catches at 45.2 to 48.5 degrees at 10 pF.
 
    Newton still failed at that crossing in the psrr bench, even from
    nodesets equal to the transient's end state on every node, while the

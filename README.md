@@ -221,9 +221,8 @@ signoff sim exits 1 on the supply row at fast_hot (below). What it printed:
   8.3 ppm/C to 10.9 ppm/C at four of the crossings (limit 60 ppm/C). At ss
   MOS, bcs passives, 2.7 V it was 9.7 ppm/C to 17.7 ppm/C and 41.7 ppm/C
   for sample 7 (mean plus three sigma 44.0 ppm/C), with VBG's own drift at
-  8.6 ppm/C to 10.2 ppm/C: the buffer's input pair leaves saturation
-  there at 125 C (doc/failures.rst, entry 34; signoff/pending,
-  buffer-input-headroom).
+  8.6 ppm/C to 10.2 ppm/C, because the buffer's input pair left saturation
+  there at 125 C (doc/failures.rst, entry 34).
   Of the 13 temperatures of a run, 0 to 6 came from a transient, and 5 to
   10 at that crossing.
 - The VBG pulls: VOUT at the 2.4 V code came back within 0.5 % within
