@@ -100,18 +100,30 @@ def sim_value(word):
 
 def expected_runs(rows, samples, at=None):
     """A nominal run where a row has no samples, and samples 1 to N where asked.
-    at holds --at's NAME=VALUES, which replace the rows' own values of NAME."""
+    at holds --at's NAME=VALUES, which replace the rows' own values of NAME.
+    Where some rows have samples and others not, as signoff sim runs them,
+    the samples go with the conditions of the rows that have them and a
+    nominal run with those of the rows that have none."""
     given = {name: [sim_value(word) for word in values.split(",")] for name, values in (at or {}).items()}
-    combos = []
-    for row in rows:
-        for combo in configuration.combinations({**row.get("at", {}), **given}):
-            if combo not in combos:
-                combos.append(combo)
+    def combos_of(chosen):
+        combos = []
+        for row in chosen:
+            for combo in configuration.combinations({**row.get("at", {}), **given}):
+                if combo not in combos:
+                    combos.append(combo)
+        return combos
+    sampled = [row for row in rows if "samples" in row]
+    plain = [row for row in rows if "samples" not in row]
+    if not sampled:
+        return [run for combo in combos_of(rows)
+                for run in [(combo, None)] + [(combo, sample) for sample in range(1, samples + 1)]]
+    plain_combos = combos_of(plain)
     runs = []
-    for combo in combos:
-        if any("samples" not in row for row in rows):
+    for combo in combos_of(rows):
+        if combo in plain_combos:
             runs.append((combo, None))
-        runs += [(combo, sample) for sample in range(1, samples + 1)]
+        if combo in combos_of(sampled):
+            runs += [(combo, sample) for sample in range(1, samples + 1)]
     return runs
 
 

@@ -80,6 +80,14 @@ def test_expected_runs_nominal_and_samples():
     assert job("stability", "slow_cold").samples == 0
 
 
+def test_expected_runs_of_a_seeded_row_beside_a_plain_one():
+    seeded = {"name": "drift_seeds", "samples": 10}
+    plain = {"name": "drift_1v0", "at": {"code": [0]}}
+    runs = corners.expected_runs([seeded, plain], 2)
+    assert runs == [({}, 1), ({}, 2), ({"code": 0}, None)]
+    assert corners.expected_runs([plain, seeded], 2) == [({"code": 0}, None), ({}, 1), ({}, 2)]
+
+
 def test_commands_keep_one_thread_and_own_folder():
     words = job("trim", "fast_hot").command(SIGNOFF / "core.toml")
     assert words[:6] == ["signoff", "sim", words[2], "trim", "--corner", "fast_hot"]
@@ -211,8 +219,13 @@ def test_seeded_plan_runs_every_seed_from_its_own_configuration():
     assert words[2] == corners.relative(seeds)
     assert words[-2:] == ["--samples", "10"]
     assert jobs[1].out.name == "core_start.ss_bcs_m40c_2v7.seeds"
+    # the samples go with the seeded row's ramp alone, the nominal runs with
+    # both ramps of the plain row, as signoff sim ran the drift rows of
+    # sim/seeds.toml (make corners, 2026-12-27)
     seeded = [run for run in jobs[1].runs if run[1] is not None]
-    assert [sample for _, sample in seeded][:3] == [1, 2, 3] and len(seeded) == 20
+    assert [sample for _, sample in seeded][:3] == [1, 2, 3] and len(seeded) == 10
+    assert {run[0]["ramp"] for run in seeded} == {"10u"}
+    assert [run[0] for run in jobs[1].runs if run[1] is None] == [{"ramp": "10u"}, {"ramp": "1m"}]
     with pytest.raises(BenchError, match="corners named"):
         corners.seeded_plan(loaded, (("core_start", ("nokit_corner",)),), path=seeds)
 

@@ -146,28 +146,36 @@ sweeps of temperature and which had no vbg_step bench, took 15.9 min and
 
 ### 3.1 Crossings
 
-signoff/crossings.toml holds the project's own rows at five crossings of
+signoff/crossings.toml holds the project's own rows at six crossings of
 the specification's ranges, on the extracted core with the other blocks on
 schematic (open_loop runs on the core's schematic, because it holds the
-start-up's output through a port of bgr_core_open). The table gives each
-row's worst figure from the same CI run
+start-up's output through a port of bgr_core_open). The sixth, ss MOS with
+bcs passives at 125 C and 2.7 V, carries psrr and drift_1v0, the drift of
+the 1.0 V code, where the buffer's input pair has the least room. The
+table gives each row's worst figure from the same CI run
 (build/signoff/crossings/spec/table.md).
 
 | Row | Limit | Worst | Where | Least | Status |
 |---|---|---|---|---|---|
-| core_start_cold, ten seeds at the two cold crossings (us) | at most 50 | 37.4 | ss MOS, bcs passives, -40 C, 2.7 V, sample 9 | 5.56 | met |
+| core_start_cold, ten seeds at the two cold crossings (us) | at most 50 | 37.2 | ss MOS, bcs passives, -40 C, 2.7 V, sample 9 | 5.59 | met |
 | core_start, nominal at the three hot crossings (us) | at most 50 | 21.8 | ff MOS, wcs passives, 125 C, 2.7 V | 13.6 | met |
-| startup, 2.4 V code with 200 pF (us) | at most 100 | 46.3 | ss MOS, bcs passives, -40 C, 2.7 V | 30.4 | met |
-| psrr at 1 kHz (dB) | at least 46 | 59.0 | ff MOS, bcs passives, 125 C, 2.7 V | 59.0 | met |
-| supply_dip, back within 0.5 % after a dip to 1.2 V (us) | at most 100 | 20.2 | ss MOS, wcs passives, 125 C, 3.6 V | 15.9 | met |
+| startup, 2.4 V code with 200 pF (us) | at most 100 | 45.3 | ss MOS, bcs passives, -40 C, 2.7 V | 30.6 | met |
+| psrr at 1 kHz (dB) | at least 46 | 59.9 | ff MOS, wcs passives, 125 C, 2.7 V | 59.9 | met |
+| drift_1v0, 1.0 V code, -40 C to 125 C (ppm/C) | at most 60 | 9.58 | ss MOS, bcs passives, 125 C, 2.7 V | 9.58 | met |
+| supply_dip, back within 0.5 % after a dip to 1.2 V (us) | at most 100 | 20.5 | ss MOS, wcs passives, 125 C, 3.6 V | 16.3 | met |
 | open_loop, least surplus or deficit about the live point (uA) | at least 1 | 3.27 | ss MOS, bcs passives, -40 C, 2.7 V | 3.27 | met |
 | open_loop_seeds, ten seeds at the cold, slow crossing (uA) | at least 1 | 1.56 | ss MOS, bcs passives, -40 C, 2.7 V, sample 2 | 1.56 | met |
-| vbg_pull_high, back within 0.5 % after 100 us towards VDD - 0.1 V (us) | at most 100 | 26.0 | ss MOS, bcs passives, -40 C, 2.7 V | 8.12 | met |
-| vbg_pull_low, back within 0.5 % after 20 us to VSS (us) | at most 100 | 24.2 | ff MOS, bcs passives, -40 C, 3.6 V | 24.2 | met |
-| brownout, back within 0.5 % after VDD sags to 1.8 V (us) | at most 100 | 17.1 | ss MOS, bcs passives, -40 C, 2.7 V | 0 | met |
+| vbg_pull_high, back within 0.5 % after 100 us towards VDD - 0.1 V (us) | at most 100 | 26.0 | ss MOS, bcs passives, -40 C, 2.7 V | 15.2 | met |
+| vbg_pull_low, back within 0.5 % after 20 us to VSS (us) | at most 100 | 24.6 | ff MOS, bcs passives, -40 C, 3.6 V | 24.6 | met |
+| brownout, back within 0.5 % after VDD sags to 1.8 V (us) | at most 100 | 16.8 | ss MOS, bcs passives, -40 C, 2.7 V | 0 | met |
 
-The verdict is SIGNOFF PASS. psrr now has a Newton operating point at every
-crossing, because the upper state is gone (doc/failures.rst, entry 28).
+The verdict is SIGNOFF PASS. psrr has a Newton operating point at every
+crossing: the upper state is gone (doc/failures.rst, entry 28), and the
+bench sets a gmin of 1e-15 S, without which Newton failed at ss MOS, bcs
+passives, 125 C, 2.7 V (entry 34). There psrr reads 61.5 dB, and the
+buffer's input pair keeps 410 mV of VDS above VDSAT at the 1.0 V code over
+the 13 temperatures of drift_1v0. On the buffer before its mirror loads
+were widened drift_1v0 read 60.5 ppm/C and psrr gave no figure there.
 
 ### 3.2 Drawn core
 
@@ -194,7 +202,7 @@ The same bench prints the release margin, Q5's live current over its
 current at the release: 1.42 to 2.25 over the corners, crossings and seeds,
 and 1.39 at the lowest with the ten seeds at slow_cold in `make corners`
 below, against an aim of 2 (signoff/pending). `make open-loop` runs the bench at
-the three corners and five crossings outside signoff.
+the three corners and six crossings outside signoff.
 
 `make corners` runs every row's bench at slow_cold and fast_hot with the
 rows' fixed-seed samples, the output error at every code for ten seeds at
@@ -352,7 +360,7 @@ st falls (doc/failures.rst, entries 28 to 31).
 
 signoff is the sign-off tool the project needs. It judges every row of the
 specification from signoff/core.toml, the drawn core from
-signoff/bgr_core.toml, and the project's own rows at five crossings of
+signoff/bgr_core.toml, and the project's own rows at six crossings of
 process, passives, temperature and supply from signoff/crossings.toml. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending with its
