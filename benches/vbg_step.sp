@@ -9,9 +9,9 @@
 * extrema about the final value, the mean of the last 8 us. The response
 * settles within about 10 us of the step, and over the 24 runs of the damping
 * row at tt, slow_cold and fast_hot a record of 60 us after the step gave the
-* same damping ratios within 0.0003. The step is small beside the core's current (I is
-* about 4 uA, the shunt 5 uA to 20 uA) so that the answer is the small-signal
-* one. The code, the output load and the pin's capacitance come from the
+* same damping ratios within 0.0003. The step is small beside the core's
+* current (I is about 4 uA, the shunt 5 uA to 20 uA) so that the answer is
+* the small-signal one. The code, the output load and the pin's capacitance come from the
 * row: at the 2.4 V code the multiplexer and the buffer's input sit on the
 * ladder's top tap, and 2 pF on the pin is the most the ports table allows.
 * Untrimmed (code 32), as the stability bench: the loops do not depend on the

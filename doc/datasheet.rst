@@ -58,7 +58,7 @@ output settles as after start-up. The buffer is stable from no load to
 in saturation at every code from -40 C to 125 C. It keeps at least 0.41 V
 of VDS above VDSAT at the 1.0 V code at ss MOS, bcs passives and 2.7 V,
 where it has the least room, and at least 0.53 V at the three corners
-(drift and function benches in the clean-clone CI run of 31c44b5).
+(drift and function benches in the clean-clone CI run of 8db6193).
 
 3.3 Start-up and recovery
 -------------------------
@@ -79,7 +79,7 @@ passives, temperature and supply: a 10 us dip of the supply to 1.2 V, a
 slow brown-out to 1.8 V (50 us down, 50 us held, 50 us up), the VBG pin
 pulled towards VDD - 0.1 V through 2 kOhm for 100 us, and (at ff MOS, bcs
 passives, -40 C, 3.6 V) the pin pulled to VSS for 20 us. The slowest return
-in the CI run of section 4 took 28.9 us, after the 100 us pull towards VDD
+in the CI run of section 4 took 29.3 us, after the 100 us pull towards VDD
 at slow_cold (``signoff run signoff/core.toml`` and
 ``signoff/crossings.toml``).
 
