@@ -969,14 +969,19 @@ Fix
    trim search at 27 C and 3.3 V converged; true gmin stepping reaches the
    operating point with a gmin of 1e-15 S, which the psrr bench now sets
    before its operating point. The wider mirror also cost Newton in two of
-   the model's buffer decks, whose input is held through a resistor. The
-   second temperature sweep (input at 0.65 V) failed to start at slow_cold
-   from the state at the first sweep's far end, and now starts after a
-   sweep back to its start temperature in steps of 5 C; the supply-gain
-   deck failed at slow_cold without the buffer's nodesets, and now takes
-   them. A mirror of W/L 0.75, without those two deck changes and the lower
-   gmin, failed Newton in the psrr bench at the crossing and in the
-   supply-gain deck at fast_hot.
+   the model's buffer decks, whose input is held through a resistor. In
+   the gain and offset deck the start of the first temperature sweep failed
+   at tt without rshunt, and the start of the second (input at 0.65 V)
+   failed at slow_cold or fast_hot whatever was tried in the same session:
+   rshunt, a gmin of 1e-15 S, a reset, no nodesets on the buffer's input
+   and output, or a sweep back to the start temperature first. Each input
+   now has a session of its own, with rshunt and ngspice's dynamic gmin
+   stepping in steps of 3 in place of 10 (gminfactor), which started all
+   six sweeps at the three corners. The supply-gain deck failed at
+   slow_cold without the buffer's nodesets, and now takes them. A mirror
+   of W/L 0.75, without these deck changes and the lower gmin, failed
+   Newton in the psrr bench at the crossing and in the supply-gain deck at
+   fast_hot.
 
    Results (``signoff sim`` on the working tree of this change,
    2026-12-27): drift_1v0 reads 9.58 ppm/C, with VBG's own 9.57 ppm/C, and
