@@ -29,6 +29,7 @@ DRIFT_SETTLED = 1.0e-3                      # V, VBG's band in a transient's ave
 # counter-clockwise, to hold VBG.
 CORE_UNSTABLE_POLES = 1
 R1_NOMINAL = 13e3    # Ohm, five 2.6 kOhm units
+NPN_GROUPS = ("q1", "q2", "q3", "q4", "q5", "qw")   # the core's npn13G2 groups, as startup.sp writes them
 CASCODES   = ("xmpc1", "xmpc2", "xmp2c", "xmp3c", "xmptc", "xmpbc", "xmpic")
 # every current source and cascode of the core, whose margins core_start prints
 HEADROOM   = ("xmpl1", "xmpl2", "xmpc1", "xmpc2", "xmp2", "xmp2c", "xmp3", "xmp3c", "xmpt", "xmptc",
@@ -261,12 +262,19 @@ def core_loop(folder):
 
 
 def startup(folder):
+    """Settling of VOUT and the highest VCE of each npn13G2 group of the
+    core over the whole run, the supply's ramp included."""
     trimmed_core(folder)
     times, vouts = read_columns(folder / "startup.dat", ["time", "v(vout)"])
     final = measure.final_value(times, vouts, 20e-6, 0.001)
     checks.output(final, START_CODE)
-    return {"vout_final_v": final,
-            "settle_us": measure.settle_time(times, vouts, final, 0.005, 0.0) * 1e6}
+    figures = {"vout_final_v": final,
+               "settle_us": measure.settle_time(times, vouts, final, 0.005, 0.0) * 1e6}
+    columns = read_columns(folder / "vce.dat", [f"vce_{group}" for group in NPN_GROUPS])
+    peaks = {group: max(column) for group, column in zip(NPN_GROUPS, columns)}
+    figures.update({f"vce_{group}_v": peak for group, peak in peaks.items()})
+    figures["vce_max_v"] = max(peaks.values())
+    return figures
 
 
 def core_start(folder):

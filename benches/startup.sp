@@ -22,5 +22,15 @@ set wr_singlescale
 set wr_vecnames
 tran 20n 200u 0 100n
 wrdata startup.dat v(vout) v(vbg) v(vdd)
+
+* collector-emitter voltage of each npn13G2 group of the core over the run;
+* the drawn core's nets are flat, x/n named x_n
+let vce_q1 = v(xdut.xip.xcore.xopen_c1) - v(xdut.xip.xcore.xopen_tail)
+let vce_q2 = v(xdut.xip.xcore.xopen_c2) - v(xdut.xip.xcore.xopen_tail)
+let vce_q3 = v(xdut.xip.xcore.xopen_c3)
+let vce_q4 = v(xdut.xip.xcore.xopen_vq)
+let vce_q5 = v(xdut.xip.xcore.xopen_xstart_c5)
+let vce_qw = v(xdut.xip.xcore.xopen_xstart_cw) - v(xdut.xip.xcore.xopen_xstart_ew)
+wrdata vce.dat vce_q1 vce_q2 vce_q3 vce_q4 vce_q5 vce_qw
 .endc
 .end

@@ -173,3 +173,47 @@ def test_supply_takes_the_highest_code_in_either_order(tmp_path):
     (folder / "supply.dat").write_text("code0 1e-4 1.0\n")
     with pytest.raises(BenchError):
         post.supply(folder)
+
+
+# ------------------------------------------------------------------------------
+# Start-up: settling and each npn13G2 group's highest VCE
+# ------------------------------------------------------------------------------
+def write_start(folder, vce_columns):
+    """A trimmed core, VOUT rising to 2.4 V by 40 us of 200 us, and the VCE
+    columns given, on the same 1 us steps."""
+    folder.mkdir()
+    shutil.copy(CASES / "live" / "trim.dat", folder / "trim.dat")
+    times = [k * 1e-6 for k in range(201)]
+    vouts = [2.4 * min(t / 40e-6, 1.0) for t in times]
+    (folder / "startup.dat").write_text(
+        "time v(vout) v(vbg) v(vdd)\n"
+        + "".join(f"{t:.6e} {v:.9e} {v / 2:.9e} 3.3\n" for t, v in zip(times, vouts)))
+    names = list(vce_columns)
+    (folder / "vce.dat").write_text(
+        "time " + " ".join(names) + "\n"
+        + "".join(f"{t:.6e} " + " ".join(f"{vce_columns[n](t):.9e}" for n in names) + "\n"
+                  for t in times))
+
+
+def test_startup_takes_each_groups_highest_vce_over_the_whole_run(tmp_path):
+    # Q3 peaks at 1.75 V at 14 us, during the start, and ends at 1.1 V
+    columns = {f"vce_{group}": (lambda t: 0.9) for group in post.NPN_GROUPS}
+    columns["vce_q3"] = lambda t: 1.75 if abs(t - 14e-6) < 0.5e-6 else 1.1
+    columns["vce_q4"] = lambda t: 0.74
+    write_start(tmp_path / "startup", columns)
+    figures = post.startup(tmp_path / "startup")
+    assert figures["vce_q3_v"] == pytest.approx(1.75)
+    assert figures["vce_q4_v"] == pytest.approx(0.74)
+    assert figures["vce_qw_v"] == pytest.approx(0.9)
+    assert figures["vce_max_v"] == pytest.approx(1.75)
+    assert figures["settle_us"] == pytest.approx(40, abs=1.0)
+
+
+def test_startup_without_a_group_or_its_record_gives_no_figure(tmp_path):
+    columns = {f"vce_{group}": (lambda t: 0.9) for group in post.NPN_GROUPS if group != "qw"}
+    write_start(tmp_path / "startup", columns)
+    with pytest.raises(BenchError, match="no column vce_qw"):
+        post.startup(tmp_path / "startup")
+    (tmp_path / "startup" / "vce.dat").unlink()
+    with pytest.raises(BenchError, match="missing"):
+        post.startup(tmp_path / "startup")

@@ -128,7 +128,7 @@ def test_rows_of_the_project_for_every_crossing_bench():
     found = [names(crossings.applicable_rows(loaded, bench, conditions))
              for bench, conditions in crossings.BENCHES]
     assert found == [["core_start"], ["core_trim"], ["function_corners"], ["buffer_pm"],
-                     ["buffer_pm"], ["startup"], ["psrr"]]
+                     ["buffer_pm"], ["startup", "npn_vce"], ["psrr"]]
 
 
 def test_marks_against_both_bounds():
