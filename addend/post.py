@@ -30,10 +30,10 @@ DRIFT_SETTLED = 1.0e-3                      # V, VBG's band in a transient's ave
 CORE_UNSTABLE_POLES = 1
 R1_NOMINAL = 13e3    # Ohm, five 2.6 kOhm units
 NPN_GROUPS = ("q1", "q2", "q3", "q4", "q5", "qw")   # the core's npn13G2 groups, as startup.sp writes them
-CASCODES   = ("xmpc1", "xmpc2", "xmp2c", "xmp3c", "xmptc", "xmpbc", "xmpic")
+CASCODES   = ("xmpc1", "xmpc2", "xmp2c", "xmp3c", "xmptc", "xmpbc", "xmpqc", "xmpic")
 # every current source and cascode of the core, whose margins core_start prints
 HEADROOM   = ("xmpl1", "xmpl2", "xmpc1", "xmpc2", "xmp2", "xmp2c", "xmp3", "xmp3c", "xmpt", "xmptc",
-              "xmpb", "xmpbc", "xmpi", "xmpic", "xmnc1", "xmnc2", "xmnc3", "xmnt", "xmnfs", "xmnv")
+              "xmpb", "xmpbc", "xmpq", "xmpqc", "xmpi", "xmpic", "xmnc1", "xmnc2", "xmnc3", "xmnt", "xmnfs", "xmnv")
 # Recovery after a disturbance. A record must run on past its end by more
 # than every recovery row's 100 us, so that an output that never comes back
 # reads longer than the limit.

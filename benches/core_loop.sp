@@ -37,15 +37,17 @@ xbias ibias ibias 0 0 sg13_hv_nmos w=4u l=4u ng=2      $ the buffer's bias diode
 + v(xcore.kb)={vdd-0.33-1.15e-3*(optemp-27)}
 + v(xcore.ki)={vdd-0.33-1.15e-3*(optemp-27)}
 + v(xcore.vt)={vdd}              v(xcore.vcn)={2.09-1.26e-3*(optemp-27)}
++ v(xcore.vcq)={1.835-0.85e-3*(optemp-27)}
++ v(xcore.kq)={vdd-0.33-1.15e-3*(optemp-27)}
 + v(xcore.nb)=1.02               v(xcore.d1)={1.69-1.41e-3*(optemp-27)}
 + v(xcore.vq)={0.65-1.44e-3*(optemp-27)}
 + v(xcore.vx)={0.9-0.52e-3*(optemp-27)}
 + v(xcore.vn)=0.84               v(xcore.tail)={0.255+0.89e-3*(optemp-27)}
-+ v(xcore.c1)=1.17               v(xcore.c2)=1.17
-+ v(xcore.c3)=1.14               v(xcore.xstart.sn)={vdd-1.022+0.27e-3*(optemp-27)}
++ v(xcore.c1)=0.97               v(xcore.c2)=0.97
++ v(xcore.c3)={0.947-0.09e-3*(optemp-27)}  v(xcore.xstart.sn)={vdd-1.022+0.27e-3*(optemp-27)}
 + v(st)=0                     v(xcore.xstart.rl)={0.878-0.40e-3*(optemp-27)}
-+ v(xcore.xstart.c5)={1.08-0.50e-3*(optemp-27)}
-+ v(xcore.xstart.cw)={1.084-0.40e-3*(optemp-27)}
++ v(xcore.xstart.c5)={0.873-0.32e-3*(optemp-27)}
++ v(xcore.xstart.cw)={0.887-0.28e-3*(optemp-27)}
 + v(xcore.xstart.pw)={vdd-1.35-1.0e-3*(optemp-27)}
 + v(xcore.xstart.ew)={0.0253+0.09e-3*(optemp-27)}
 + v(xcore.xstart.h1)=0           v(xcore.xstart.h2)=0

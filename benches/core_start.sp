@@ -46,7 +46,7 @@ save @n.xcopy.xstart.xmni.nsg13_hv_nmos[ids]
 save @n.xcopy.xmx.nsg13_hv_nmos[ids] @n.xcopy.xmxg.nsg13_hv_nmos[ids]
 * every current source and cascode of the copy (the diodes MN7, MPV and MNB
 * and the switches are left out): VDS and VDSAT at the end
-set headroom_pmos = ( xmpl1 xmpl2 xmpc1 xmpc2 xmp2 xmp2c xmp3 xmp3c xmpt xmptc xmpb xmpbc xmpi xmpic )
+set headroom_pmos = ( xmpl1 xmpl2 xmpc1 xmpc2 xmp2 xmp2c xmp3 xmp3c xmpt xmptc xmpb xmpbc xmpq xmpqc xmpi xmpic )
 set headroom_nmos = ( xmnc1 xmnc2 xmnc3 xmnt xmnfs xmnv )
 foreach dev $headroom_pmos
   save @n.xcopy.{$dev}.nsg13_hv_pmos[vds] @n.xcopy.{$dev}.nsg13_hv_pmos[vdss]
@@ -89,6 +89,9 @@ echo "cascode_xmptc $&cascode_vds $&cascode_vdsat" >> core_op.dat
 let cascode_vds = @n.xcopy.xmpbc.nsg13_hv_pmos[vds][last]
 let cascode_vdsat = @n.xcopy.xmpbc.nsg13_hv_pmos[vdss][last]
 echo "cascode_xmpbc $&cascode_vds $&cascode_vdsat" >> core_op.dat
+let cascode_vds = @n.xcopy.xmpqc.nsg13_hv_pmos[vds][last]
+let cascode_vdsat = @n.xcopy.xmpqc.nsg13_hv_pmos[vdss][last]
+echo "cascode_xmpqc $&cascode_vds $&cascode_vdsat" >> core_op.dat
 let cascode_vds = @n.xcopy.xmpic.nsg13_hv_pmos[vds][last]
 let cascode_vdsat = @n.xcopy.xmpic.nsg13_hv_pmos[vdss][last]
 echo "cascode_xmpic $&cascode_vds $&cascode_vdsat" >> core_op.dat

@@ -71,6 +71,13 @@ and then stays on with a negligible residue. With a 10 us supply ramp and
 200 pF on the pad, VOUT at the 2.4 V code settles within 0.5 % in the time
 given in section 4.
 
+Every npn13G2 of the core stays well below its collector-emitter
+breakdown near 1.6 V. Its VCE lies between 0.50 V and 0.97 V in operation
+and reaches at most 1.15 V during a start from a 10 us ramp at the 2.4 V
+code with 200 pF, at the three corners and the seven crossings (row
+npn_vce of ``signoff/core.toml`` and ``signoff/crossings.toml`` in the CI
+run of section 4).
+
 The core has one state with current. A guard holds the shunt on wherever
 VBG rises beyond the amplifier's reach, so no event leaves VBG high. After
 each of these events VOUT at the 2.4 V code returns within 0.5 % of its

@@ -14,10 +14,10 @@ was drawn (L-1 to L-9), the work on the drawn core found six more cases
 the model and datasheet landing once more (R-1 to R-9), and the work on the
 second amplifier found two more cases (S-1 and S-2). The plan of one live
 state and the landing of the quieter amplifier were reviewed once each
-(W-1 to W-5, T-1 to T-3), and ``make corners`` found one more (C-1). The
-tables below keep each finding, with its severity,
-the fix or the reason for none, and the test or run that covers it in this
-project. A cover marked open is not built yet and has a row in
+(W-1 to W-5, T-1 to T-3), ``make corners`` found one more (C-1), and a
+start at slow MOS, -40 C and 3.6 V one more (C-2). The tables below keep
+each finding, with its severity, the fix or the reason for none, and the
+test or run that covers it in this project. A cover marked open is not built yet and has a row in
 signoff/pending. Figures named "the sign-off run" come from ``signoff run
 signoff/core.toml`` on 2026-12-25, with the extracted bgr_core and the other
 blocks on schematic.
@@ -497,3 +497,9 @@ of the core, and are not built yet.
      - serious
      - Mirror loads at W/L of 1 (doc/failures.rst, entry 34).
      - rows psrr and drift_1v0 of signoff/crossings.toml
+   * - C-2
+     - At ss MOS, wcs passives, -40 C, 3.6 V, Q3's VCE reached 1.77 V
+       during a start: the cascodes' gate followed VBG.
+     - serious
+     - Gate one VSG above vq (doc/failures.rst, entry 36).
+     - row npn_vce of core.toml and crossings.toml

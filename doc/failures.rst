@@ -1054,3 +1054,68 @@ Fix
    (9.44 with the transients) and 10.92 ppm/C at three sigma; the 11 runs
    took 18.3 min of processor time (``signoff sim`` on a copy of the
    project, 2026-12-26). Entry 33's lower gmin stays for the transients.
+
+36. npn13G2 collectors that followed VBG during a start
+=======================================================
+
+Seen
+   Over a start from a 10 us ramp at the 2.4 V code with 200 pF, at ss MOS,
+   wcs passives, -40 C, 3.6 V, Q3's VCE peaked at 1.772 V, QW's at
+   1.709 V and Q5's at 1.677 V, while VBG peaked at 1.837 V; tt read
+   1.582 V (Q3). Every group ended the start between 0.52 V and 1.16 V
+   (row npn_vce, ``signoff sim`` on a6400cf, the extracted core).
+
+Cause
+   The five NMOS collector cascodes shared one gate, vcn, from the diode
+   XMNB on VBG, so vcn was VBG plus one VGS and every collector followed
+   VBG's overshoot (entry 32). The pair's emitters follow vx and vn, so its
+   VCE rose by less (Q1 to 1.34 V); Q3, Q5 and QW have their emitters at
+   VSS. At 2.7 V the supply capped vcn.
+
+Fix
+   Three attempts, each on the core's schematic at the three corners and
+   seven crossings with a one-off deck of the whole IP, then on the
+   extracted core (not kept):
+
+   1. A second gate for Q3, Q5 and QW only, one VGS above a VBE at Q4's
+      density (four new npn units at I/2, a 1 um by 2 um diode): at most
+      1.26 V on the schematic, but Q5 read 1.47 V on the extracted core.
+      The gate, fed from the PMOS mirror, stood at 1.91 V through the
+      injection while Q5 carried no current, and c5, routed through the
+      start-up row with 41 fF to VDD, rose with the supply's ramp.
+   2. That gate one VSG above vq by a PMOS follower with its gate on vq
+      (1 um by 2 um, well on its source), which stays low until the npns
+      take current, and MNC5 and MNCW drawn beside Q5 and QW so that c5
+      and cw stay in that row's channel: at most 1.19 V for Q3, Q5 and QW
+      on the extracted core, but Q1 still read 1.36 V on vcn.
+   3. All five cascodes on the follower's gate, vcq. With XMNB removed and
+      MPB's I/2 fed straight into VBG, the open-loop deficit above the live
+      point fell by 5.7 uA near 2 V at ss MOS, bcs passives, -40 C, 2.7 V
+      in all 30 seeds there, to 1.34 uA and 1.53 uA in two of them, because
+      that I/2 no longer stopped as VBG neared the supply. XMNB stays as
+      the diode through which MPB's I/2 enters VBG, and the open-loop
+      margins return.
+
+   The third landed (spice/bgr_core.spice). The follower's bias, one PMOS
+   unit with its cascode, adds I/2 to the supply current (114.58 uA to
+   116.55 uA at tt). Every collector now sits a fixed VCB above its base:
+   Q3, Q5 and QW end 0.14 V to 0.47 V above vq, and the pair ends at
+   0.60 V to 0.79 V. During the start the highest VCE of any group is
+   1.15 V over the seven crossings and 1.12 V at the three corners, and no
+   group follows VBG (row npn_vce, ``make test`` on the working tree of
+   this change). The layout draws the follower and its bias in the bias
+   and mirror rows, and bgr_core.toml ends SIGNOFF PASS on it.
+
+   The model's buffer deck then failed Newton at slow_cold, with vcq's
+   nodeset 43 mV below the end state there. The nodeset is now 1.835 V at
+   27 C with a slope of -0.85 mV/C, between the schematic's end states at
+   tt (1.822 V), slow_cold (1.902 V) and fast_hot (1.737 V).
+
+   Over 30 seeds of the open-loop bench at ss MOS, bcs passives, -40 C,
+   2.7 V the new core with the new devices placed after the start-up in
+   the netlist, so that every other device draws the same mismatch as
+   before, gives each seed's margin within 0.01 uA of the old core's
+   (1.55 uA to 4.69 uA). Placed in the bias section, the new devices shift
+   the draws of the start-up's devices, and seed 17 of 30 is released with
+   0.93 uA of surplus; the row's ten seeds keep at least 1.96 uA
+   (signoff/pending, startup-thresholds).

@@ -31,11 +31,14 @@ TAP_EVERY = 3          # a substrate tie after every third npn, for LU.b
 # ------------------------------------------------------------------------------
 # Every device must match one group: an unplaced device stops the script.
 # Q5 and QW sit with Q4 and Q3 because their currents are copies of Q4's,
-# and RW is interleaved with the string because its ratio to R1 sets the
-# release threshold; the rest of the start-up shares one row. The bias
+# with their cascodes, so that c5 and cw stay in that row's channel: routed
+# through the start-up row, c5 had 41 fF to VDD and rose to 1.36 V with the
+# supply's ramp while Q5 was still off. RW is interleaved with the string
+# because its ratio to R1 sets the release threshold; the rest of the
+# start-up shares one row. The bias
 # string sits beside the mirror that it biases.
 ROWS = [
-    ("side npn",     [r"XQ4_\d+", r"XQ3_\d+", r"XQ5_\d+", r"XQW_\d+"]),
+    ("side npn",     [r"XQ4_\d+", r"XQ3_\d+", r"XQ5_\d+", r"XQW_\d+", r"XMNC5", r"XMNCW"]),
     ("string",       [r"XRA\d+", r"XR1_\d+", r"XR0_\d+", r"XRW_\d+"]),
     ("rb",           [r"XRB\d+"]),
     ("trim",         [r"XRTF_\d+", r"XRT\d_\d+"]),
@@ -45,10 +48,10 @@ ROWS = [
     ("amplifier",    [r"XMNC[12]$", r"XMNT\w*", r"XMNF", r"XMNFS", r"XMX", r"XMXG"]),
     ("degeneration", [r"XRL[12]_\d+"]),
     ("loads",        [r"XMPL\d", r"XMPC[12]$"]),
-    ("mirror",       [r"XMP2$", r"XMP3$", r"XMPT$", r"XMPB$", r"XMPI$",
-                      r"XMP2C", r"XMP3C", r"XMPTC", r"XMPBC", r"XMPIC", r"XMRF"]),
-    ("bias",         [r"XRV\d+", r"XRVL\d+", r"XMPV", r"XMN7", r"XMNV", r"XMNB", r"XMNC3"]),
-    ("start-up",     [r"XMPS\w*", r"XMPW", r"XMNCW", r"XMNC5", r"XMPK\w*", r"XMPR\w*", r"XMND\w*", r"XMNS\w*",
+    ("mirror",       [r"XMP2$", r"XMP3$", r"XMPT$", r"XMPB$", r"XMPQ$", r"XMPI$",
+                      r"XMP2C", r"XMP3C", r"XMPTC", r"XMPBC", r"XMPQC", r"XMPIC", r"XMRF"]),
+    ("bias",         [r"XRV\d+", r"XRVL\d+", r"XMPV", r"XMN7", r"XMNV", r"XMNB", r"XMPF", r"XMNC3"]),
+    ("start-up",     [r"XMPS\w*", r"XMPW", r"XMPK\w*", r"XMPR\w*", r"XMND\w*", r"XMNS\w*",
                       r"XMPSU\w*", r"XMNI\w*", r"XMNG\w*", r"XMST\w*", r"XMNH\w*", r"XMPH\w*",
                       r"XRST\w*", r"XCST\w*"]),
     ("caps",         [r"XC\w+"]),
@@ -68,7 +71,7 @@ DUMMY_ENDS = ("string", "rb", "trim", "degeneration")
 # ------------------------------------------------------------------------------
 # Each device is drawn as its single fingers, and the fingers of a group are
 # interleaved about the group's centre. LVS merges the parallel fingers.
-MATCHED = [("XMP2", "XMP3", "XMPT", "XMPB", "XMPI"),
+MATCHED = [("XMP2", "XMP3", "XMPT", "XMPB", "XMPQ", "XMPI"),
            ("XMPL1", "XMPL2")]
 
 

@@ -342,8 +342,8 @@ XCL1_2 ls1 vdd cap_cmim w=70.7u l=70.7u
 * 125 C in every bench, so no operating point there.
 XMPC2  pl  vcp s2  vdd sg13_hv_pmos w=32u l=1u ng=4         $ cascode, rout above 9000 VT/I
 XMPC1  d1  vcp s1  vdd sg13_hv_pmos w=32u l=1u ng=4         $ matched to MPC2
-XMNC2  pl  vcn c2  vss sg13_hv_nmos w=32u l=1u ng=4         $ holds Q2 collector near VBG
-XMNC1  d1  vcn c1  vss sg13_hv_nmos w=32u l=1u ng=4         $ holds Q1 collector near VBG
+XMNC2  pl  vcq c2  vss sg13_hv_nmos w=32u l=1u ng=4         $ holds Q2 collector near 0.97 V
+XMNC1  d1  vcq c1  vss sg13_hv_nmos w=32u l=1u ng=4         $ holds Q1 collector near 0.97 V
 
 XMNT   tail nb vss vss sg13_hv_nmos w=8u l=8u ng=2          $ tail, 2 I (four MN7 units), long for matching
 
@@ -370,7 +370,7 @@ XCC    d1  vbg cap_cmim w=73u l=73u                         $ Miller compensatio
 * K = k1 k2 = 1 x 11/2
 XMP2   k2  pk  vdd vdd sg13_hv_pmos w=8u l=4u ng=2          $ two units of 4/4, I from Q3
 XMP2C  pk  vcp k2  vdd sg13_hv_pmos w=8u l=1u ng=2          $ cascode
-XMNC3  pk  vcn c3  vss sg13_hv_nmos w=16u l=1u ng=4         $ Q3 collector cascode, same density as MNC1
+XMNC3  pk  vcq c3  vss sg13_hv_nmos w=16u l=1u ng=4         $ Q3 collector cascode on vcq
 XMP3   k3  pkf vdd vdd sg13_hv_pmos w=44u l=4u ng=11        $ eleven units, K I into VBG, gate filtered
 XMP3C  vbg vcp k3  vdd sg13_hv_pmos w=44u l=1u ng=11        $ cascode for supply rejection
 
@@ -397,11 +397,26 @@ XRV2   rv1    rv2    vss rppd w=1u l=100u b=0              $ (slow_cold, tt, fas
 XRV3   rv2    rv3    vss rppd w=1u l=100u b=0
 XRV4   rv3    rv4    vss rppd w=1u l=100u b=0
 XRV5   rv4    rv5    vss rppd w=1u l=100u b=0
-XRV6   rv5    vh     vss rppd w=1u l=100u b=0              $ a seventh unit leaves MPBC (drain on vcn) under 100 mV at slow_cold
+XRV6   rv5    vh     vss rppd w=1u l=100u b=0              $ six units: the top devices keep 41 mV to 64 mV above VDSAT
 
-XMPB   kb  pk  vdd vdd sg13_hv_pmos w=4u l=4u ng=1          $ one unit for the NMOS cascode bias
+* One gate, vcq, for the five NMOS collector cascodes, one VSG above vq, so
+* that each collector sits a fixed VCB above the npns' bases. vq moves by
+* tens of mV while VBG overshoots during a start, and stays low until the
+* npns take current, so no collector follows VBG or rises during the
+* injection.
+*
+* MPB's I/2 goes into VBG beside MP3's K I, through the diode MNB, which
+* lifts MPBC's drain one VGS above VBG, so this current stops well before
+* VBG reaches VDD. Fed straight into VBG it cut the one-live-state deficit
+* above the live point by 5.7 uA near 2 V at ss MOS, bcs passives, -40 C,
+* 2.7 V.
+XMPB   kb  pk  vdd vdd sg13_hv_pmos w=4u l=4u ng=1          $ one unit, I/2 into VBG, part of the shunt's current
 XMPBC  vcn vcp kb  vdd sg13_hv_pmos w=4u l=1u ng=1          $ cascode
-XMNB   vcn vcn vbg vss sg13_hv_nmos w=40u l=1u ng=4         $ sits on VBG, wide so the collectors rest below VBG
+XMNB   vcn vcn vbg vss sg13_hv_nmos w=40u l=1u ng=4         $ sits on VBG, wide: its VGS sets where the I/2 stops
+
+XMPQ   kq  pk  vdd vdd sg13_hv_pmos w=4u l=4u ng=1          $ one unit, I/2, for the follower
+XMPQC  vcq vcp kq  vdd sg13_hv_pmos w=4u l=1u ng=1          $ cascode
+XMPF   vss vq  vcq vcq sg13_hv_pmos w=1u l=2u ng=1          $ follower on vq, well on its source; dense so that Q5's VCB stays 0.15 V at -40 C (0.06 V at 2u)
 
 XMPI   ki  pk  vdd vdd sg13_hv_pmos w=4u l=4u ng=1          $ one unit, ibias = I/2
 XMPIC  ibias vcp ki vdd sg13_hv_pmos w=4u l=1u ng=1         $ cascode
@@ -409,7 +424,7 @@ XMPIC  ibias vcp ki vdd sg13_hv_pmos w=4u l=1u ng=1         $ cascode
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
-Xstart vdd vss pk vcp gate vq vcn st d1 startup
+Xstart vdd vss pk vcp gate vq vcq st d1 startup
 
 .ends bgr_core_open
 
@@ -430,7 +445,7 @@ Xopen vdd vss vbg trim0 trim1 trim2 trim3 trim4 trim5 ibias vg vg st bgr_core_op
 * and Q5 stays forward. A current comparator turns that excess into st,
 * which swings rail to rail and drives every injector.
 
-.subckt startup vdd vss pk vcp vg vq vcn st d1
+.subckt startup vdd vss pk vcp vg vq vcq st d1
 
 * ------------------------------------------------------------------------------
 * Release threshold
@@ -472,14 +487,14 @@ XRW_10 rw9    rw10   vss rppd w=4u l=40u b=0
 XRW_11 rw10   rw11   vss rppd w=4u l=40u b=0
 XRW_12 rw11   vss    vss rppd w=4u l=40u b=0
 
-XMNCW  pw  vcn cw  vss sg13_hv_nmos w=4u l=1u ng=1          $ cascode, density of MNC5, keeps QW's VCE below 1.2 V
+XMNCW  pw  vcq cw  vss sg13_hv_nmos w=4u l=1u ng=1          $ cascode, density of MNC5, so QW's VCE matches Q5's
 XMPW   pw  pw  vdd vdd sg13_hv_pmos w=4u l=8u ng=1          $ mirror input, long for matching
 XMPS   sn  pw  vdd vdd sg13_hv_pmos w=4u l=8u ng=1          $ threshold into sn, matched to MPW
 
 * ------------------------------------------------------------------------------
 * Release sense and comparator
 * ------------------------------------------------------------------------------
-XMNC5  sn  vcn c5  vss sg13_hv_nmos w=4u l=1u ng=1          $ cascode, narrow so c5 (Q5 VCE) rests near 1.05 V, below 1.2 V
+XMNC5  sn  vcq c5  vss sg13_hv_nmos w=4u l=1u ng=1          $ cascode on vcq, narrow: c5 stays below 1.2 V during the start
 XQ5_1  c5  vq  vss vss npn13G2 Nx=1 selft=0                 $ eight units, as Q4: I
 XQ5_2  c5  vq  vss vss npn13G2 Nx=1 selft=0
 XQ5_3  c5  vq  vss vss npn13G2 Nx=1 selft=0

@@ -148,11 +148,12 @@ def test_core_start_bias_figures(tmp_path):
     assert live["guard_na"] == pytest.approx(54.0)
     assert live["cascode_margin_mv"] == pytest.approx(130.0)   # xmpbc
     assert live["mnc2_margin_mv"] == pytest.approx(340.0)
-    # the tail in triode, 89 mV short, names the least of the twenty
+    # the tail in triode, 89 mV short, names the least of the twenty-two
     assert live["headroom_margin_mv"] == pytest.approx(-89.0)
     assert live["headroom_xmnt_mv"] == pytest.approx(-89.0)
     assert live["headroom_xmpl1_mv"] == pytest.approx(-20.0)
     assert live["headroom_xmnv_mv"] == pytest.approx(1650.0)
+    assert live["headroom_xmpqc_mv"] == pytest.approx(230.0)
     assert live["vbg_peak_v"] == pytest.approx(1.2)
     record = folder / "core_start.dat"
     rows = record.read_text().splitlines()

@@ -34,20 +34,22 @@
 + v(xdut.xip.xcore.xopen_ki)={vdd-0.33-1.15e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_vt)={vdd}
 + v(xdut.xip.xcore.xopen_vcn)={2.09-1.26e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_vcq)={1.835-0.85e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_kq)={vdd-0.33-1.15e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_nb)=1.02
 + v(xdut.xip.xcore.xopen_d1)={1.69-1.41e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_vq)={0.65-1.44e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_vx)={0.9-0.52e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_vn)={0.84-0.71e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_tail)={0.255+0.89e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_c1)=1.17
-+ v(xdut.xip.xcore.xopen_c2)=1.17
-+ v(xdut.xip.xcore.xopen_c3)=1.14
++ v(xdut.xip.xcore.xopen_c1)=0.97
++ v(xdut.xip.xcore.xopen_c2)=0.97
++ v(xdut.xip.xcore.xopen_c3)={0.947-0.09e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_xstart_sn)={vdd-1.022+0.27e-3*(optemp-27)}
 + v(xdut.xip.xcore.st)=0
 + v(xdut.xip.xcore.xopen_xstart_rl)={0.878-0.40e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_xstart_c5)={1.08-0.50e-3*(optemp-27)}
-+ v(xdut.xip.xcore.xopen_xstart_cw)={1.084-0.40e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_xstart_c5)={0.873-0.32e-3*(optemp-27)}
++ v(xdut.xip.xcore.xopen_xstart_cw)={0.887-0.28e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_xstart_pw)={vdd-1.35-1.0e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_xstart_ew)={0.0253+0.09e-3*(optemp-27)}
 + v(xdut.xip.xcore.xopen_xstart_h1)=0

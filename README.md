@@ -189,7 +189,7 @@ match, Magic extraction, core_trim on the extracted core for ten samples at
 every corner (-0.90 mV to 1.01 mV), the project's layout rules (no N+
 beyond 20 um of a tie, worst 14.7 um; no wide-metal space violation; every
 port labelled on metal) and the layout fault (one Q1 unit wired into Q2's
-group fails LVS). The core measures 569.0 um by 746.5 um (0.42 mm2).
+group fails LVS). The core measures 552.7 um by 749.1 um (0.41 mm2).
 
 ### 3.3 Open loop and corners
 
@@ -281,12 +281,13 @@ at a time through $PYTHON_EXE by layout/pcell.py) in rows, and routes them
 in channels (layout/draw.py). Every device belongs to a named group with a
 row of its own, and the script stops on a device that matches no group.
 The nine npn units of ten instances each stand in a 3 x 3 common-centroid
-array with Q2 in the centre and a ring of dummies, with Q3, Q4 and Q5
-beside it. RA, R1 and R0 are interleaved with dummies at the ends, and so
+array with Q2 in the centre and a ring of dummies, with Q3, Q4, Q5 and QW
+in a row beside it, where Q5's and QW's cascodes sit too, so that their
+collectors stay in that row's channel, clear of the supply's wires. RA, R1 and R0 are interleaved with dummies at the ends, and so
 are the two loads' degeneration resistors. The loads and the current
 amplifier's mirrors are interleaved finger by finger, the bias string's row
 lies beside the mirror's, and the start-up has its own row. The core
-measures 0.42 mm2, most of it the row of MIM capacitors (the 8 pF Miller
+measures 0.41 mm2, most of it the row of MIM capacitors (the 8 pF Miller
 capacitor and the loads' 15 pF bypasses). `make extract` runs signoff's
 Magic extraction and layout/extracted.py, which gives every npn13G2
 selft=0 as in the schematic, merges the fingers of each MOS as LVS does,
@@ -334,8 +335,12 @@ Three changes fit it to SG13G2.
 1. A single VBE replaces the two-VBE stack, so VBG is 1.2 V and the core
    works at 2.7 V when slow and cold. A divider (RA over RB) lifts the
    bandgap sum to 1.200 V.
-2. HV NMOS cascodes hold every npn13G2 collector-emitter voltage between
-   0.4 V and 1.2 V, well below the breakdown near 1.6 V.
+2. HV NMOS cascodes hold every npn13G2 collector-emitter voltage well
+   below the breakdown near 1.6 V: between 0.50 V and 0.97 V once started,
+   and at most 1.15 V during a start from a 10 us ramp at the three
+   corners and seven crossings (row npn_vce, the CI run of section 3).
+   The cascodes' shared gate sits one VSG above Q4's base, so no collector
+   follows VBG's overshoot during a start (doc/failures.rst, entry 36).
 3. The trim is 6 bits of 2.0 mV steps at VBG, with code 32 at the nominal
    1.200 V.
 
