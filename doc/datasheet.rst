@@ -58,7 +58,7 @@ output settles as after start-up. The buffer is stable from no load to
 in saturation at every code from -40 C to 125 C. It keeps at least 0.41 V
 of VDS above VDSAT at the 1.0 V code at ss MOS, bcs passives and 2.7 V,
 where it has the least room, and at least 0.53 V at the three corners
-(drift and function benches in the clean-clone CI run of 8db6193).
+(drift and function benches in the clean-clone CI run of 81f65e2).
 
 3.3 Start-up and recovery
 -------------------------
@@ -86,7 +86,7 @@ passives, temperature and supply: a 10 us dip of the supply to 1.2 V, a
 slow brown-out to 1.8 V (50 us down, 50 us held, 50 us up), the VBG pin
 pulled towards VDD - 0.1 V through 2 kOhm for 100 us, and (at ff MOS, bcs
 passives, -40 C, 3.6 V) the pin pulled to VSS for 20 us. The slowest return
-in the CI run of section 4 took 29.3 us, after the 100 us pull towards VDD
+in the CI run of section 4 took 32.1 us, after the 100 us pull towards VDD
 at slow_cold (``signoff run signoff/core.toml`` and
 ``signoff/crossings.toml``).
 
@@ -144,8 +144,8 @@ temperature), and the buffer's supply gain
 and noise density. VBG is fitted with c0 + c1 T + c2 T ln(T/T0) + c3 L(T)
 and the other parameters with a quadratic in temperature plus c3 L(T),
 where L(T) = (T/T0)^3 exp(-Eg/k (1/T - 1/T0)) is the growth of junction
-leakage. In the run of section 4 it lifts VBG by 1.35 mV between 105 C and
-125 C at tt. The output is
+leakage. In the run of section 4 that term lifts VBG by 0.25 mV between
+105 C and 125 C at tt. The output is
 
     VOUT(T) = A(T) (r(T) VBG(T) + Vos(T))
 
@@ -180,7 +180,7 @@ model composes from the blocks' runs at the corner's temperature.
 bgr_core is drawn by layout/bgr_core.py from the kit's npn13G2 cell and its
 KLayout PCells, with the nine npn units in a 3 x 3 common-centroid array.
 It is clean in the kit's DRC, matches its schematic in LVS, and measures
-0.42 mm2 (the area that ``signoff run signoff/bgr_core.toml`` reported in the CI run of section 4). The ladder, multiplexer, buffer and pad are not drawn.
+0.41 mm2 (the area that ``signoff run signoff/bgr_core.toml`` reported in the CI run of section 4). The ladder, multiplexer, buffer and pad are not drawn.
 
 .. figure:: bgr_core_layout.png
 

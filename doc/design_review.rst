@@ -169,10 +169,11 @@ blocks on schematic.
    * - L-3
      - Once released, the start-up sense Q5 saturated (VCE near 30 mV).
      - moderate
-     - A narrow cascode MNC5 holds Q5's collector near 1.05 V.
-     - core_start prints Q5's VCE, 1.027 V to 1.106 V over the three corners,
-       and the start-up's remaining injection, at most 1e-5 % of I (the
-       sign-off run)
+     - A narrow cascode MNC5 holds Q5's collector 0.15 V to 0.36 V above
+       its base.
+     - core_start prints Q5's VCE, 0.856 V to 0.887 V over the three corners
+       (the clean-clone CI run of 81f65e2), and the start-up's remaining
+       injection, at most 1e-5 % of I (the sign-off run)
    * - L-4
      - At slow_cold the amplifier's output PMOS cascode had 95 mV across it.
      - moderate

@@ -1063,7 +1063,7 @@ Seen
    wcs passives, -40 C, 3.6 V, Q3's VCE peaked at 1.772 V, QW's at
    1.709 V and Q5's at 1.677 V, while VBG peaked at 1.837 V; tt read
    1.582 V (Q3). Every group ended the start between 0.52 V and 1.16 V
-   (row npn_vce, ``signoff sim`` on a6400cf, the extracted core).
+   (row npn_vce, ``signoff sim`` on 1f36cf3, the extracted core).
 
 Cause
    The five NMOS collector cascodes shared one gate, vcn, from the diode
@@ -1102,9 +1102,10 @@ Fix
    Q3, Q5 and QW end 0.14 V to 0.47 V above vq, and the pair ends at
    0.60 V to 0.79 V. During the start the highest VCE of any group is
    1.15 V over the seven crossings and 1.12 V at the three corners, and no
-   group follows VBG (row npn_vce, ``make test`` on the working tree of
-   this change). The layout draws the follower and its bias in the bias
-   and mirror rows, and bgr_core.toml ends SIGNOFF PASS on it.
+   group follows VBG (row npn_vce, clean-clone CI run of 81f65e2, whose
+   startup runs also give the levels at the end). The layout draws the
+   follower and its bias in the bias and mirror rows, and bgr_core.toml
+   ends SIGNOFF PASS on it.
 
    The model's buffer deck then failed Newton at slow_cold, with vcq's
    nodeset 43 mV below the end state there. The nodeset is now 1.835 V at
@@ -1115,7 +1116,8 @@ Fix
    2.7 V the new core with the new devices placed after the start-up in
    the netlist, so that every other device draws the same mismatch as
    before, gives each seed's margin within 0.01 uA of the old core's
-   (1.55 uA to 4.69 uA). Placed in the bias section, the new devices shift
+   (1.55 uA to 4.69 uA; ``signoff sim --samples 30`` on a copy of the
+   project, 2026-12-27). Placed in the bias section, the new devices shift
    the draws of the start-up's devices, and seed 17 of 30 is released with
-   0.93 uA of surplus; the row's ten seeds keep at least 1.96 uA
-   (signoff/pending, startup-thresholds).
+   0.93 uA of surplus (``signoff sim --samples 30`` on 81f65e2); the row's
+   ten seeds keep at least 1.96 uA (signoff/pending, startup-thresholds).

@@ -359,8 +359,8 @@ XMX    vbg gate vss vss sg13_hv_nmos w=10u l=1u ng=2         $ shunt, 5 uA to 20
 * shunt lets go and the positive self-bias loop holds VBG near 2.5 V. The
 * guard, a follower from VBG, holds MX's gate at VBG less its threshold, so
 * the shunt always wins above that point. In the live state it carries at
-* most 70 nA, from VDD, none from VBG (core_start's guard_na, ten seeds at
-* ff MOS, wcs passives, 125 C, 2.7 V, make corners on 206b21a).
+* most 88 nA, from VDD, none from VBG (core_start's guard_na, ten seeds at
+* ff MOS, wcs passives, 125 C, 2.7 V, make corners on 81f65e2).
 XMXG   vdd vbg  gate vss sg13_hv_nmos w=8u l=1u ng=1         $ guard; 2u by 2u left a state at 2.2 V at ss, bcs, -40 C, 2.7 V
 XCC    d1  vbg cap_cmim w=73u l=73u                         $ Miller compensation, 8 pF, eight times the pair's gm; 4 pF rang near 330 kHz after start
 
