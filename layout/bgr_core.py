@@ -35,8 +35,8 @@ TAP_EVERY = 3          # a substrate tie after every third npn, for LU.b
 # through the start-up row, c5 had 41 fF to VDD and rose to 1.36 V with the
 # supply's ramp while Q5 was still off. RW is interleaved with the string
 # because its ratio to R1 sets the release threshold; the rest of the
-# start-up shares one row. The bias
-# string sits beside the mirror that it biases.
+# start-up shares one row. The bias string sits beside the mirror that it
+# biases.
 ROWS = [
     ("side npn",     [r"XQ4_\d+", r"XQ3_\d+", r"XQ5_\d+", r"XQW_\d+", r"XMNC5", r"XMNCW"]),
     ("string",       [r"XRA\d+", r"XR1_\d+", r"XR0_\d+", r"XRW_\d+"]),

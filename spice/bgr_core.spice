@@ -397,7 +397,7 @@ XRV2   rv1    rv2    vss rppd w=1u l=100u b=0              $ (slow_cold, tt, fas
 XRV3   rv2    rv3    vss rppd w=1u l=100u b=0
 XRV4   rv3    rv4    vss rppd w=1u l=100u b=0
 XRV5   rv4    rv5    vss rppd w=1u l=100u b=0
-XRV6   rv5    vh     vss rppd w=1u l=100u b=0              $ six units: the top devices keep 41 mV to 64 mV above VDSAT
+XRV6   rv5    vh     vss rppd w=1u l=100u b=0              $ a seventh unit leaves MPBC (drain on vcn) under 100 mV at slow_cold
 
 * One gate, vcq, for the five NMOS collector cascodes, one VSG above vq, so
 * that each collector sits a fixed VCB above the npns' bases. vq moves by
